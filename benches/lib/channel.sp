@@ -1,0 +1,46 @@
+* survey-pulse channel in its bench: supplies, bias, clock, trim, photomultiplier and 5 pF loads
+* The whole channel has no operating point that ngspice can find, so every run starts with the supplies
+* ramped from zero in 20 ns and RST_N low. RST_N rises at 102 ns, between CLK edges, so half A integrates
+* from t0 = 130 ns. A deck includes one pmt case and names its subcircuit in xpmt.
+
+.include "$ROOT/spice/survey_pulse.sp"
+.include "$ROOT/spice/integrator.sp"
+.include "$ROOT/spice/track_hold.sp"
+.include "$ROOT/spice/mux.sp"
+.include "$ROOT/spice/logic.sp"
+
+.param dvdd=1.2 trim=3 tclk=5n trelease=102n ramp_from=0 tramp=20n
+.param trim0={trim - 2*floor(trim/2)}
+.param trim1={floor(trim/2) - 2*floor(trim/4)}
+.param trim2={floor(trim/4)}
+
+* supplies, with the bond and track resistance of a test board
+vavdd avdd_src 0 pwl(0 {vdd*ramp_from} {tramp} {vdd})
+ravdd avdd_src avdd 0.3
+vdvdd dvdd_src 0 pwl(0 {dvdd*ramp_from} {tramp} {dvdd})
+rdvdd dvdd_src dvdd 0.3
+ibias avdd ibias 20u
+
+* clock and reset at DVDD levels through 50 ohm
+vclk clk_src 0 pulse(0 {dvdd} {tclk} 0.5n 0.5n 12n 25n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+0.5n} {dvdd})
+rrst rst_src rst_n 50
+
+* static trim
+vtr0 tr0_src 0 {dvdd*trim0}
+rtr0 tr0_src tr0 1k
+vtr1 tr1_src 0 {dvdd*trim1}
+rtr1 tr1_src tr1 1k
+vtr2 tr2_src 0 {dvdd*trim2}
+rtr2 tr2_src tr2 1k
+
+* photomultiplier into a 50 ohm differential termination centred at 1.7 V
+vterm term 0 1.7
+rtermp inp term 25
+rtermn inn term 25
+
+* device under test and the ADC driver load
+xdut avdd dvdd 0 inp inn ibias clk rst_n tr0 tr1 tr2 outp outn half survey_pulse
+cloadp outp 0 5p
+cloadn outn 0 5p

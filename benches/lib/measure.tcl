@@ -1,0 +1,115 @@
+# Figures derived from the samples that a deck prints
+
+namespace eval measure {
+    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require
+}
+
+# "name = value" lines of an ngspice log, as a dict
+proc measure::read_figures {path} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "$name is not a number in $path: $value"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# the values of the named figures, failing on any that is absent
+proc measure::require {figures names} {
+    set values {}
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "figure $name is missing"
+        }
+        lappend values [dict get $figures $name]
+    }
+    return $values
+}
+
+# least-squares line y = slope x + intercept
+proc measure::line_fit {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "line_fit: [llength $xs] x values against [llength $ys] y values"
+    }
+    if {$count < 2} {
+        error "line_fit: needs two points or more"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach x $xs y $ys {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0.0} {
+        error "line_fit: every x is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# largest distance of a point from the line, with its sign
+proc measure::max_deviation {xs ys slope intercept} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] == 0} {
+        error "max_deviation: needs equal, non-empty lists"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set deviation [expr {$y - ($slope * $x + $intercept)}]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
+# the value of largest magnitude, sign kept
+proc measure::worst_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "worst_magnitude: no values"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "worst_magnitude: $value is not a number"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# index of the first sample after which every sample stays within band of final
+proc measure::settle_index {samples final band} {
+    if {[llength $samples] == 0} {
+        error "settle_index: no samples"
+    }
+    set index [llength $samples]
+    for {set k [expr {[llength $samples] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $samples $k] - $final) > $band} {
+            break
+        }
+        set index $k
+    }
+    return $index
+}

@@ -1,0 +1,53 @@
+* noise: estimate of the output noise of the channel from .noise of its stages and kT/C of the switched capacitors
+.include "$ROOT/spice/mux.sp"
+
+.param dvdd=1.2
+
+* supplies and bias
+vavdd avdd 0 {vdd}
+ibias avdd ibias 20u
+xbias avdd 0 ibias vref ib_gm ib_inta ib_intb ib_tha ib_thb ib_mux ib_bufp ib_bufn bias
+
+* gm into two virtual grounds, held by sources at VREF; the senses turn the short-circuit currents into volts
+vterm term 0 1.7
+vin term_n term dc 0 ac 1
+rtermp inp term 25
+rtermn inn term_n 25
+xgm avdd 0 inp inn gp gn vref ib_gm gm
+vgp gp gp_vg 0
+vgn gn gn_vg 0
+egp gp_vg 0 vref 0 1
+egn gn_vg 0 vref 0 1
+hgp sense_p 0 vgp 1
+hgn sense_n 0 vgn 1
+
+* mux and buffers with their inputs held by the track-and-hold's output resistance
+vha ha_cm 0 1.9
+rhap hap ha_cm 50
+rhan han ha_cm 50
+rhbp hbp ha_cm 50
+rhbn hbn ha_cm 50
+vsela sela 0 {vdd}
+vselb selb 0 0
+xmux avdd 0 hap han hbp hbn sela selb muxp muxn vref ib_mux mux
+xbufp avdd 0 muxp outp ib_bufp buffer
+xbufn avdd 0 muxn outn ib_bufn buffer
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+.control
+set num_threads=1
+op
+
+* gm: differential current density at 1 MHz, white over the 20 MHz that one window passes
+noise v(sense_p,sense_n) vin lin 1 1e6 1e6
+let gm_density_a2hz = onoise_spectrum[0]^2
+print gm_density_a2hz
+destroy all
+
+* mux and buffers: output noise over their whole band
+noise v(outp,outn) vsela dec 20 1e3 3e9
+let chain_vrms = onoise_total[0]
+print chain_vrms
+.endc
+.end

@@ -1,0 +1,190 @@
+* phases: sequencer, logic buffers and both phase drivers with switch-gate loads
+
+.include "$ROOT/spice/logic.sp"
+
+.csparam vhalf = {vdd/2}
+.csparam vlow = {0.1*vdd}
+.csparam vhigh = {0.9*vdd}
+.csparam dhalf = {dvdd/2}
+
+* supplies
+* The drivers have their own AVDD source so their current can be read alone.
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref ref 0 1.9
+
+* clock and reset through 50 ohm
+vclk clk_src 0 pulse(0 {dvdd} 5n 0.5n 0.5n 12n 25n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 47n 0 47.5n {dvdd})
+rrst rst_src rst_n 50
+
+xlogic dvdd 0 clk rst_n steer_a rst_a hold_a steer_b rst_b hold_b half sequencer_logic
+
+xdriver_a avdd dvdd 0 steer_a rst_a hold_a steer_o_a steer_on_a rst_o_a rst_on_a
++ az_a az_n_a trk_a trk_n_a flip_a flip_n_a sel_a phase_driver
+xdriver_b avdd dvdd 0 steer_b rst_b hold_b steer_o_b steer_on_b rst_o_b rst_on_b
++ az_b az_n_b trk_b trk_n_b flip_b flip_n_b sel_b phase_driver
+
+* switch gate loads
+* Gates of hv transmission gates with their channels on 1.9 V, 4 um long so
+* the area gives the capacitance (0.3 pF steer and reset, 0.1 pF hold
+* switches, 0.2 pF select).
+.subckt gate_load x x_n ref avdd wn=40u wp=33u
+xn ref x ref 0 sg13_hv_nmos w={wn} l=4u ng=1 m=1
+xp ref x_n ref avdd sg13_hv_pmos w={wp} l=4u ng=1 m=1
+.ends gate_load
+
+xload_steer_a steer_o_a steer_on_a ref avdd gate_load
+xload_rst_a rst_o_a rst_on_a ref avdd gate_load
+xload_az_a az_a az_n_a ref avdd gate_load wn=13u wp=11u
+xload_trk_a trk_a trk_n_a ref avdd gate_load wn=13u wp=11u
+xload_flip_a flip_a flip_n_a ref avdd gate_load wn=13u wp=11u
+xload_sel_a ref sel_a ref 0 sg13_hv_nmos w=26u l=4u ng=1 m=1
+
+xload_steer_b steer_o_b steer_on_b ref avdd gate_load
+xload_rst_b rst_o_b rst_on_b ref avdd gate_load
+xload_az_b az_b az_n_b ref avdd gate_load wn=13u wp=11u
+xload_trk_b trk_b trk_n_b ref avdd gate_load wn=13u wp=11u
+xload_flip_b flip_b flip_n_b ref avdd gate_load wn=13u wp=11u
+xload_sel_b ref sel_b ref 0 sg13_hv_nmos w=26u l=4u ng=1 m=1
+
+.control
+set num_threads=1
+save clk hold_a hold_b vavdd#branch
++ steer_o_a steer_on_a rst_o_a rst_on_a az_a az_n_a trk_a trk_n_a flip_a flip_n_a sel_a
++ steer_o_b steer_on_b rst_o_b rst_on_b az_b az_n_b trk_b trk_n_b flip_b flip_n_b sel_b
+tran 50p 210n
+
+* Both halves are read after 120 ns. A releases its hold at 130 ns and takes
+* it again at 155 ns, B the other way round, so each crossing below is the
+* first one after 120 ns.
+foreach h a b
+  meas tran az_f_$h when v(az_$h)=$&vhalf fall=1 td=120n
+  meas tran az_r_$h when v(az_$h)=$&vhalf rise=1 td=120n
+  meas tran azn_f_$h when v(az_n_$h)=$&vhalf fall=1 td=120n
+  meas tran azn_r_$h when v(az_n_$h)=$&vhalf rise=1 td=120n
+  meas tran trk_f_$h when v(trk_$h)=$&vhalf fall=1 td=120n
+  meas tran trk_r_$h when v(trk_$h)=$&vhalf rise=1 td=120n
+  meas tran trkn_f_$h when v(trk_n_$h)=$&vhalf fall=1 td=120n
+  meas tran trkn_r_$h when v(trk_n_$h)=$&vhalf rise=1 td=120n
+  meas tran flip_f_$h when v(flip_$h)=$&vhalf fall=1 td=120n
+  meas tran flip_r_$h when v(flip_$h)=$&vhalf rise=1 td=120n
+  meas tran flipn_f_$h when v(flip_n_$h)=$&vhalf fall=1 td=120n
+  meas tran flipn_r_$h when v(flip_n_$h)=$&vhalf rise=1 td=120n
+  meas tran sel_f_$h when v(sel_$h)=$&vhalf fall=1 td=120n
+  meas tran sel_r_$h when v(sel_$h)=$&vhalf rise=1 td=120n
+  meas tran st_f_$h when v(steer_o_$h)=$&vhalf fall=1 td=120n
+  meas tran st_r_$h when v(steer_o_$h)=$&vhalf rise=1 td=120n
+  meas tran stn_f_$h when v(steer_on_$h)=$&vhalf fall=1 td=120n
+  meas tran stn_r_$h when v(steer_on_$h)=$&vhalf rise=1 td=120n
+end
+
+* gaps
+* A switch pair counts as open only once both gates have crossed, and as
+* closing from the first gate that crosses.
+foreach h a b
+  let az_open = (az_f_$h + azn_r_$h + abs(az_f_$h - azn_r_$h))/2
+  let trk_open_first = (trk_f_$h + trkn_r_$h - abs(trk_f_$h - trkn_r_$h))/2
+  let trk_open = (trk_f_$h + trkn_r_$h + abs(trk_f_$h - trkn_r_$h))/2
+  let flip_close_first = (flip_r_$h + flipn_f_$h - abs(flip_r_$h - flipn_f_$h))/2
+  let flip_close = (flip_r_$h + flipn_f_$h + abs(flip_r_$h - flipn_f_$h))/2
+  let flip_open = (flip_f_$h + flipn_r_$h + abs(flip_f_$h - flipn_r_$h))/2
+  let release = (flip_open + sel_f_$h + abs(flip_open - sel_f_$h))/2
+  let trk_close_first = (trk_r_$h + trkn_f_$h - abs(trk_r_$h - trkn_f_$h))/2
+  let trk_close = (trk_r_$h + trkn_f_$h + abs(trk_r_$h - trkn_f_$h))/2
+  let az_close_first = (az_r_$h + azn_f_$h - abs(az_r_$h - azn_f_$h))/2
+  let gap_az_trk_$h = (trk_open_first - az_open)*1e12
+  let gap_trk_flip_$h = (flip_close_first - trk_open)*1e12
+  let gap_flip_sel_$h = (sel_r_$h - flip_close)*1e12
+  let gap_flip_trk_$h = (trk_close_first - release)*1e12
+  let gap_trk_az_$h = (az_close_first - trk_close)*1e12
+end
+let gaps = vector(10)
+let gaps[0] = gap_az_trk_a
+let gaps[1] = gap_trk_flip_a
+let gaps[2] = gap_flip_sel_a
+let gaps[3] = gap_flip_trk_a
+let gaps[4] = gap_trk_az_a
+let gaps[5] = gap_az_trk_b
+let gaps[6] = gap_trk_flip_b
+let gaps[7] = gap_flip_sel_b
+let gaps[8] = gap_flip_trk_b
+let gaps[9] = gap_trk_az_b
+
+* complement skew, half A
+let skews = vector(8)
+let skews[0] = abs(az_f_a - azn_r_a)
+let skews[1] = abs(az_r_a - azn_f_a)
+let skews[2] = abs(trk_f_a - trkn_r_a)
+let skews[3] = abs(trk_r_a - trkn_f_a)
+let skews[4] = abs(flip_f_a - flipn_r_a)
+let skews[5] = abs(flip_r_a - flipn_f_a)
+let skews[6] = abs(st_f_a - stn_r_a)
+let skews[7] = abs(st_r_a - stn_f_a)
+
+* steering overlap, B to A at 130 ns and A to B at 155 ns
+let a_break = (st_f_a + stn_r_a - abs(st_f_a - stn_r_a))/2
+let b_make = (st_r_b + stn_f_b + abs(st_r_b - stn_f_b))/2
+let b_break = (st_f_b + stn_r_b - abs(st_f_b - stn_r_b))/2
+let a_make = (st_r_a + stn_f_a + abs(st_r_a - stn_f_a))/2
+let overlap_a_b = (a_break - b_make)*1e12
+let overlap_b_a = (b_break - a_make)*1e12
+let overlaps = vector(2)
+let overlaps[0] = overlap_a_b
+let overlaps[1] = overlap_b_a
+
+* select delay from the CLK edge that opens the window
+meas tran clk_r when v(clk)=$&dhalf rise=1 td=150n
+let sel_delay_ns = (sel_r_a - clk_r)*1e9
+
+* edges, 10 to 90 percent, half A
+let edges = vector(22)
+let k = 0
+foreach s steer_o_a steer_on_a rst_o_a rst_on_a az_a az_n_a trk_a trk_n_a flip_a flip_n_a sel_a
+  meas tran tr trig v($s) val=$&vlow rise=1 td=100n targ v($s) val=$&vhigh rise=1 td=100n
+  meas tran tf trig v($s) val=$&vhigh fall=1 td=100n targ v($s) val=$&vlow fall=1 td=100n
+  let edges[k] = tr
+  let edges[k+1] = tf
+  let k = k + 2
+end
+
+* state while RST_N is low
+* Every switch control must sit within 10% of its rail: reset closed, AZ and
+* TRK closed, FLIP open, SEL low, the gm steered into A.
+let held = 0
+foreach s rst_o_a rst_o_b az_a az_b trk_a trk_b flip_n_a flip_n_b steer_o_a steer_on_b
+  meas tran level find v($s) at=40n
+  if level > $&vhigh
+    let held = held + 1
+  end
+end
+foreach s rst_on_a rst_on_b az_n_a az_n_b trk_n_a trk_n_b flip_a flip_b sel_a sel_b steer_on_a steer_o_b
+  meas tran level find v($s) at=40n
+  if level < $&vlow
+    let held = held + 1
+  end
+end
+let reset_state_errors = 22 - held
+
+* driver current over two whole cycles
+meas tran idd_avg avg vavdd#branch from=105n to=205n
+
+let min_gap_ps = vecmin(gaps)
+let overlap_ps = vecmin(overlaps)
+let skew_max_ps = vecmax(skews)*1e12
+let edge_max_ps = vecmax(edges)*1e12
+let idd_pd_ma = -idd_avg*1e3
+print gap_az_trk_a gap_trk_flip_a gap_flip_sel_a gap_flip_trk_a gap_trk_az_a
+print gap_az_trk_b gap_trk_flip_b gap_flip_sel_b gap_flip_trk_b gap_trk_az_b
+print overlap_a_b overlap_b_a
+print min_gap_ps
+print overlap_ps
+print idd_pd_ma
+print skew_max_ps
+print edge_max_ps
+print sel_delay_ns
+print reset_state_errors
+.endc
+
+.end

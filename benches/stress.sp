@@ -1,0 +1,58 @@
+* stress: supply ramp with RST_N low, release, idle, then full-scale and twice full-scale pulses; every npn13G2's Vce
+.include "$ROOT/benches/lib/channel.sp"
+.include "$ROOT/tests/cases/stress.pwl.sp"
+xpmt inp inn pmt_stress
+
+* supplies ramp over 200 ns from zero and reach 95% at 190 ns; RST_N is released at 300 ns, so A integrates from 330 ns
+.param ramp_from=0 tramp=200n trelease=300n
+
+.control
+set num_threads=1
+save v(outp) v(outn)
++ v(xdut.xgm.cp) v(xdut.xgm.ep) v(xdut.xgm.cn) v(xdut.xgm.en)
++ v(xdut.xinta.xota.f1) v(xdut.xinta.xota.f2) v(xdut.xinta.xota.tail)
++ v(xdut.xintb.xota.f1) v(xdut.xintb.xota.f2) v(xdut.xintb.xota.tail)
++ v(xdut.xtha.xota.f1) v(xdut.xtha.xota.f2) v(xdut.xtha.xota.tail)
++ v(xdut.xthb.xota.f1) v(xdut.xthb.xota.f2) v(xdut.xthb.xota.tail)
++ v(xdut.xmux.fp) v(xdut.xmux.fn)
++ v(xdut.xmux.xcore.eap) v(xdut.xmux.xcore.ean) v(xdut.xmux.xcore.ebp) v(xdut.xmux.xcore.ebn)
++ v(xdut.xmux.xcore.xa) v(xdut.xmux.xcore.xb)
+tran 1n 1355n
+
+* collector-emitter voltage of every npn13G2 group over the whole run
+meas tran vce_gm_p max v(xdut.xgm.cp,xdut.xgm.ep)
+meas tran vce_gm_n max v(xdut.xgm.cn,xdut.xgm.en)
+meas tran vce_inta_1 max v(xdut.xinta.xota.f1,xdut.xinta.xota.tail)
+meas tran vce_inta_2 max v(xdut.xinta.xota.f2,xdut.xinta.xota.tail)
+meas tran vce_intb_1 max v(xdut.xintb.xota.f1,xdut.xintb.xota.tail)
+meas tran vce_intb_2 max v(xdut.xintb.xota.f2,xdut.xintb.xota.tail)
+meas tran vce_tha_1 max v(xdut.xtha.xota.f1,xdut.xtha.xota.tail)
+meas tran vce_tha_2 max v(xdut.xtha.xota.f2,xdut.xtha.xota.tail)
+meas tran vce_thb_1 max v(xdut.xthb.xota.f1,xdut.xthb.xota.tail)
+meas tran vce_thb_2 max v(xdut.xthb.xota.f2,xdut.xthb.xota.tail)
+meas tran vce_mux_ap max v(xdut.xmux.fn,xdut.xmux.xcore.eap)
+meas tran vce_mux_an max v(xdut.xmux.fp,xdut.xmux.xcore.ean)
+meas tran vce_mux_bp max v(xdut.xmux.fn,xdut.xmux.xcore.ebp)
+meas tran vce_mux_bn max v(xdut.xmux.fp,xdut.xmux.xcore.ebn)
+meas tran vce_dummy_ap max v(xdut.xmux.fp,xdut.xmux.xcore.xa)
+meas tran vce_dummy_an max v(xdut.xmux.fn,xdut.xmux.xcore.xa)
+meas tran vce_dummy_bp max v(xdut.xmux.fp,xdut.xmux.xcore.xb)
+meas tran vce_dummy_bn max v(xdut.xmux.fn,xdut.xmux.xcore.xb)
+
+* idle held samples of periods 0 to 10, read 22.5 ns into the next period
+let k = 0
+while k < 11
+  let tread = 330e-9 + (k + 1) * 25e-9 + 22.5e-9
+  meas tran idle_$&k find v(outp,outn) at=$&tread
+  let k = k + 1
+end
+
+* the settled pedestals: idle periods 32 to 39, long after the last pulse
+let k = 32
+while k < 40
+  let tread = 330e-9 + (k + 1) * 25e-9 + 22.5e-9
+  meas tran late_$&k find v(outp,outn) at=$&tread
+  let k = k + 1
+end
+.endc
+.end

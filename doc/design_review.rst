@@ -1,0 +1,66 @@
+Design review of the survey-pulse plan
+======================================
+
+The plan was checked before any design work by readers who had no part in it and were given only the
+requirements and the plan. Each finding below is a concrete failing case worked from the kit's model files,
+with the fix that the plan now carries and the test or run that covers it. A later read of the plan added
+the cases S1 to S6. Where the covering run has not been made yet, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The gm gives v/(R_E + r_e), not half of it. With 252 ohm and 2 pF of C_F the channel gain is about
+       0.2 V/pC, twice the nominal 0.1 V/pC, and even the largest trim code leaves 0.159 V/pC, so the upper
+       pulses clip at +1 V.
+     - blocking
+     - C_F of about 4 pF per side with the trim bank scaled to it, a pedestal current of about 70 uA and reset
+       switches of at most 300 ohm.
+     - function bench, which prints the gain at trim code 3 (gain_code3_vpc) before the trim search.
+   * - R2
+     - At 3.0 V, ss and -40 C an unfolded mux with a gain of two needs its hv nmos cascode gate at 3.25 V,
+       above the supply.
+     - blocking
+     - Mux folded, with its collectors on fold nodes held by pmos cascode gate bias, bases at 1.9 V and the
+       output around 1.4 V. The ota uses the same fold-node rule.
+     - make mux-headroom at slow_cold and at 3.0 V ff 105 C (least npn Vce and fold-source headroom), and the
+       linearity rows at slow_cold.
+   * - R3
+     - The kit draws 10% area sigma per npn instance whatever its size, so single-device pairs give 42 mV of
+       half-to-half offset at 3 sigma and move both pedestals by 0.35 V sigma.
+     - blocking
+     - Matched npn built from 16 repeated instances a side in the gm and mux, integrator reset that stores the
+       ota offset on C_F, auto-zeroed track-and-hold.
+     - offset bench at tt and slow_cold, 30 samples, printing the common pedestal (pedestal_mv) beside diff_mv.
+   * - R4
+     - The gm collectors float in every steering gap and while RST_N holds both integrators in reset, so a
+       collector rises to a Vce of 2.2 V at 3.6 V and -40 C and dumps charge into the first sample.
+     - blocking
+     - hv nmos cascodes on the gm collectors, make-before-break steering split from reset, gm steered into A
+       while RST_N is low, ota output stage of at least 0.4 mA per side.
+     - stress bench at 3.6 V and both temperature ends, RST_N low through the ramp, every npn's Vce, first
+       sample after release printed.
+   * - R5
+     - A crosstalk step of the whole output span puts a deselected base at 3.05 V and 1.15 V of reverse Vbe
+       on the other device.
+     - serious
+     - The step is the mux input's full scale, -0.5 V to +0.5 V differential, through the track-and-hold's
+       output impedance.
+     - crosstalk bench, which also prints the worst reverse Vbe and forward Vbc of the off devices.
+   * - R6
+     - A 1 kohm rppd R_E 2 um wide matches to 0.38% sigma, 2.7 mV sigma at the output per pair.
+     - serious
+     - R_E at least 4 um wide, mux current stated.
+     - offset bench.
+   * - R7
+     - CI counted about 2,900 whole-channel periods, 24 minutes of perfect packing before builds.
+     - serious
+     - Trim search only in function, linearity, residue and model, offset from the operating point with 6
+       periods, stress runs of 1 us, faults aimed at short benches.
+     - CPU seconds per period and CI wall time in the README, from a recorded run.

@@ -1,0 +1,71 @@
+* integrator: gated integrator with offset-storing reset
+
+* switches and capacitors around the ota, kept apart so the stability bench can open the loop
+.subckt integrator_network AVDD VSS GP GN VGP VGN OUTP OUTN VREF STEER STEER_N RST RST_N
++ T0 T0_N T1 T1_N T2 T2_N
+
+* steering from the gm, 165 ohm keeps the gm cascode drop small at peak current
+Xsteer_p1 GP VGP STEER STEER_N AVDD VSS tgate
+Xsteer_p2 GP VGP STEER STEER_N AVDD VSS tgate
+Xsteer_n1 GN VGN STEER STEER_N AVDD VSS tgate
+Xsteer_n2 GN VGN STEER STEER_N AVDD VSS tgate
+
+* feedback capacitor, 0.80 of nominal fixed, top plate on the virtual ground
+XCf_p VGP FP cap_cmim w=46.2u l=46.2u m=1
+XCf_n VGN FN cap_cmim w=46.2u l=46.2u m=1
+
+* trim bank, 0.065, 0.13 and 0.26 of the 4 pF nominal
+XCt0_p VGP TP0 cap_cmim w=13.2u l=13.2u m=1
+XCt1_p VGP TP1 cap_cmim w=18.6u l=18.6u m=1
+XCt2_p VGP TP2 cap_cmim w=26.3u l=26.3u m=1
+XCt0_n VGN TN0 cap_cmim w=13.2u l=13.2u m=1
+XCt1_n VGN TN1 cap_cmim w=18.6u l=18.6u m=1
+XCt2_n VGN TN2 cap_cmim w=26.3u l=26.3u m=1
+Xtrim_p0 TP0 FP T0 T0_N AVDD VSS tgate
+Xtrim_p1 TP1 FP T1 T1_N AVDD VSS tgate
+Xtrim_p2 TP2 FP T2 T2_N AVDD VSS tgate
+Xtrim_n0 TN0 FN T0 T0_N AVDD VSS tgate
+Xtrim_n1 TN1 FN T1 T1_N AVDD VSS tgate
+Xtrim_n2 TN2 FN T2 T2_N AVDD VSS tgate
+
+* A deselected trim capacitor is shorted onto its own top plate. Its inner node then has a DC path,
+* and the capacitor neither loads the virtual ground nor draws charge from VREF.
+Xpark_p0 TP0 VGP T0_N T0 AVDD VSS tgate
+Xpark_p1 TP1 VGP T1_N T1 AVDD VSS tgate
+Xpark_p2 TP2 VGP T2_N T2 AVDD VSS tgate
+Xpark_n0 TN0 VGN T0_N T0 AVDD VSS tgate
+Xpark_n1 TN1 VGN T1_N T1 AVDD VSS tgate
+Xpark_n2 TN2 VGN T2_N T2 AVDD VSS tgate
+
+* output plate to the ota output while integrating
+Xint_p1 FP OUTP RST_N RST AVDD VSS tgate
+Xint_p2 FP OUTP RST_N RST AVDD VSS tgate
+Xint_n1 FN OUTN RST_N RST AVDD VSS tgate
+Xint_n2 FN OUTN RST_N RST AVDD VSS tgate
+
+* reset: ota shorted, output plate on VREF, 110 ohm each side of C_F
+Xshort_p1 OUTP VGP RST RST_N AVDD VSS tgate
+Xshort_p2 OUTP VGP RST RST_N AVDD VSS tgate
+Xshort_p3 OUTP VGP RST RST_N AVDD VSS tgate
+Xshort_n1 OUTN VGN RST RST_N AVDD VSS tgate
+Xshort_n2 OUTN VGN RST RST_N AVDD VSS tgate
+Xshort_n3 OUTN VGN RST RST_N AVDD VSS tgate
+Xref_p1 FP VREF RST RST_N AVDD VSS tgate
+Xref_p2 FP VREF RST RST_N AVDD VSS tgate
+Xref_p3 FP VREF RST RST_N AVDD VSS tgate
+Xref_n1 FN VREF RST RST_N AVDD VSS tgate
+Xref_n2 FN VREF RST RST_N AVDD VSS tgate
+Xref_n3 FN VREF RST RST_N AVDD VSS tgate
+
+* wire load
+XCw_vgp VGP VSS cparasitic C=30f
+XCw_vgn VGN VSS cparasitic C=30f
+XCw_fp FP VSS cparasitic C=30f
+XCw_fn FN VSS cparasitic C=30f
+.ends integrator_network
+
+.subckt integrator AVDD VSS GP GN OUTP OUTN VREF IB STEER STEER_N RST RST_N T0 T0_N T1 T1_N T2 T2_N
+Xnetwork AVDD VSS GP GN VGP VGN OUTP OUTN VREF STEER STEER_N RST RST_N T0 T0_N T1 T1_N T2 T2_N
++ integrator_network
+Xota AVDD VSS VGN VGP OUTP OUTN VREF IB OUTP OUTN ota
+.ends integrator

@@ -1,0 +1,112 @@
+# Tests of the measurement procedures, with signals of known answer
+package require tcltest
+namespace import tcltest::*
+# scratch files go to a folder of their own, never into the work tree
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] survey_pulse_tests_[pid]]
+file mkdir $scratch_root
+configure -tmpdir $scratch_root
+source [file join [file dirname [info script]] .. .. benches lib measure.tcl]
+
+# line fit
+test fit-known-line {a line is found exactly} -body {
+    lassign [measure::line_fit {1 2 3 4 5} {-0.75 -0.65 -0.55 -0.45 -0.35}] slope intercept
+    list [format %.6f $slope] [format %.6f $intercept]
+} -result {0.100000 -0.850000}
+
+test fit-catches-factor-two {a doubled slope is not taken for the true one} -body {
+    lassign [measure::line_fit {1 2 3} {0.2 0.4 0.6}] slope
+    expr {abs($slope - 0.1) > 0.05}
+} -result 1
+
+test fit-sign {a falling line has a negative slope} -body {
+    lassign [measure::line_fit {0 1 2} {1 0 -1}] slope
+    format %.3f $slope
+} -result -1.000
+
+test fit-too-few {one point is refused} -body {
+    measure::line_fit {1} {2}
+} -returnCodes error -match glob -result {*two points*}
+
+test fit-unequal {lists of unequal length are refused} -body {
+    measure::line_fit {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*against*}
+
+test fit-same-x {equal x values are refused} -body {
+    measure::line_fit {2 2 2} {1 2 3}
+} -returnCodes error -match glob -result {*same*}
+
+# deviation from a line
+test deviation-bump {a 6 mV bump on a line is found with its sign} -body {
+    set xs {0 1 2 3 4}
+    set ys {0 0.1 0.2 0.306 0.4}
+    lassign [measure::line_fit $xs $ys] slope intercept
+    set deviation [measure::max_deviation $xs $ys $slope $intercept]
+    list [expr {$deviation > 0}] [expr {abs($deviation) > 0.0035 && abs($deviation) < 0.0060}]
+} -result {1 1}
+
+test deviation-dip {a dip gives a negative deviation} -body {
+    set xs {0 1 2 3 4}
+    set ys {0 0.1 0.194 0.3 0.4}
+    lassign [measure::line_fit $xs $ys] slope intercept
+    expr {[measure::max_deviation $xs $ys $slope $intercept] < 0}
+} -result 1
+
+# worst of several
+test worst-either-order {the largest magnitude wins in both orders} -body {
+    list [measure::worst_magnitude {1.5 -4.0 2.0}] [measure::worst_magnitude {2.0 -4.0 1.5}] \
+         [measure::worst_magnitude {-4.0 3.9}] [measure::worst_magnitude {3.9 -4.0}]
+} -result {-4.0 -4.0 -4.0 -4.0}
+
+test worst-unequal-both-orders {of two unequal values the larger is picked whichever comes first} -body {
+    list [measure::worst_magnitude {1.2 1.3}] [measure::worst_magnitude {1.3 1.2}]
+} -result {1.3 1.3}
+
+test worst-empty {no values is an error} -body {
+    measure::worst_magnitude {}
+} -returnCodes error -match glob -result {*no values*}
+
+test worst-garbled {a garbled value is an error} -body {
+    measure::worst_magnitude {1.0 abc}
+} -returnCodes error -match glob -result {*not a number*}
+
+# settling
+test settle-known {an exponential settles at the sample it enters the band} -body {
+    set samples {}
+    foreach k {0 1 2 3 4 5 6 7 8 9} {
+        lappend samples [expr {0.1 * exp(-$k / 2.0)}]
+    }
+    # 0.1 exp(-k/2) < 0.004 first at k = 7
+    measure::settle_index $samples 0.0 0.004
+} -result 7
+
+test settle-never {a run that never settles returns the sample count} -body {
+    measure::settle_index {0 1 0 1} 0.5 0.1
+} -result 4
+
+test settle-empty {no samples is an error} -body {
+    measure::settle_index {} 0 1
+} -returnCodes error -match glob -result {*no samples*}
+
+# reading a log
+test read-log {figures are read from name = value lines} -setup {
+    set path [makeFile "s_a_0 = -8.5e-01\nnoise line\nidd_ma = 11.2\n" log1.txt]
+} -body {
+    set figures [measure::read_figures $path]
+    list [dict get $figures s_a_0] [dict get $figures idd_ma]
+} -result {-8.5e-01 11.2}
+
+test read-missing {a missing log is an error} -body {
+    measure::read_figures /nonexistent/run.log
+} -returnCodes error -match glob -result {*no log*}
+
+test read-garbled {a garbled figure is an error} -setup {
+    set path [makeFile "s_a_0 = nan(ind)x\n" log2.txt]
+} -body {
+    measure::read_figures $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test require-absent {an absent figure is an error} -body {
+    measure::require [dict create a 1] {a b}
+} -returnCodes error -match glob -result {*b is missing*}
+
+cleanupTests

@@ -1,0 +1,79 @@
+# Tests of the photomultiplier case writer: charge per period of known pulses
+package require tcltest
+namespace import tcltest::*
+# scratch files go to a folder of their own, never into the work tree
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] survey_pulse_tests_[pid]]
+file mkdir $scratch_root
+configure -tmpdir $scratch_root
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set writer [file join $root tests cases pmt_pulse.tcl]
+set scratch [file join [temporaryDirectory] pmt_cases]
+file mkdir $scratch
+
+# charge of the PWL between two times, by trapezoids
+proc charge_between {path from to} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regexp {pwl\((.*)\)} [string map {\n+ " "} $text] -> body
+    set points [string map {\n " "} $body]
+    set total 0.0
+    set previous {}
+    foreach {t i} $points {
+        if {$previous ne {}} {
+            lassign $previous t1 i1
+            set a [expr {max($t1, $from)}]
+            set b [expr {min($t, $to)}]
+            if {$b > $a} {
+                set slope [expr {($i - $i1) / ($t - $t1)}]
+                set ia [expr {$i1 + $slope * ($a - $t1)}]
+                set ib [expr {$i1 + $slope * ($b - $t1)}]
+                set total [expr {$total + ($ia + $ib) / 2 * ($b - $a)}]
+            }
+        }
+        set previous [list $t $i]
+    }
+    return $total
+}
+
+proc write_case {name text} {
+    global scratch writer
+    set path [file join $scratch $name.case]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    exec tclsh $writer $path
+    return [file join $scratch $name.pwl.sp]
+}
+
+test pmt-own-period {a 17 pC pulse puts 17 pC in its own period and 3 pC in the next} -body {
+    set path [write_case full "t0 30\nstop 140\npulse 0 17"]
+    set own [charge_between $path 30e-9 55e-9]
+    set next [charge_between $path 55e-9 80e-9]
+    list [expr {abs($own / 17e-12 - 1) < 0.003}] [expr {abs($next / ($own / 0.85 * 0.15) - 1) < 0.02}]
+} -result {1 1}
+
+test pmt-half-charge {half the charge gives half the current, not twice} -body {
+    set full [charge_between [write_case one "t0 30\nstop 80\npulse 0 8.5"] 30e-9 55e-9]
+    expr {abs($full / 8.5e-12 - 1) < 0.003}
+} -result 1
+
+test pmt-sign {the pulse current is positive into plus} -body {
+    set path [write_case sign "t0 30\nstop 80\npulse 0 8.5"]
+    expr {[charge_between $path 30e-9 80e-9] > 0}
+} -result 1
+
+test pmt-confined {a confined pulse leaves nothing in the next period} -body {
+    set path [write_case cut "t0 30\nstop 140\npulse 0 17 confined"]
+    list [expr {abs([charge_between $path 30e-9 55e-9] / 17e-12 - 1) < 0.003}] [expr {[charge_between $path 55.3e-9 140e-9] == 0}]
+} -result {1 1}
+
+test pmt-garbled {a garbled line is refused} -body {
+    write_case bad "t0 30\nstop 80\npulse 0 lots"
+} -returnCodes error -match glob -result {*cannot read*}
+
+test pmt-missing {a missing case is refused} -body {
+    exec tclsh $writer [file join $scratch absent.case]
+} -returnCodes error -match glob -result {*usage*}
+
+cleanupTests

@@ -45,8 +45,8 @@ CBN BN 0 0.2p
 
 * mux and buffers into the ADC driver
 XMUX AVDD 0 AP AN BP BN SEL_A SEL_B MP MN VREF IBM mux
-XBUFP AVDD 0 MP OUTP IBP buffer
-XBUFN AVDD 0 MN OUTN IBN buffer
+XBUFP AVDD 0 MP OUTP IBP OUTP buffer
+XBUFN AVDD 0 MN OUTN IBN OUTN buffer
 CLP OUTP 0 5p
 CLN OUTN 0 5p
 

@@ -7,14 +7,16 @@ xpmt inp inn pmt_demo
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(half)
 tran 0.2n 530n
+let vod = v(outp) - v(outn)
 
 * held sample of each period, read 22.5 ns into the next one
 let k = 0
 while k < 15
   let tread = 130e-9 + (k + 1) * 25e-9 + 22.5e-9
-  meas tran sample_$&k find v(outp,outn) at=$&tread
+  meas tran sample_$&k find vod at=$&tread
   let k = k + 1
 end
-wrdata demo.dat v(outp,outn) v(inp,inn) v(half)
+let vid = v(inp) - v(inn)
+wrdata demo.dat vod vid v(half)
 .endc
 .end

@@ -24,8 +24,8 @@ EBP BP 0 VOL='V(VREF) * 1.69 / 1.9'
 EBN BN 0 VOL='V(VREF) * 2.11 / 1.9'
 
 XMUX AVDD 0 AP AN BP BN SEL_A SEL_B MP MN VREF IBM mux
-XBUFP AVDD 0 MP OUTP IBP buffer
-XBUFN AVDD 0 MN OUTN IBN buffer
+XBUFP AVDD 0 MP OUTP IBP OUTP buffer
+XBUFN AVDD 0 MN OUTN IBN OUTN buffer
 CLP OUTP 0 5p
 CLN OUTN 0 5p
 

@@ -22,7 +22,7 @@ hgp sense_p 0 vgp 1
 hgn sense_n 0 vgn 1
 
 * mux and buffers with their inputs held by the track-and-hold's output resistance
-vha ha_cm 0 1.9
+vha ha_cm 0 dc 1.9 ac 1
 rhap hap ha_cm 50
 rhan han ha_cm 50
 rhbp hbp ha_cm 50
@@ -30,8 +30,8 @@ rhbn hbn ha_cm 50
 vsela sela 0 {vdd}
 vselb selb 0 0
 xmux avdd 0 hap han hbp hbn sela selb muxp muxn vref ib_mux mux
-xbufp avdd 0 muxp outp ib_bufp buffer
-xbufn avdd 0 muxn outn ib_bufn buffer
+xbufp avdd 0 muxp outp ib_bufp outp buffer
+xbufn avdd 0 muxn outn ib_bufn outn buffer
 cloadp outp 0 5p
 cloadn outn 0 5p
 
@@ -41,13 +41,13 @@ op
 
 * gm: differential current density at 1 MHz, white over the 20 MHz that one window passes
 noise v(sense_p,sense_n) vin lin 1 1e6 1e6
-let gm_density_a2hz = onoise_spectrum[0]^2
+setplot noise1
+let gm_density_a2hz = onoise_spectrum * onoise_spectrum
 print gm_density_a2hz
-destroy all
 
 * mux and buffers: output noise over their whole band
-noise v(outp,outn) vsela dec 20 1e3 3e9
-let chain_vrms = onoise_total[0]
+noise v(outp,outn) vha dec 20 1e3 3e9
+let chain_vrms = onoise_total
 print chain_vrms
 .endc
 .end

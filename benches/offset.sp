@@ -9,7 +9,8 @@ save v(outp) v(outn)
 
 * half A's period 2 and half B's period 3, at trim code 3
 tran 1n 255n
-meas tran ped_a find v(outp,outn) at=227.5n
-meas tran ped_b find v(outp,outn) at=252.5n
+let vod = v(outp) - v(outn)
+meas tran ped_a find vod at=227.5n
+meas tran ped_b find vod at=252.5n
 .endc
 .end

@@ -41,7 +41,7 @@ Rgn gn vref 10meg
 * integrator opened at the ota outputs (Tian injection)
 * The ota's CMFB sense pins sit on the far side of the break, so the common-mode run opens the CMFB
 * loop and the outer common-mode path through the network together.
-Xnetwork avdd 0 gp gn vgp vgn olp oln vref steer steer_n rst rst_n t0 t0_n t1 t1_n t2 t2_n
+Xnetwork avdd 0 gp gn vgp vgn olp oln vref steer steer_n rst rst_n t0 t0_n t1 t1_n t2 t2_n fp fn
 + integrator_network
 Xota avdd 0 vgn vgp oap oan vref ib_int olp oln ota
 * inject_v or inject_i selects the run, side_n is -1 for differential and +1 for common mode
@@ -55,6 +55,8 @@ Izn 0 oln dc 0 ac {inject_i*side_n}
 * the previous phase and carry the ota's base current, which drops 0.4 V across 1 G. They act below 1 MHz.
 Rbleed_p vgp olp 100k
 Rbleed_n vgn oln 100k
+Rbleed_fp fp olp 100k
+Rbleed_fn fn oln 100k
 Rbleed_thp botp thp 100k
 Rbleed_thn botn thn 100k
 
@@ -66,7 +68,7 @@ Cmn thn 0 0.2p
 Ibp thp 0 3u
 Ibn thn 0 3u
 
-.nodeset v(olp)=1.9 v(oln)=1.9 v(oap)=1.9 v(oan)=1.9 v(vgp)=1.9 v(vgn)=1.9
+.nodeset v(olp)=1.9 v(oln)=1.9 v(oap)=1.9 v(oan)=1.9 v(vgp)=1.9 v(vgn)=1.9 v(fp)=1.9 v(fn)=1.9
 .nodeset v(thp)=1.9 v(thn)=1.9 v(botp)=1.9 v(botn)=1.9 v(gp)=1.9 v(gn)=1.9
 
 .control

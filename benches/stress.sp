@@ -18,6 +18,7 @@ save v(outp) v(outn)
 + v(xdut.xmux.xcore.eap) v(xdut.xmux.xcore.ean) v(xdut.xmux.xcore.ebp) v(xdut.xmux.xcore.ebn)
 + v(xdut.xmux.xcore.xa) v(xdut.xmux.xcore.xb)
 tran 1n 1355n
+let vod = v(outp) - v(outn)
 
 * collector-emitter voltage of every npn13G2 group over the whole run
 meas tran vce_gm_p max v(xdut.xgm.cp,xdut.xgm.ep)
@@ -43,7 +44,7 @@ meas tran vce_dummy_bn max v(xdut.xmux.fn,xdut.xmux.xcore.xb)
 let k = 0
 while k < 11
   let tread = 330e-9 + (k + 1) * 25e-9 + 22.5e-9
-  meas tran idle_$&k find v(outp,outn) at=$&tread
+  meas tran idle_$&k find vod at=$&tread
   let k = k + 1
 end
 
@@ -51,7 +52,7 @@ end
 let k = 32
 while k < 40
   let tread = 330e-9 + (k + 1) * 25e-9 + 22.5e-9
-  meas tran late_$&k find v(outp,outn) at=$&tread
+  meas tran late_$&k find vod at=$&tread
   let k = k + 1
 end
 .endc

@@ -55,7 +55,7 @@ C {lab_pin.sym} 180 100 0 0 {name=l22 lab=VCAS}
 C {lab_pin.sym} 220 130 0 1 {name=l23 lab=CN}
 C {lab_pin.sym} 220 100 0 1 {name=l24 lab=VSS}
 
-T {return sources: 0.4 mA fixed plus 0.1 mA under the common-mode loop, each with 0.5 V of degeneration} 0 -160 0 0 0.2 0.2 {}
+T {return sources: a fixed part plus a part under the common-mode loop that can move each side by about +-0.1 mA} 0 -160 0 0 0.2 0.2 {}
 T {The loop can move each side by only +-0.1 mA, so an ota in reset (RST_N low) holds the node and wins.} 0 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RS1 w=4e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l25 lab=AVDD}
@@ -133,8 +133,8 @@ C {lab_pin.sym} 970 310 0 1 {name=l75 lab=AVDD}
 C {lab_pin.sym} 930 340 0 0 {name=l76 lab=NP1}
 C {lab_pin.sym} 970 370 0 1 {name=l77 lab=VCAS}
 C {lab_pin.sym} 970 340 0 1 {name=l78 lab=AVDD}
-T {pedestal source, 3.5 x reference} 1050 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 340 0 0 {name=MB5 l=1u w=14u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pedestal source, 60 uA: -0.85 V at the trimmed gain} 1050 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 340 0 0 {name=MB5 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 310 0 1 {name=l79 lab=AVDD}
 C {lab_pin.sym} 1080 340 0 0 {name=l80 lab=NP1}
 C {lab_pin.sym} 1120 370 0 1 {name=l81 lab=OUTP}
@@ -162,18 +162,18 @@ C {lab_pin.sym} -100 610 0 1 {name=l94 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 580 0 0 {name=CW4 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 0 550 0 1 {name=l95 lab=CN}
 C {lab_pin.sym} 0 610 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=RSF1 w=4e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=RSF1 w=4e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -130 0 1 {name=l97 lab=AVDD}
 C {lab_pin.sym} -200 -70 0 1 {name=l98 lab=SFP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -20 0 0 {name=MPF1 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -20 0 0 {name=MPF1 l=1u w=140u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -50 0 1 {name=l99 lab=SFP}
 C {lab_pin.sym} -220 -20 0 0 {name=l100 lab=NPF}
 C {lab_pin.sym} -180 10 0 1 {name=l101 lab=OUTP}
 C {lab_pin.sym} -180 -20 0 1 {name=l102 lab=AVDD}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RSF2 w=4e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RSF2 w=4e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -130 0 1 {name=l103 lab=AVDD}
 C {lab_pin.sym} 400 -70 0 1 {name=l104 lab=SFN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -20 0 0 {name=MPF2 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -20 0 0 {name=MPF2 l=1u w=140u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -50 0 1 {name=l105 lab=SFN}
 C {lab_pin.sym} 380 -20 0 0 {name=l106 lab=NPF}
 C {lab_pin.sym} 420 10 0 1 {name=l107 lab=OUTN}

@@ -65,13 +65,13 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l25 lab=F1}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=PCAS}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 lab=X1}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=F1}
-T {cascode 100 uA, narrow so the fold-node pole stays near 1 GHz} 1780 60 0 0 0.2 0.2 {}
+T {cascode 100 uA, narrow to keep the fold-node capacitance low} 1780 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=M8 l=0.45u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l29 lab=F2}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=PCAS}
 C {lab_pin.sym} 2120 30 0 1 {name=l31 lab=X2}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=F2}
-T {cascode 100 uA, narrow so the fold-node pole stays near 1 GHz} 2080 60 0 0 0.2 0.2 {}
+T {cascode 100 uA, narrow to keep the fold-node capacitance low} 2080 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M9 l=1u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l33 lab=X1}
 C {lab_pin.sym} -20 260 0 0 {name=l34 lab=IB}
@@ -111,13 +111,13 @@ C {lab_pin.sym} 1820 230 0 1 {name=l55 lab=AVDD}
 C {lab_pin.sym} 1780 260 0 0 {name=l56 lab=PB}
 C {lab_pin.sym} 1820 290 0 1 {name=l57 lab=OUTP}
 C {lab_pin.sym} 1820 260 0 1 {name=l58 lab=AVDD}
-T {output source 0.6 mA, sources the peak integrator current} 1780 320 0 0 0.2 0.2 {}
+T {output source 0.6 mA, the most it can source into C_F} 1780 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 260 0 0 {name=M15 l=1u w=20u ng=2 m=22 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 1 {name=l59 lab=AVDD}
 C {lab_pin.sym} 2080 260 0 0 {name=l60 lab=PB}
 C {lab_pin.sym} 2120 290 0 1 {name=l61 lab=OUTN}
 C {lab_pin.sym} 2120 260 0 1 {name=l62 lab=AVDD}
-T {output source 0.6 mA, sources the peak integrator current} 2080 320 0 0 0.2 0.2 {}
+T {output source 0.6 mA, the most it can source into C_F} 2080 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M16 l=0.45u w=100u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l63 lab=OUTP}
 C {lab_pin.sym} -20 520 0 0 {name=l64 lab=X1}
@@ -168,13 +168,13 @@ C {lab_pin.sym} 580 780 0 0 {name=l88 lab=IB}
 C {lab_pin.sym} 620 810 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 620 780 0 1 {name=l90 lab=VSS}
 T {CMFB tail 100 uA, keeps the PC pole well above the CM crossover} 580 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 780 0 0 {name=M19 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 780 0 0 {name=M19 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 750 0 1 {name=l91 lab=PC}
 C {lab_pin.sym} 880 780 0 0 {name=l92 lab=CMS}
 C {lab_pin.sym} 920 810 0 1 {name=l93 lab=ETAIL}
 C {lab_pin.sym} 920 780 0 1 {name=l94 lab=VSS}
-T {CMFB pair} 880 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=M20 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {CMFB pair, 2 um long to keep the CM crossover low. A narrower pair starves its tail and moves the output CM.} 880 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=M20 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 1 {name=l95 lab=PD}
 C {lab_pin.sym} 1180 780 0 0 {name=l96 lab=VCM}
 C {lab_pin.sym} 1220 810 0 1 {name=l97 lab=ETAIL}

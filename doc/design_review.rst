@@ -64,3 +64,46 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
      - Trim search only in function, linearity, residue and model, offset from the operating point with 6
        periods, stress runs of 1 us, faults aimed at short benches.
      - CPU seconds per period and CI wall time in the README, from a recorded run.
+   * - S1
+     - The 150 mV pedestal margin is spent twice. The gm offset alone can take 139 mV at 3 sigma, the pedestal
+       current is fixed while the trim moves C_F, and the pmos return sources add their own mismatch, so an idle
+       sample can fall below -1 V while every row passes.
+     - serious
+     - Not fixed yet: a pedestal trim common to both halves is still to be designed. The project's own row
+       pedestal_range now holds the lower pedestal above -1 V in every mismatch sample.
+     - offset bench at tt and slow_cold, 30 samples, figure ped_margin_mv.
+   * - S2
+     - With DVDD absent or CLK stopped in hold, the phase driver cannot force the reset state, an ota's bases are
+       held only by capacitors and its npn Vce can reach about 2 V.
+     - serious
+     - Not built yet: the phase driver must force the reset state from AVDD while DVDD is absent, and RST_N must be
+       low whenever CLK is stopped. Listed as open.
+     - an AVDD-first ramp in the stress bench, not built yet.
+   * - S3
+     - The start-up row could not fail: its run ended 0.8 us after the supply, and its settled value came from the
+       same short run.
+     - serious
+     - The stress bench runs 1.35 us, takes the settled pedestals from idle periods 32 to 39, long after the last
+       pulse, fails when those still drift by more than a quarter of the band, and fails when the early idle
+       samples never enter the band.
+     - stress bench, figure startup_us, and the tests of its post script.
+   * - S4
+     - The interleaved INL is judged on two identical halves, since the model's parameters come from runs without
+       mismatch.
+     - serious
+     - Not built yet: the model must take the 3 sigma half-to-half gain difference from a fixed-seed mismatch run
+       of the integrator and mux. Listed as open with the model.
+     - model bench, not built yet.
+   * - S5
+     - The mux Vce budget leaves out the emitter swing, so at -40 C a 2 x Qfs overload gives about 1.6 V.
+     - serious
+     - The mux fold nodes sit near 2.02 V. The mux headroom sweep gives 1.41 V at a 0.7 V overload at slow_cold;
+       the supply ramp still shows 1.63 to 1.70 V in the mux bench and is open.
+     - make mux-headroom; stress bench, figure vce_max_v.
+   * - S6
+     - The gm's residual is cubic in the charge from the pedestal up, so in output terms it has an even part, which
+       an odd-symmetric mux correction cannot cancel.
+     - serious
+     - Not fixed yet: the compensation of the two branches needs separate settings so that their difference
+       supplies the even part. Listed as open.
+     - linearity rows; a sweep of the two settings, not built yet.

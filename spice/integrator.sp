@@ -2,7 +2,7 @@
 
 * switches and capacitors around the ota, kept apart so the stability bench can open the loop
 .subckt integrator_network AVDD VSS GP GN VGP VGN OUTP OUTN VREF STEER STEER_N RST RST_N
-+ T0 T0_N T1 T1_N T2 T2_N
++ T0 T0_N T1 T1_N T2 T2_N FP FN
 
 * steering from the gm, 165 ohm keeps the gm cascode drop small at peak current
 Xsteer_p1 GP VGP STEER STEER_N AVDD VSS tgate
@@ -43,19 +43,18 @@ Xint_p2 FP OUTP RST_N RST AVDD VSS tgate
 Xint_n1 FN OUTN RST_N RST AVDD VSS tgate
 Xint_n2 FN OUTN RST_N RST AVDD VSS tgate
 
-* reset: ota shorted, output plate on VREF, 110 ohm each side of C_F
+* reset: ota shorted, output plates of C_F shorted together
 Xshort_p1 OUTP VGP RST RST_N AVDD VSS tgate
 Xshort_p2 OUTP VGP RST RST_N AVDD VSS tgate
 Xshort_p3 OUTP VGP RST RST_N AVDD VSS tgate
 Xshort_n1 OUTN VGN RST RST_N AVDD VSS tgate
 Xshort_n2 OUTN VGN RST RST_N AVDD VSS tgate
 Xshort_n3 OUTN VGN RST RST_N AVDD VSS tgate
-Xref_p1 FP VREF RST RST_N AVDD VSS tgate
-Xref_p2 FP VREF RST RST_N AVDD VSS tgate
-Xref_p3 FP VREF RST RST_N AVDD VSS tgate
-Xref_n1 FN VREF RST RST_N AVDD VSS tgate
-Xref_n2 FN VREF RST RST_N AVDD VSS tgate
-Xref_n3 FN VREF RST RST_N AVDD VSS tgate
+* The plates meet each other rather than VREF. Each reset would otherwise dump C_F times the gap between
+* the output common mode and VREF into VREF, about 17 uA from each integrator, which ran VREF away.
+* The offset is still stored differentially, and the plates' common charge is set again every cycle.
+* One tgate, 165 ohm for each side: the resistance in series with C_F keeps the reset loop's phase margin.
+Xref FP FN RST RST_N AVDD VSS tgate
 
 * wire load
 XCw_vgp VGP VSS cparasitic C=30f
@@ -65,7 +64,7 @@ XCw_fn FN VSS cparasitic C=30f
 .ends integrator_network
 
 .subckt integrator AVDD VSS GP GN OUTP OUTN VREF IB STEER STEER_N RST RST_N T0 T0_N T1 T1_N T2 T2_N
-Xnetwork AVDD VSS GP GN VGP VGN OUTP OUTN VREF STEER STEER_N RST RST_N T0 T0_N T1 T1_N T2 T2_N
+Xnetwork AVDD VSS GP GN VGP VGN OUTP OUTN VREF STEER STEER_N RST RST_N T0 T0_N T1 T1_N T2 T2_N FP FN
 + integrator_network
 Xota AVDD VSS VGN VGP OUTP OUTN VREF IB OUTP OUTN ota
 .ends integrator

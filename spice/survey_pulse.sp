@@ -16,8 +16,8 @@ xthb AVDD VSS IBP IBN HBP HBN VREF IB_THB AZB AZB_N TRKB TRKB_N FLIPB FLIPB_N tr
 
 * output
 xmux AVDD VSS HAP HAN HBP HBN SELA SELB MUXP MUXN VREF IB_MUX mux
-xbufp AVDD VSS MUXP OUTP IB_BUFP buffer
-xbufn AVDD VSS MUXN OUTN IB_BUFN buffer
+xbufp AVDD VSS MUXP OUTP IB_BUFP OUTP buffer
+xbufn AVDD VSS MUXN OUTN IB_BUFN OUTN buffer
 
 * phases and trim
 xlogic DVDD VSS CLK RST_N STEER_A RST_A HOLD_A STEER_B RST_B HOLD_B HALF sequencer_logic

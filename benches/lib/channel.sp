@@ -9,7 +9,11 @@
 .include "$ROOT/spice/mux.sp"
 .include "$ROOT/spice/logic.sp"
 
-.param dvdd=1.2 trim=3 tclk=5n trelease=102n ramp_from=0 tramp=20n
+* KLU solves the whole channel about 20% faster than the sparse solver; noise decks must not use it
+.option klu
+
+.param dvdd=1.2 tclk=5n trelease=102n ramp_from=0 tramp=20n
+.param trim=3
 .param trim0={trim - 2*floor(trim/2)}
 .param trim1={floor(trim/2) - 2*floor(trim/4)}
 .param trim2={floor(trim/4)}

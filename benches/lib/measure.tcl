@@ -1,7 +1,7 @@
 # Figures derived from the samples that a deck prints
 
 namespace eval measure {
-    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require
+    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require trim_code
 }
 
 # "name = value" lines of an ngspice log, as a dict
@@ -112,4 +112,16 @@ proc measure::settle_index {samples final band} {
         set index $k
     }
     return $index
+}
+
+# trim code that brings a gain measured at code 3 nearest to nominal; C_F is 0.80 + 0.065 code of nominal
+proc measure::trim_code {gain_code3 nominal} {
+    foreach value [list $gain_code3 $nominal] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "trim_code: $value is not a positive gain"
+        }
+    }
+    set wanted [expr {(0.80 + 0.065 * 3) * $gain_code3 / $nominal}]
+    set code [expr {int(floor(($wanted - 0.80) / 0.065 + 0.5))}]
+    return [expr {max(0, min(7, $code))}]
 }

@@ -109,4 +109,25 @@ test require-absent {an absent figure is an error} -body {
     measure::require [dict create a 1] {a b}
 } -returnCodes error -match glob -result {*b is missing*}
 
+# trim code
+test trim-nominal {a nominal gain keeps code 3} -body {
+    measure::trim_code 0.1 0.1
+} -result 3
+
+test trim-high-gain {12% too much gain needs a larger C_F, code 5} -body {
+    measure::trim_code 0.112 0.1
+} -result 5
+
+test trim-low-gain {15% too little gain needs a smaller C_F} -body {
+    measure::trim_code 0.087 0.1
+} -result 1
+
+test trim-clamped {a gain far off is clamped to the bank} -body {
+    list [measure::trim_code 0.2 0.1] [measure::trim_code 0.05 0.1]
+} -result {7 0}
+
+test trim-garbled {a negative or garbled gain is refused} -body {
+    measure::trim_code -0.1 0.1
+} -returnCodes error -match glob -result {*not a positive gain*}
+
 cleanupTests

@@ -17,6 +17,5 @@ so the loop can move a side by only 0.1 mA. In reset the ota wins and the gm col
 The gm transconductance is 3.95 mS at tt (1/253 ohm).
 
 ## Run
-build/work/lead/gm_dc.sp (gm alone, DC sweep of the input at tt) and the whole-channel transients in
-build/work/lead (not committed). The whole-channel operating point still does not converge; see
+A scratch DC sweep of the gm alone at tt, and scratch whole-channel transients (not committed). The whole-channel operating point still does not converge; see
 whole-channel-operating-point.md.

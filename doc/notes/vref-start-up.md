@@ -15,4 +15,4 @@ VREF is now 200 uA into 9.5 kohm with 2 pF, a time constant of about 19 ns. It r
 slow_cold and 1.76 V at fast_hot (bias cell alone, operating point).
 
 ## Run
-build/work/lead/optest, transient of the whole channel from a 50 ns supply ramp (not committed).
+A scratch transient of the whole channel from a 50 ns supply ramp at tt (not committed).

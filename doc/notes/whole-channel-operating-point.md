@@ -18,4 +18,4 @@ simulation a run. The stress bench ramps over 200 ns instead and takes its settl
 long after its last pulse.
 
 ## Run
-build/work/lead/spC, spE and spG (operating points, not committed), build/work/lead/spD (ramped transient).
+Scratch operating-point runs of the whole channel at tt, and a ramped transient of 450 ns (not committed).

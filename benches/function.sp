@@ -7,13 +7,13 @@ xpmt inp inn pmt_function
 set num_threads=1
 save v(outp) v(outn) i(vavdd)
 
-tran 1n 435n
+tran 1n 485n
 let vod = v(outp) - v(outn)
-meas tran s_a_pulse find vod at=177.5n
-meas tran s_a_ped find vod at=227.5n
-meas tran s_b_pulse find vod at=252.5n
-meas tran s_b_ped find vod at=302.5n
-meas tran iavdd avg i(vavdd) from=305n to=430n
+meas tran s_a_pulse find vod at=227.5n
+meas tran s_a_ped find vod at=277.5n
+meas tran s_b_pulse find vod at=302.5n
+meas tran s_b_ped find vod at=352.5n
+meas tran iavdd avg i(vavdd) from=355n to=480n
 let idd_ma = -1000 * iavdd
 let q_mid_pc = 8.5
 print idd_ma q_mid_pc

@@ -7,13 +7,13 @@ xpmt inp inn pmt_residue
 set num_threads=1
 save v(outp) v(outn)
 
-* samples of periods 2 and 4 (half A) and 7 and 9 (half B)
-tran 1n 405n
+* samples of periods 4 and 6 (half A) and 9 and 11 (half B)
+tran 1n 455n
 let vod = v(outp) - v(outn)
-meas tran s_a_next find vod at=227.5n
-meas tran s_a_ped find vod at=277.5n
-meas tran s_b_next find vod at=352.5n
-meas tran s_b_ped find vod at=402.5n
+meas tran s_a_next find vod at=277.5n
+meas tran s_a_ped find vod at=327.5n
+meas tran s_b_next find vod at=402.5n
+meas tran s_b_ped find vod at=452.5n
 let residue_a_pct = 100 * abs(s_a_next - s_a_ped) / 2
 let residue_b_pct = 100 * abs(s_b_next - s_b_ped) / 2
 print residue_a_pct residue_b_pct

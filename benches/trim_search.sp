@@ -6,10 +6,10 @@ xpmt inp inn pmt_trim_search
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 1n 228n
+tran 1n 280n
 let vod = v(outp) - v(outn)
-meas tran s3_pulse find vod at=177.5n
-meas tran s3_ped find vod at=227.5n
+meas tran s3_pulse find vod at=227.5n
+meas tran s3_ped find vod at=277.5n
 let gain_code3_vpc = (s3_pulse - s3_ped) / 8.5
 print gain_code3_vpc
 .endc

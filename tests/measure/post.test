@@ -53,18 +53,18 @@ test linearity-gains {each half's slope is found, not swapped} -body {
 } -result {0.1000 0.0950 1}
 
 test linearity-bump {a 12 mV bump on one half A point shows as a deviation of that half only} -body {
-    set found [run_post linearity.tcl [linearity_log 0.1 0.1 0 0.012]]
+    set found [run_post linearity.tcl [linearity_log 0.1 0.1 2 0.012]]
     set dev_a [dict get $found line_dev_a_pct]
     # a lone bump of 12 mV among 18 points leaves between 9 and 12 mV, 0.45 to 0.6% of 2 V
     list [expr {$dev_a > 0.45 && $dev_a < 0.6}] [expr {[dict get $found line_dev_b_pct] < 1e-6}]
 } -result {1 1}
 
 test linearity-missing {a missing sample fails} -body {
-    run_post linearity.tcl [regsub {sample_6 = \S+\n} [linearity_log 0.1 0.1 -1 0] ""]
-} -returnCodes error -match glob -result {*sample_6 is missing*}
+    run_post linearity.tcl [regsub {sample_8 = \S+\n} [linearity_log 0.1 0.1 -1 0] ""]
+} -returnCodes error -match glob -result {*sample_8 is missing*}
 
 test linearity-garbled {a garbled sample fails} -body {
-    run_post linearity.tcl [regsub {sample_6 = \S+} [linearity_log 0.1 0.1 -1 0] "sample_6 = 1.2e"]
+    run_post linearity.tcl [regsub {sample_8 = \S+} [linearity_log 0.1 0.1 -1 0] "sample_8 = 1.2e"]
 } -returnCodes error -match glob -result {*not a number*}
 
 proc function_log {a_pulse b_pulse} {

@@ -41,6 +41,8 @@ cases:
 test: all
 	tclsh tests/run.tcl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 # the whole channel at typical on a pulse train; prints the held samples, plots them
 demo: all

@@ -21,24 +21,42 @@ tran 1n 1355n
 let vod = v(outp) - v(outn)
 
 * collector-emitter voltage of every npn13G2 group over the whole run
-meas tran vce_gm_p max v(xdut.xgm.cp,xdut.xgm.ep)
-meas tran vce_gm_n max v(xdut.xgm.cn,xdut.xgm.en)
-meas tran vce_inta_1 max v(xdut.xinta.xota.f1,xdut.xinta.xota.tail)
-meas tran vce_inta_2 max v(xdut.xinta.xota.f2,xdut.xinta.xota.tail)
-meas tran vce_intb_1 max v(xdut.xintb.xota.f1,xdut.xintb.xota.tail)
-meas tran vce_intb_2 max v(xdut.xintb.xota.f2,xdut.xintb.xota.tail)
-meas tran vce_tha_1 max v(xdut.xtha.xota.f1,xdut.xtha.xota.tail)
-meas tran vce_tha_2 max v(xdut.xtha.xota.f2,xdut.xtha.xota.tail)
-meas tran vce_thb_1 max v(xdut.xthb.xota.f1,xdut.xthb.xota.tail)
-meas tran vce_thb_2 max v(xdut.xthb.xota.f2,xdut.xthb.xota.tail)
-meas tran vce_mux_ap max v(xdut.xmux.fn,xdut.xmux.xcore.eap)
-meas tran vce_mux_an max v(xdut.xmux.fp,xdut.xmux.xcore.ean)
-meas tran vce_mux_bp max v(xdut.xmux.fn,xdut.xmux.xcore.ebp)
-meas tran vce_mux_bn max v(xdut.xmux.fp,xdut.xmux.xcore.ebn)
-meas tran vce_dummy_ap max v(xdut.xmux.fp,xdut.xmux.xcore.xa)
-meas tran vce_dummy_an max v(xdut.xmux.fn,xdut.xmux.xcore.xa)
-meas tran vce_dummy_bp max v(xdut.xmux.fp,xdut.xmux.xcore.xb)
-meas tran vce_dummy_bn max v(xdut.xmux.fn,xdut.xmux.xcore.xb)
+let wvce_gm_p = v(xdut.xgm.cp) - v(xdut.xgm.ep)
+meas tran vce_gm_p max wvce_gm_p
+let wvce_gm_n = v(xdut.xgm.cn) - v(xdut.xgm.en)
+meas tran vce_gm_n max wvce_gm_n
+let wvce_inta_1 = v(xdut.xinta.xota.f1) - v(xdut.xinta.xota.tail)
+meas tran vce_inta_1 max wvce_inta_1
+let wvce_inta_2 = v(xdut.xinta.xota.f2) - v(xdut.xinta.xota.tail)
+meas tran vce_inta_2 max wvce_inta_2
+let wvce_intb_1 = v(xdut.xintb.xota.f1) - v(xdut.xintb.xota.tail)
+meas tran vce_intb_1 max wvce_intb_1
+let wvce_intb_2 = v(xdut.xintb.xota.f2) - v(xdut.xintb.xota.tail)
+meas tran vce_intb_2 max wvce_intb_2
+let wvce_tha_1 = v(xdut.xtha.xota.f1) - v(xdut.xtha.xota.tail)
+meas tran vce_tha_1 max wvce_tha_1
+let wvce_tha_2 = v(xdut.xtha.xota.f2) - v(xdut.xtha.xota.tail)
+meas tran vce_tha_2 max wvce_tha_2
+let wvce_thb_1 = v(xdut.xthb.xota.f1) - v(xdut.xthb.xota.tail)
+meas tran vce_thb_1 max wvce_thb_1
+let wvce_thb_2 = v(xdut.xthb.xota.f2) - v(xdut.xthb.xota.tail)
+meas tran vce_thb_2 max wvce_thb_2
+let wvce_mux_ap = v(xdut.xmux.fn) - v(xdut.xmux.xcore.eap)
+meas tran vce_mux_ap max wvce_mux_ap
+let wvce_mux_an = v(xdut.xmux.fp) - v(xdut.xmux.xcore.ean)
+meas tran vce_mux_an max wvce_mux_an
+let wvce_mux_bp = v(xdut.xmux.fn) - v(xdut.xmux.xcore.ebp)
+meas tran vce_mux_bp max wvce_mux_bp
+let wvce_mux_bn = v(xdut.xmux.fp) - v(xdut.xmux.xcore.ebn)
+meas tran vce_mux_bn max wvce_mux_bn
+let wvce_dummy_ap = v(xdut.xmux.fp) - v(xdut.xmux.xcore.xa)
+meas tran vce_dummy_ap max wvce_dummy_ap
+let wvce_dummy_an = v(xdut.xmux.fn) - v(xdut.xmux.xcore.xa)
+meas tran vce_dummy_an max wvce_dummy_an
+let wvce_dummy_bp = v(xdut.xmux.fp) - v(xdut.xmux.xcore.xb)
+meas tran vce_dummy_bp max wvce_dummy_bp
+let wvce_dummy_bn = v(xdut.xmux.fn) - v(xdut.xmux.xcore.xb)
+meas tran vce_dummy_bn max wvce_dummy_bn
 
 * idle held samples of periods 0 to 10, read 22.5 ns into the next period
 let k = 0

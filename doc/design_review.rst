@@ -29,8 +29,8 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
      - blocking
      - Mux folded, with its collectors on fold nodes held by pmos cascode gate bias, bases at 1.9 V and the
        output around 1.4 V. The ota uses the same fold-node rule.
-     - make mux-headroom at slow_cold and at 3.0 V ff 105 C (least npn Vce and fold-source headroom), and the
-       linearity rows at slow_cold.
+     - make mux-headroom: largest mux npn Vce over +-0.5 V input 1.154 V at tt, 1.224 V at slow_cold and
+       1.065 V at ff, 3.6 V, 105 C (the 3.0 V ff case was not run); linearity rows at slow_cold.
    * - R3
      - The kit draws 10% area sigma per npn instance whatever its size, so single-device pairs give 42 mV of
        half-to-half offset at 3 sigma and move both pedestals by 0.35 V sigma.
@@ -63,7 +63,8 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
      - serious
      - Trim search only in function, linearity, residue and model, offset from the operating point with 6
        periods, stress runs of 1 us, faults aimed at short benches.
-     - CPU seconds per period and CI wall time in the README, from a recorded run.
+     - CPU seconds per period in the README, from recorded runs. The whole channel needs about 11 s per period
+       at tt with KLU and default tolerances; with reltol 1e-4 it was over 70 s, so the tolerance was relaxed.
    * - S1
      - The 150 mV pedestal margin is spent twice. The gm offset alone can take 139 mV at 3 sigma, the pedestal
        current is fixed while the trim moves C_F, and the pmos return sources add their own mismatch, so an idle

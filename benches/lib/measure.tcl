@@ -14,7 +14,8 @@ proc measure::read_figures {path} {
     close $channel
     set found [dict create]
     foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        # a measure may add where it found its value (at=, from= to=)
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+(?:at|from|to)\s*=.*)?\s*$} $line -> name value]} {
             continue
         }
         if {![string is double -strict $value]} {

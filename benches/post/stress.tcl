@@ -23,6 +23,7 @@ set supply_95 190e-9
 set band [expr {0.002 * 2.0}]
 # The settled pedestal of each half is the mean of its late idle samples. A slow start-up tail would still
 # move them, so they must agree within a quarter of the band.
+set unsettled {}
 foreach half {a b} first {32 33} {
     set late {}
     for {set k $first} {$k < 40} {incr k 2} {
@@ -30,8 +31,7 @@ foreach half {a b} first {32 33} {
     }
     set drift [expr {[lindex $late end] - [lindex $late 0]}]
     if {abs($drift) > $band / 4} {
-        puts stderr "half $half still moves [format %.2f [expr {1000 * $drift}]] mV over its late idle samples"
-        exit 1
+        lappend unsettled "half $half still moves [format %.2f [expr {1000 * $drift}]] mV over its late idle samples"
     }
     set settled_$half [expr {[tcl::mathop::+ {*}$late] / [llength $late]}]
 }
@@ -49,8 +49,15 @@ foreach sample $samples final $finals {
 }
 set index [measure::settle_index $errors 0.0 $band]
 if {$index >= [llength $samples]} {
-    puts stderr "the idle held samples are still [format %.1f [expr {1000 * abs([lindex $errors end])}]] mV from their settled value at the end of the idle run"
-    exit 1
+    lappend unsettled "the idle held samples are still [format %.1f [expr {1000 * abs([lindex $errors end])}]] mV from their settled value at the end of the idle run"
+}
+
+# Without a settled pedestal the start-up is longer than the run, which is printed as its lower bound.
+if {[llength $unsettled]} {
+    set run_end [expr {$t0 + 40 * $period + 22.5e-9}]
+    puts stderr "start-up not reached within the run: [join $unsettled {; }]"
+    puts [format "startup_us = %.4g" [expr {1e6 * ($run_end - $supply_95)}]]
+    exit 0
 }
 set settled_at [expr {$t0 + ($index + 1) * $period + 22.5e-9}]
 puts [format "startup_us = %.4g" [expr {1e6 * ($settled_at - $supply_95)}]]

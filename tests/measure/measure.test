@@ -95,6 +95,13 @@ test read-log {figures are read from name = value lines} -setup {
     list [dict get $figures s_a_0] [dict get $figures idd_ma]
 } -result {-8.5e-01 11.2}
 
+test read-measure-suffix {a measure's at= and from= to= tails are read past} -setup {
+    set path [makeFile "vce_gm_p            =  1.234000e+00 at=  3.400000e-07\niavdd = -1.3e-02 from=  1.0e-07 to=  2.0e-07\n" log3.txt]
+} -body {
+    set figures [measure::read_figures $path]
+    list [dict get $figures vce_gm_p] [dict get $figures iavdd]
+} -result {1.234000e+00 -1.3e-02}
+
 test read-missing {a missing log is an error} -body {
     measure::read_figures /nonexistent/run.log
 } -returnCodes error -match glob -result {*no log*}

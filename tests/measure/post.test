@@ -147,13 +147,13 @@ test stress-startup-known {samples that settle from period 4 on give 0.5 us from
     dict get [run_post stress.tcl [stress_log [lrepeat 18 1.0] 4]] startup_us
 } -result 0.2875
 
-test stress-never-settled {idle samples that never settle fail the bench} -body {
-    run_post stress.tcl [stress_log [lrepeat 18 1.0] 11]
-} -returnCodes error -match glob -result {*still 50.0 mV*}
+test stress-never-settled {idle samples that never settle give the run length, 1.1625 us, which fails the 1 us row} -body {
+    dict get [run_post stress.tcl [stress_log [lrepeat 18 1.0] 11]] startup_us
+} -result 1.162
 
-test stress-drifting-reference {late samples that still drift fail the bench} -body {
-    run_post stress.tcl [regsub {late_38 = \S+} [stress_log [lrepeat 18 1.0] 0] "late_38 = -0.852"]
-} -returnCodes error -match glob -result {*half a still moves -2.00 mV*}
+test stress-drifting-reference {late samples that still drift give the run length, not a settled time} -body {
+    dict get [run_post stress.tcl [regsub {late_38 = \S+} [stress_log [lrepeat 18 1.0] 0] "late_38 = -0.852"]] startup_us
+} -result 1.162
 
 test stress-missing-group {a missing Vce group fails} -body {
     run_post stress.tcl [stress_log [lrepeat 17 1.0] 0]

@@ -23,7 +23,40 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 
 ## Results
 
-RESULTS_TABLE
+The table lists every row of the specification with the figures of the runs that made them: one
+`signoff sim signoff/survey_pulse.toml BENCH --corner CORNER` run per bench and corner on 2026-12-21, schematic
+netlists with estimated wire loads (no layout is drawn yet), commit "Measure after the first held sample". The
+offset rows are 30 fixed-seed mismatch samples. CI reruns all of it with `signoff run`, whose output is the
+record of each landing; rows that miss stand in `signoff/pending` with their reasons.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| function_typical (gain error, worst half) | at most 10 % | 1.20 % | | | met (tt only) |
+| function | at most 10 % | 1.20 % | 2.93 % | 0.42 % | met |
+| supply_current | at most 15 mA | 13.6 mA | | | met (tt only) |
+| gain_a / gain_b | 0.09 to 0.11 V/pC | 0.1005 / 0.1005 | 0.0872 / 0.0864 | 0.0988 / 0.0988 | missed at slow_cold, open |
+| line_dev_a / line_dev_b | at most 0.3 % FS | 0.122 / 0.140 % | 6.87 / 4.62 % | 0.153 / 0.161 % | missed at slow_cold, open |
+| residue_a / residue_b | at most 0.2 % FS | 0.033 / 0.040 % | 0.211 / 0.642 % | 0.331 / 0.342 % | missed at slow_cold and fast_hot, open |
+| crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0007 / 0.0007 % | 0.0007 / 0.0007 % | 0.0010 / 0.0010 % | met |
+| offset_diff (3 sigma, 30 samples) | at most 15 mV | 28.3 mV | 27.1 mV | | missed, open |
+| vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.89 V | 2.02 V | 2.09 V | missed, open |
+| startup | at most 1.0 us | over 1.16 us | over 1.16 us | over 1.16 us | missed, open |
+| stab_integrator_dm / _cm | at least 60 / 45 deg | 69.8 / 55.2 | 77.7 / 61.6 | no operating point | open |
+| stab_track_hold_dm / _cm | at least 60 / 45 deg | 78.8 / 56.9 | 77.9 / 63.3 | no operating point | open |
+| stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
+| noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | 1.11 mV | 1.02 mV | 1.18 mV | missed, gates nothing |
+| pedestal_range (the project's own, 30 samples) | at least 0 mV | 93 mV | 173 mV | | met |
+| inl, inl_stretch, model_agreement | 0.5 / 0.2 / 0.5 % FS | | | | model not built, open |
+| logic_bench, logic_checks, logic_reset | 0 / 200 / 0 | | | | sequencer bench not built, open |
+| flow_route, flow_setup_*, flow_hold_* | 0 / 0 ns | | | | flow script not built, open |
+
+The planted fault `uncrossed_dummy` (one dummy pair of the mux wired uncrossed) moved crosstalk_b from 0.0007% to
+2.09% of FS at tt in a hand run of the crosstalk bench on a patched copy, made before the buffer was redesigned; CI repeats it as a `[[fault]]` at every corner.
+
+Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel
+(doc/notes/whole-channel-operating-point.md). A simulated 25 ns period costs about 11 CPU seconds at tt (228 ns
+in 97 s with KLU, one run alone on the machine) and about SLOWCOLD CPU seconds at slow_cold (SLOWCOLD_SOURCE).
+The whole of `signoff run` took CIWALL on 8 cores (CIWALL_SOURCE).
 
 ## Using it
 

@@ -37,7 +37,7 @@ drivers lift them to AVDD and add the fine order of the track-and-hold switches 
 | track-and-hold A holds, mux selects A | the next period (P1) |
 | integrator A in reset | the second half of P1 (CLK low) |
 | held sample valid | 22.5 ns after the CLK rising edge that opens P1 |
-| RST_N released | half A integrates in the second CLK period after release |
+| RST_N released | half A integrates in the second CLK period after release; the first held sample after release is still settling and is not valid |
 
 ## Electrical figures
 

@@ -84,9 +84,10 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
      - The start-up row could not fail: its run ended 0.8 us after the supply, and its settled value came from the
        same short run.
      - serious
-     - The stress bench runs 1.35 us, takes the settled pedestals from idle periods 32 to 39, long after the last
-       pulse, fails when those still drift by more than a quarter of the band, and fails when the early idle
-       samples never enter the band.
+     - The stress bench runs 1.35 us and takes the settled pedestals from idle periods 32 to 39, long after the
+       last pulse. When those still drift by more than a quarter of the band, or the early idle samples never
+       enter it, the start-up is printed as the run's length, a lower bound that fails the row. It fails at every
+       corner today (the late samples still move by 1.5 to 3.2 mV), and the row is open.
      - stress bench, figure startup_us, and the tests of its post script.
    * - S4
      - The interleaved INL is judged on two identical halves, since the model's parameters come from runs without
@@ -98,8 +99,9 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
    * - S5
      - The mux Vce budget leaves out the emitter swing, so at -40 C a 2 x Qfs overload gives about 1.6 V.
      - serious
-     - The mux fold nodes sit near 2.02 V. The mux headroom sweep gives 1.41 V at a 0.7 V overload at slow_cold;
-       the supply ramp still shows 1.63 to 1.70 V in the mux bench and is open.
+     - The mux fold nodes sit near 2.02 V. The mux headroom sweep gives 1.41 V at a 0.7 V overload at slow_cold,
+       but the whole-channel stress runs reach 1.51 to 2.43 V over their supply ramp and overloads, so the row
+       vce_max is open.
      - make mux-headroom; stress bench, figure vce_max_v.
    * - S6
      - The gm's residual is cubic in the charge from the pedestal up, so in output terms it has an even part, which

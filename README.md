@@ -54,9 +54,13 @@ The planted fault `uncrossed_dummy` (one dummy pair of the mux wired uncrossed) 
 2.09% of FS at tt in a hand run of the crosstalk bench on a patched copy, made before the buffer was redesigned; CI repeats it as a `[[fault]]` at every corner.
 
 Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel
-(doc/notes/whole-channel-operating-point.md). A simulated 25 ns period costs about 11 CPU seconds at tt (228 ns
-in 97 s with KLU, one run alone on the machine) and about SLOWCOLD CPU seconds at slow_cold (SLOWCOLD_SOURCE).
-The whole of `signoff run` took CIWALL on 8 cores (CIWALL_SOURCE).
+(doc/notes/whole-channel-operating-point.md). A simulated 25 ns period costs about 11 CPU seconds at tt: 228 ns
+took 97 s with KLU, in a run alone on the machine. At slow_cold it costs about 5% more: the function benches at
+tt and slow_cold, run side by side under the same load of about twelve runs on eight cores, took 16.6 and 17.5 s
+a period. The 105-period linearity run is the longest single job, 38 to 41 minutes under that load, so its bench
+has a time-out of 75 minutes. The whole of `.ci/run` on a fresh clone with an empty HOME took 49 minutes on 8
+cores on 2026-12-21 (22:02 to 22:52) and ended with SIGNOFF OPEN: every miss stands in `signoff/pending`, and the
+planted fault was caught.
 
 ## Using it
 

@@ -45,7 +45,25 @@ The figures below are from the schematic (no layout is drawn yet), with the kit'
 loads, each from one `signoff sim` run named beside it. The full list of rows, with every corner, is in the
 README's results table and in CI's output.
 
-FIGURES_TABLE
+| figure | tt | slow_cold | fast_hot | limit | source |
+|---|---|---|---|---|---|
+| gain error at mid-scale, worst half | 1.2 % | 2.9 % | 0.4 % | 10 % | schematic, function bench |
+| gain, half A / half B (five charges) | 0.1005 / 0.1005 V/pC | 0.0872 / 0.0864 V/pC | 0.0988 / 0.0988 V/pC | 0.09 to 0.11 | schematic, linearity bench |
+| largest deviation from the line, A / B | 0.12 / 0.14 % FS | 6.9 / 4.6 % FS | 0.15 / 0.16 % FS | 0.3 % FS | schematic, linearity bench |
+| trim code chosen | 3 | 1 | 5 | | schematic, trim search |
+| pedestal (zero charge) | -0.78 V | -0.80 V | -0.76 V | | schematic, function bench |
+| reset residue, A / B | 0.033 / 0.040 % FS | 0.21 / 0.64 % FS | 0.33 / 0.34 % FS | 0.2 % FS | schematic, residue bench |
+| crosstalk from the deselected input | 0.0007 % FS | 0.0007 % FS | 0.0010 % FS | 0.1 % FS | schematic, crosstalk bench |
+| offset difference of the halves, 3 sigma | 28.3 mV | 27.1 mV | | 15 mV | schematic, 30 mismatch samples |
+| supply current from AVDD | 13.6 mA | 13.1 mA | 14.0 mA | 15 mA at tt | schematic, function bench |
+| peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.89 / 1.61 V | 2.02 / 1.51 V | 2.09 / 1.69 V | 1.5 V | schematic, stress bench |
+| output noise, estimate | 1.11 mV rms | 1.02 mV rms | 1.18 mV rms | 0.7 mV (stretch) | .noise of gm, mux and buffers plus kT/C |
+| phase margin, integrator DM / CM | 69.8 / 55.2 deg | 77.7 / 61.6 deg | no operating point | 60 / 45 deg | schematic, loop broken at the ota |
+| phase margin, track-and-hold DM / CM | 78.8 / 56.9 deg | 77.9 / 63.3 deg | no operating point | 60 / 45 deg | schematic, loop broken at the ota |
+| phase margin, buffer into 5 pF | 67.5 deg | 64.0 deg | 64.5 deg | 60 deg | schematic, loop broken at FB |
+
+Each figure is from one `signoff sim` run of its bench at that corner on 2026-12-21, on the commit
+"Measure after the first held sample". No model figure exists yet.
 
 ## Plots
 

@@ -23,7 +23,7 @@ R_C is the knob. Without R_C (very large) the pmos sources carry fixed currents 
 | right | 5 kohm | 2.033 | 0.29 mV |
 | over | 2.5 kohm | 2.027 | 1.25 mV |
 
-R_C is set to 5 kohm (2 um wide, 38.3 um long). It is set for the mux and buffers alone. Once the transconductor's residual is known, R_C will be moved so that both cancel at the output, which the same sweep shows.
+R_C is set to 5 kohm (2 um wide, 38.3 um long). The sweep above was run with the earlier class-AB buffer and has not been run again with the final one. It is set for the mux and buffers alone. Once the transconductor's residual is known, R_C will be moved so that both cancel at the output, which the same sweep shows.
 
 ## Limits of this first cut
 

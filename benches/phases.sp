@@ -14,10 +14,20 @@ vdvdd dvdd 0 {dvdd}
 vref ref 0 1.9
 
 * clock and reset through 50 ohm
-vclk clk_src 0 pulse(0 {dvdd} 5n 0.5n 0.5n 12n 25n)
+* The sequencer's input bridge sees a crossing only at an analog time point, so
+* each edge has corners 2.5 ps either side of the DVDD/2 threshold. The edge is
+* then found within 2.5 ps whatever the time step, and no window inherits it.
+vclk clk_src 0 pwl(0 0 0.2475n {0.495*dvdd} 0.2525n {0.505*dvdd} 0.5n {dvdd}
++ 12.5n {dvdd} 12.7475n {0.505*dvdd} 12.7525n {0.495*dvdd} 13n 0 25n 0 r=0 td=5n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 47n 0 47.5n {dvdd})
+vrst rst_src 0 pwl(0 0 47n 0 47.2475n {0.495*dvdd} 47.2525n {0.505*dvdd} 47.5n {dvdd})
 rrst rst_src rst_n 50
+
+* an unrelated node with its own time points, as the channel has, so the
+* analog time steps fall differently against each clock edge
+vbusy busy_src 0 sin(0 1 33.3Meg)
+rbusy busy_src busy 1k
+cbusy busy 0 1p
 
 xlogic dvdd 0 clk rst_n steer_a rst_a hold_a steer_b rst_b hold_b half sequencer_logic
 
@@ -54,7 +64,7 @@ set num_threads=1
 save clk hold_a hold_b vavdd#branch
 + steer_o_a steer_on_a rst_o_a rst_on_a az_a az_n_a trk_a trk_n_a flip_a flip_n_a sel_a
 + steer_o_b steer_on_b rst_o_b rst_on_b az_b az_n_b trk_b trk_n_b flip_b flip_n_b sel_b
-tran 50p 210n
+tran 1n 460n
 
 * Both halves are read after 120 ns. A releases its hold at 130 ns and takes
 * it again at 155 ns, B the other way round, so each crossing below is the
@@ -170,6 +180,24 @@ let reset_state_errors = 22 - held
 * driver current over two whole cycles
 meas tran idd_avg avg vavdd#branch from=105n to=205n
 
+
+* window lengths
+* Every steering window must last one period whatever the analog time step,
+* so the co-simulated edges must not inherit it. Six windows of each half.
+let widths = vector(12)
+let k = 0
+while k < 6
+  let n = k + 1
+  meas tran w_rise_a when v(steer_o_a)=$&vhalf rise=$&n td=120n
+  meas tran w_fall_a when v(steer_o_a)=$&vhalf fall=$&n td=121n
+  meas tran w_rise_b when v(steer_o_b)=$&vhalf rise=$&n td=140n
+  meas tran w_fall_b when v(steer_o_b)=$&vhalf fall=$&n td=141n
+  let widths[k] = w_fall_a - w_rise_a
+  let widths[k + 6] = w_fall_b - w_rise_b
+  let k = k + 1
+end
+let window_spread_ps = (vecmax(widths) - vecmin(widths))*1e12
+
 let min_gap_ps = vecmin(gaps)
 let overlap_ps = vecmin(overlaps)
 let skew_max_ps = vecmax(skews)*1e12
@@ -185,6 +213,7 @@ print skew_max_ps
 print edge_max_ps
 print sel_delay_ns
 print reset_state_errors
+print window_spread_ps
 .endc
 
 .end

@@ -26,9 +26,14 @@ rdvdd dvdd_src dvdd 0.3
 ibias avdd ibias 20u
 
 * clock and reset at DVDD levels through 50 ohm
-vclk clk_src 0 pulse(0 {dvdd} {tclk} 0.5n 0.5n 12n 25n)
+* The sequencer's input bridge sees a crossing only at an analog time point, so
+* each edge has corners 2.5 ps either side of the DVDD/2 threshold. The edge is
+* then found within 2.5 ps whatever the time step, and no window inherits it.
+vclk clk_src 0 pwl(0 0 0.2475n {0.495*dvdd} 0.2525n {0.505*dvdd} 0.5n {dvdd}
++ 12.5n {dvdd} 12.7475n {0.505*dvdd} 12.7525n {0.495*dvdd} 13n 0 25n 0 r=0 td={tclk})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+0.5n} {dvdd})
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+0.2475n} {0.495*dvdd} {trelease+0.2525n} {0.505*dvdd}
++ {trelease+0.5n} {dvdd})
 rrst rst_src rst_n 50
 
 * static trim

@@ -7,7 +7,7 @@ E {}
 T {input pair: 16 repeated npn13G2 a side, about 31 uA each} -140 -460 0 0 0.25 0.25 {}
 T {R_E sets gm = 1/(R_E + r_e), about 1/252 ohm} -140 -430 0 0 0.25 0.25 {}
 T {collectors held near 1.5 V by the hv cascodes, so Vce stays 0.5 to 0.8 V} -140 -400 0 0 0.25 0.25 {}
-T {return sources under their own common-mode loop; pedestal 70 uA into OUTP} -140 -370 0 0 0.25 0.25 {}
+T {return sources under their own common-mode loop; pedestal 60 uA into OUTP} -140 -370 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=INP}
@@ -36,10 +36,10 @@ C {sg13g2_pr/rppd.sym} 200 320 0 0 {name=RE2 w=4e-6 l=3.0e-6 model=rppd body=VSS
 C {lab_pin.sym} 200 290 0 1 {name=l11 lab=EN}
 C {lab_pin.sym} 200 350 0 1 {name=l12 lab=TAIL}
 
-T {tail 1 mA, 50 x the 20 uA reference} 100 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=MT l=1u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 1 mA, 50 unit fingers of the 20 uA reference diode} 100 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=MT l=2u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 420 0 1 {name=l13 lab=TAIL}
-C {lab_pin.sym} 80 450 0 0 {name=l14 lab=IB}
+C {lab_pin.sym} 80 450 0 0 {name=l14 lab=IBL}
 C {lab_pin.sym} 120 480 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 450 0 1 {name=l16 lab=VSS}
 
@@ -57,7 +57,7 @@ C {lab_pin.sym} 220 100 0 1 {name=l24 lab=VSS}
 
 T {return sources: a fixed part plus a part under the common-mode loop that can move each side by about +-0.1 mA} 0 -160 0 0 0.2 0.2 {}
 T {The loop can move each side by only +-0.1 mA, so an ota in reset (RST_N low) holds the node and wins.} 0 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RS1 w=4e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RS1 w=4e-6 l=72e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l25 lab=AVDD}
 C {lab_pin.sym} 0 -70 0 1 {name=l26 lab=SP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -20 0 0 {name=MP1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 20 -50 0 1 {name=l27 lab=SP}
 C {lab_pin.sym} -20 -20 0 0 {name=l28 lab=VCMG}
 C {lab_pin.sym} 20 10 0 1 {name=l29 lab=OUTP}
 C {lab_pin.sym} 20 -20 0 1 {name=l30 lab=AVDD}
-C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RS2 w=4e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RS2 w=4e-6 l=72e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -130 0 1 {name=l31 lab=AVDD}
 C {lab_pin.sym} 200 -70 0 1 {name=l32 lab=SN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -20 0 0 {name=MP2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -106,21 +106,21 @@ C {lab_pin.sym} 620 90 0 1 {name=l56 lab=CMT}
 C {sg13g2_pr/rppd.sym} 820 60 0 0 {name=RDB w=1e-6 l=60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 30 0 1 {name=l57 lab=DB}
 C {lab_pin.sym} 820 90 0 1 {name=l58 lab=CMT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 160 0 0 {name=MCT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 160 0 0 {name=MCT l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 130 0 1 {name=l59 lab=CMT}
-C {lab_pin.sym} 700 160 0 0 {name=l60 lab=IB}
+C {lab_pin.sym} 700 160 0 0 {name=l60 lab=IBL}
 C {lab_pin.sym} 740 190 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 740 160 0 1 {name=l62 lab=VSS}
 
 T {reference: 20 uA diode, mirrors for the cascode stack and the pedestal} 500 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 340 0 0 {name=MB0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 310 0 1 {name=l63 lab=IB}
-C {lab_pin.sym} 480 340 0 0 {name=l64 lab=IB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 340 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 310 0 1 {name=l63 lab=IBL}
+C {lab_pin.sym} 480 340 0 0 {name=l64 lab=IBL}
 C {lab_pin.sym} 520 370 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 520 340 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 340 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 340 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 310 0 1 {name=l67 lab=NP1}
-C {lab_pin.sym} 630 340 0 0 {name=l68 lab=IB}
+C {lab_pin.sym} 630 340 0 0 {name=l68 lab=IBL}
 C {lab_pin.sym} 670 370 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 670 340 0 1 {name=l70 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 340 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -133,10 +133,13 @@ C {lab_pin.sym} 970 310 0 1 {name=l75 lab=AVDD}
 C {lab_pin.sym} 930 340 0 0 {name=l76 lab=NP1}
 C {lab_pin.sym} 970 370 0 1 {name=l77 lab=VCAS}
 C {lab_pin.sym} 970 340 0 1 {name=l78 lab=AVDD}
-T {pedestal source, 60 uA: -0.85 V at the trimmed gain} 1050 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 340 0 0 {name=MB5 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 310 0 1 {name=l79 lab=AVDD}
-C {lab_pin.sym} 1080 340 0 0 {name=l80 lab=NP1}
+T {pedestal source: three units of MBF, 60 uA, degenerated so its noise and spread follow the reference} 1050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 340 0 0 {name=MB5 l=1u w=4u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 310 0 1 {name=l79 lab=SPD}
+C {lab_pin.sym} 1080 340 0 0 {name=l80 lab=NPF}
+C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RPD w=1e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 220 0 1 {name=l119 lab=AVDD}
+C {lab_pin.sym} 1120 280 0 1 {name=l120 lab=SPD}
 C {lab_pin.sym} 1120 370 0 1 {name=l81 lab=OUTP}
 C {lab_pin.sym} 1120 340 0 1 {name=l82 lab=AVDD}
 T {replica of MC1 at 1/25; 75 kohm puts the collectors near 1.5 V} 900 420 0 0 0.2 0.2 {}
@@ -162,26 +165,26 @@ C {lab_pin.sym} -100 610 0 1 {name=l94 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 580 0 0 {name=CW4 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 0 550 0 1 {name=l95 lab=CN}
 C {lab_pin.sym} 0 610 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=RSF1 w=4e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=RSF1 w=4e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -130 0 1 {name=l97 lab=AVDD}
 C {lab_pin.sym} -200 -70 0 1 {name=l98 lab=SFP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -20 0 0 {name=MPF1 l=1u w=140u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -20 0 0 {name=MPF1 l=1u w=4u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -50 0 1 {name=l99 lab=SFP}
 C {lab_pin.sym} -220 -20 0 0 {name=l100 lab=NPF}
 C {lab_pin.sym} -180 10 0 1 {name=l101 lab=OUTP}
 C {lab_pin.sym} -180 -20 0 1 {name=l102 lab=AVDD}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RSF2 w=4e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RSF2 w=4e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -130 0 1 {name=l103 lab=AVDD}
 C {lab_pin.sym} 400 -70 0 1 {name=l104 lab=SFN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -20 0 0 {name=MPF2 l=1u w=140u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -20 0 0 {name=MPF2 l=1u w=4u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -50 0 1 {name=l105 lab=SFN}
 C {lab_pin.sym} 380 -20 0 0 {name=l106 lab=NPF}
 C {lab_pin.sym} 420 10 0 1 {name=l107 lab=OUTN}
 C {lab_pin.sym} 420 -20 0 1 {name=l108 lab=AVDD}
-T {fixed-source reference: 20 uA into a diode degenerated like MPF1 at 1/20} 1200 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 640 0 0 {name=MB6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 610 0 1 {name=l109 lab=NPF}
-C {lab_pin.sym} 1230 640 0 0 {name=l110 lab=IB}
+T {reference unit: 20 uA into one 4/1 um pmos over 90 squares of rppd; MPF1, MPF2 are 20 units over 4.5 squares, the pedestal 3 units over 30} 1200 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 640 0 0 {name=MB6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 610 0 1 {name=l109 lab=NPC}
+C {lab_pin.sym} 1230 640 0 0 {name=l110 lab=IBL}
 C {lab_pin.sym} 1270 670 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1270 640 0 1 {name=l112 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1250 460 0 0 {name=RBF w=1e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -192,3 +195,14 @@ C {lab_pin.sym} 1270 520 0 1 {name=l115 lab=SBF}
 C {lab_pin.sym} 1230 550 0 0 {name=l116 lab=NPF}
 C {lab_pin.sym} 1270 580 0 1 {name=l117 lab=NPF}
 C {lab_pin.sym} 1270 550 0 1 {name=l118 lab=AVDD}
+T {IB enters through an hv diode so that MB8 holds MB6 at the reference diode's own drain voltage; MB6 then copies IB whatever NPF does} 1400 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1450 480 0 0 {name=MB7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 450 0 1 {name=l121 lab=IB}
+C {lab_pin.sym} 1430 480 0 0 {name=l122 lab=IB}
+C {lab_pin.sym} 1470 510 0 1 {name=l123 lab=IBL}
+C {lab_pin.sym} 1470 480 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1450 580 0 0 {name=MB8 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 550 0 1 {name=l125 lab=NPF}
+C {lab_pin.sym} 1430 580 0 0 {name=l126 lab=IB}
+C {lab_pin.sym} 1470 610 0 1 {name=l127 lab=NPC}
+C {lab_pin.sym} 1470 580 0 1 {name=l128 lab=VSS}

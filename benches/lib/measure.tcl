@@ -105,6 +105,11 @@ proc measure::settle_index {samples final band} {
     if {[llength $samples] == 0} {
         error "settle_index: no samples"
     }
+    foreach value [list {*}$samples $final $band] {
+        if {![string is double -strict $value]} {
+            error "settle_index: $value is not a number"
+        }
+    }
     set index [llength $samples]
     for {set k [expr {[llength $samples] - 1}]} {$k >= 0} {incr k -1} {
         if {abs([lindex $samples $k] - $final) > $band} {

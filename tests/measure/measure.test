@@ -51,6 +51,17 @@ test deviation-dip {a dip gives a negative deviation} -body {
     expr {[measure::max_deviation $xs $ys $slope $intercept] < 0}
 } -result 1
 
+test deviation-unequal-both-orders {of a +3 mV and a -5 mV deviation the -5 mV one is found in either order} -body {
+    # on the line y = x, point 1 sits 3 mV high and point 3 sits 5 mV low, then the other way round
+    set one [measure::max_deviation {0 1 2 3} {0 1.003 2 2.995} 1.0 0.0]
+    set two [measure::max_deviation {0 1 2 3} {0 0.995 2 3.003} 1.0 0.0]
+    list [format %.4f $one] [format %.4f $two]
+} -result {-0.0050 -0.0050}
+
+test deviation-empty {empty lists are refused} -body {
+    measure::max_deviation {} {} 1.0 0.0
+} -returnCodes error -match glob -result {*non-empty*}
+
 # worst of several
 test worst-either-order {the largest magnitude wins in both orders} -body {
     list [measure::worst_magnitude {1.5 -4.0 2.0}] [measure::worst_magnitude {2.0 -4.0 1.5}] \
@@ -86,6 +97,14 @@ test settle-never {a run that never settles returns the sample count} -body {
 test settle-empty {no samples is an error} -body {
     measure::settle_index {} 0 1
 } -returnCodes error -match glob -result {*no samples*}
+
+test settle-garbled {a garbled sample is an error, not a settled one} -body {
+    measure::settle_index {0.1 0.01 x} 0 0.05
+} -returnCodes error -match glob -result {*not a number*}
+
+test settle-garbled-band {a garbled band is an error} -body {
+    measure::settle_index {0.1 0.01 0.0} 0 wide
+} -returnCodes error -match glob -result {*not a number*}
 
 # reading a log
 test read-log {figures are read from name = value lines} -setup {

@@ -7,6 +7,7 @@ file mkdir $scratch_root
 configure -tmpdir $scratch_root
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set writer [file join $root tests cases pmt_pulse.tcl]
+testConstraint ngspice [expr {[auto_execok ngspice] ne {}}]
 set scratch [file join [temporaryDirectory] pmt_cases]
 file mkdir $scratch
 
@@ -75,5 +76,27 @@ test pmt-garbled {a garbled line is refused} -body {
 test pmt-missing {a missing case is refused} -body {
     exec tclsh $writer [file join $scratch absent.case]
 } -returnCodes error -match glob -result {*usage*}
+
+test pmt-direction {the source drives its current out of minus and into plus} -body {
+    # ngspice's I n1 n2 pushes current from n1 through the source into n2
+    set channel [open [write_case direction "t0 30\nstop 80\npulse 0 8.5"] r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^i\S*\s+(\S+)\s+(\S+)\s+pwl} $text -> from to
+    list $from $to
+} -result {minus plus}
+
+test pmt-direction-simulated {the written pulse lifts plus above minus across 50 ohm} -constraints ngspice -body {
+    set pwl [write_case lift "t0 30\nstop 80\npulse 0 8.5"]
+    set deck [file join $scratch lift.sp]
+    set channel [open $deck w]
+    puts $channel "* direction of the photomultiplier current\n.include $pwl\nxpmt p m pmt_lift\nrp p 0 25\nrm m 0 25"
+    puts $channel ".control\ntran 0.1n 60n\nmeas tran peak max v(p)\nmeas tran dip min v(m)\n.endc\n.end"
+    close $channel
+    set log [exec ngspice -b $deck 2>@1]
+    regexp -line {^peak\s*=\s*(\S+)} $log -> peak
+    regexp -line {^dip\s*=\s*(\S+)} $log -> dip
+    list [expr {$peak > 0.005}] [expr {$dip < -0.005}]
+} -result {1 1}
 
 cleanupTests

@@ -170,4 +170,56 @@ test offset-missing {a missing pedestal fails} -body {
     run_post offset.tcl "ped_a = -0.85\n"
 } -returnCodes error -match glob -result {*ped_b is missing*}
 
+test noise-missing {a log without the chain noise fails} -body {
+    set ::env(SIGNOFF_TEMP) 27
+    try {
+        run_post noise.tcl "gm_density_a2hz = 1e-22\n"
+    } finally {
+        unset ::env(SIGNOFF_TEMP)
+    }
+} -returnCodes error -match glob -result {*chain_vrms is missing*}
+
+test noise-garbled {a garbled density fails} -body {
+    set ::env(SIGNOFF_TEMP) 27
+    try {
+        run_post noise.tcl "gm_density_a2hz = 1e-2x\nchain_vrms = 1e-4\n"
+    } finally {
+        unset ::env(SIGNOFF_TEMP)
+    }
+} -returnCodes error -match glob -result {*not a number*}
+
+test offset-garbled {a garbled pedestal fails} -body {
+    run_post offset.tcl "ped_a = -0.8.5\nped_b = -0.86\n"
+} -returnCodes error -match glob -result {*not a number*}
+
+test offset-no-log {a missing log fails} -body {
+    set ::env(SIGNOFF_DIR) /nonexistent
+    try {
+        exec tclsh [file join $root benches post offset.tcl]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+    }
+} -returnCodes error -match glob -result {*no log*}
+
+test stress-garbled-vce {a garbled Vce fails} -body {
+    run_post stress.tcl [regsub {vce_group_3 = \S+} [stress_log [lrepeat 18 1.0] 0] "vce_group_3 = 1.2.3"]
+} -returnCodes error -match glob -result {*not a number*}
+
+test stress-missing-idle {a missing idle sample fails} -body {
+    run_post stress.tcl [regsub {idle_5 = \S+\n} [stress_log [lrepeat 18 1.0] 0] ""]
+} -returnCodes error -match glob -result {*idle_5 is missing*}
+
+test stress-missing-late {a missing late sample fails} -body {
+    run_post stress.tcl [regsub {late_35 = \S+\n} [stress_log [lrepeat 18 1.0] 0] ""]
+} -returnCodes error -match glob -result {*late_35 is missing*}
+
+test stress-no-log {a missing log fails} -body {
+    set ::env(SIGNOFF_DIR) /nonexistent
+    try {
+        exec tclsh [file join $root benches post stress.tcl]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+    }
+} -returnCodes error -match glob -result {*no log*}
+
 cleanupTests

@@ -29,4 +29,4 @@ A longer mirror (2 um) gave 75 dB of loop gain but put its pole near 200 MHz and
 
 We think the next step is a folded-cascode first stage that drives both output gates (the full Monticelli arrangement), so that the class-AB split is held by the first stage and not by the floating pair alone. A bias for the class-AB sources that is kept apart from the tail mirror would also help.
 
-The figures come from the stability bench (`signoff sim signoff/survey_pulse.toml stab_buffer --corner tt --out build/signoff/buffer/tt`, also at slow_cold and fast_hot). Settling, DC sweeps and quiescent current come from hand runs of the netlisted schematic in build/work/buffer (tf_*.sp, of_*.sp).
+The figures come from the stability bench (`signoff sim signoff/survey_pulse.toml stab_buffer --corner tt --out build/signoff/buffer/tt`, also at slow_cold and fast_hot). Settling, DC sweeps and quiescent current come from scratch decks of the netlisted schematic, which are not kept.

@@ -1,7 +1,7 @@
 # Track-and-hold settling slowed by the nulling-resistor zero
 
 ## Seen
-After the flip the held output first slewed, then settled with a time constant near 1 ns, although the hold loop crosses at 400 to 570 MHz. With Rz about 870 ohm and Cc = 0.94 pF the output reached 0.05% only 8.0 ns after FLIP. Hand transients in build/work/integrator2/tran_th_*.sp showed it.
+After the flip the held output first slewed, then settled with a time constant near 1 ns, although the hold loop crosses at 400 to 570 MHz. With Rz about 870 ohm and Cc = 0.94 pF the output reached 0.05% only 8.0 ns after FLIP. Scratch transients, whose decks are not kept, showed it.
 
 ## Cause
 The left-half-plane zero that Rz places near 200 MHz leaves a closed-loop pole close to it. The pair forms a slow doublet whose residue settles at the zero's time constant.

@@ -9,4 +9,4 @@ At fast_hot no configuration of stab_integrator and only the track configuration
 The first Newton steps start from zero volts, and the npn13G2 self-heating node diverges there. Nodesets on the ota's internal nodes made it worse. We have not found the root cause in the model.
 
 ## Fix
-Not fixed in the cell. With the 100 k bleeds and the trim capacitors parked on the virtual ground, every configuration of both stability benches converged through the transient fallback at tt and slow_cold. Whole-channel decks should expect the same fallback, and `.option rshunt=1e12` made the fast_hot runs worse in a hand run.
+Not fixed in the cell. With the 100 k bleeds and the trim capacitors parked on the virtual ground, every configuration of both stability benches converged through the transient fallback at tt and slow_cold. Whole-channel decks should expect the same fallback, and `.option rshunt=1e12` made the fast_hot runs worse in a scratch run whose deck is not kept.

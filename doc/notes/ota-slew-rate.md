@@ -1,7 +1,7 @@
 # OTA slew rate below 0.1 V/ns
 
 ## Seen
-A hand transient of the track-and-hold (build/work/integrator2/tran_th.sp, tt) slewed at 0.054 V/ns per side after the flip, with Cc = 1.84 pF and no degeneration.
+A scratch transient of the track-and-hold at tt, whose deck is not kept, slewed at 0.054 V/ns per side after the flip, with Cc = 1.84 pF and no degeneration.
 
 ## Cause
 The Miller capacitor must be charged from the first stage, which can deliver at most half the tail current (100 uA) into each high-impedance node. For an undegenerated npn pair the slew rate is then only about Vt times the GBW in radians, 0.054 V/ns at 330 MHz.

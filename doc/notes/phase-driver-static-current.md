@@ -14,4 +14,4 @@ The predriver nodes are called `<output>_even`, `<output>_odd1` and `<output>_od
 
 ## Run
 
-benches/phases.sp at tt, run by hand with the kit's .spiceinit and the netlists from build/xschem.
+benches/phases.sp at tt, run directly in ngspice with the kit's .spiceinit and the netlists from build/xschem.

@@ -7,7 +7,7 @@ E {}
 T {input pair: 16 repeated npn13G2 a side, about 31 uA each} -140 -460 0 0 0.25 0.25 {}
 T {R_E sets gm = 1/(R_E + r_e), about 1/252 ohm} -140 -430 0 0 0.25 0.25 {}
 T {collectors held near 1.5 V by the hv cascodes, so Vce stays 0.5 to 0.8 V} -140 -400 0 0 0.25 0.25 {}
-T {return sources under their own common-mode loop; pedestal 70 uA into OUTP} -140 -370 0 0 0.25 0.25 {}
+T {return sources under their own common-mode loop; pedestal 65 uA into OUTP} -140 -370 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=INP}
@@ -133,11 +133,11 @@ C {lab_pin.sym} 970 310 0 1 {name=l75 lab=AVDD}
 C {lab_pin.sym} 930 340 0 0 {name=l76 lab=NP1}
 C {lab_pin.sym} 970 370 0 1 {name=l77 lab=VCAS}
 C {lab_pin.sym} 970 340 0 1 {name=l78 lab=AVDD}
-T {pedestal source: seven half units of MBF at its current density, 70 uA, degenerated so its noise and spread follow the reference} 1050 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 340 0 0 {name=MB5 l=1u w=2u ng=1 m=7 model=sg13_hv_pmos spiceprefix=X}
+T {pedestal source: 13 quarter units of MBF at its current density, 65 uA, degenerated so its noise and spread follow the reference} 1050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 340 0 0 {name=MB5 l=1u w=1u ng=1 m=13 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 310 0 1 {name=l79 lab=SPD}
 C {lab_pin.sym} 1080 340 0 0 {name=l80 lab=NPF}
-C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RPD w=1e-6 l=25.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RPD w=1e-6 l=27.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 220 0 1 {name=l119 lab=AVDD}
 C {lab_pin.sym} 1120 280 0 1 {name=l120 lab=SPD}
 C {lab_pin.sym} 1120 370 0 1 {name=l81 lab=OUTP}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 420 -50 0 1 {name=l105 lab=SFN}
 C {lab_pin.sym} 380 -20 0 0 {name=l106 lab=NPF}
 C {lab_pin.sym} 420 10 0 1 {name=l107 lab=OUTN}
 C {lab_pin.sym} 420 -20 0 1 {name=l108 lab=AVDD}
-T {reference unit: 20 uA into one 4/1 um pmos over 90 squares of rppd; MPF1, MPF2 are 20 units over 4.56 squares, 1.4% short of the ratio to leave room for the pedestal's common mode, the pedestal 7 half units over 25.7} 1200 420 0 0 0.2 0.2 {}
+T {reference unit: 20 uA into one 4/1 um pmos over 90 squares of rppd; MPF1, MPF2 are 20 units over 4.56 squares, 1.4% short of the ratio to leave room for the pedestal's common mode, the pedestal 13 quarter units over 27.7} 1200 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 640 0 0 {name=MB6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 610 0 1 {name=l109 lab=NPC}
 C {lab_pin.sym} 1230 640 0 0 {name=l110 lab=IBL}

@@ -8,6 +8,7 @@ xpmt inp inn pmt_stress
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(outp) v(outn)
 + v(xdut.xgm.cp) v(xdut.xgm.ep) v(xdut.xgm.cn) v(xdut.xgm.en)
 + v(xdut.xinta.xota.f1) v(xdut.xinta.xota.f2) v(xdut.xinta.xota.tail)

@@ -57,26 +57,56 @@ MUX_PROCESS ?= ss
 MUX_PASSIVE ?= wcs
 MUX_VDD ?= 3.0
 MUX_TEMP ?= -40
-MUX_RUN := build/mux_headroom/$(MUX_PROCESS)_$(MUX_VDD)_$(MUX_TEMP)
+MUX_RUN := build/mux/headroom/$(MUX_PROCESS)_$(MUX_VDD)_$(MUX_TEMP)
+MUX_CELLS := build/xschem/mux_core.spice build/xschem/buffer.spice
 MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
-.PHONY: mux-headroom comp-sweep
+# process, passives and temperature of each start-up run, all at 3.6 V
+STARTUP_CORNERS := tt,typ,-40 tt,typ,105 ss,wcs,-40 ff,bcs,105
+OFFSET_SAMPLES ?= 30
+OFFSET_RUN := build/mux/offset
 
-mux-headroom: build/xschem/mux_core.spice build/xschem/buffer.spice
-	@mkdir -p $(MUX_RUN)
-	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(MUX_RUN)/
-	{ head -1 benches/mux_headroom.sp; \
-	  echo ".lib $(MODELS)/cornerMOSlv.lib mos_$(MUX_PROCESS)"; \
-	  echo ".lib $(MODELS)/cornerMOShv.lib mos_$(MUX_PROCESS)"; \
-	  echo ".lib $(MODELS)/cornerHBT.lib hbt_$(MUX_PASSIVE)"; \
-	  echo ".lib $(MODELS)/cornerRES.lib res_$(MUX_PASSIVE)"; \
-	  echo ".lib $(MODELS)/cornerCAP.lib cap_$(MUX_PASSIVE)"; \
-	  echo ".option method=gear reltol=1e-4"; echo ".param vdd=$(MUX_VDD)"; echo ".temp $(MUX_TEMP)"; \
+# header of a mux deck: title, kit sections (optionally _mismatch), options, supply, temperature, cells
+# $(1) deck, $(2) process, $(3) passives, $(4) section suffix, $(5) options, $(6) supply, $(7) temperature
+mux_deck = { head -1 $(1); \
+	  echo ".lib $(MODELS)/cornerMOSlv.lib mos_$(2)$(4)"; \
+	  echo ".lib $(MODELS)/cornerMOShv.lib mos_$(2)$(4)"; \
+	  echo ".lib $(MODELS)/cornerHBT.lib hbt_$(3)$(4)"; \
+	  echo ".lib $(MODELS)/cornerRES.lib res_$(3)$(4)"; \
+	  echo ".lib $(MODELS)/cornerCAP.lib cap_$(3)$(4)"; \
+	  echo ".option $(5)"; echo ".param vdd=$(6)"; echo ".temp $(7)"; \
 	  echo ".include $(CURDIR)/build/xschem/mux_core.spice"; \
 	  echo ".include $(CURDIR)/build/xschem/buffer.spice"; \
-	  tail -n +2 benches/mux_headroom.sp | sed 's|\$$ROOT|$(CURDIR)|'; } > $(MUX_RUN)/run.sp
+	  tail -n +2 $(1) | sed 's|\$$ROOT|$(CURDIR)|'; }
+
+.PHONY: mux-headroom mux-startup mux-offset comp-sweep
+
+mux-headroom: $(MUX_CELLS)
+	@mkdir -p $(MUX_RUN)
+	cp $(SPICEINIT) $(MUX_RUN)/
+	$(call mux_deck,benches/mux_headroom.sp,$(MUX_PROCESS),$(MUX_PASSIVE),,method=gear reltol=1e-4,$(MUX_VDD),$(MUX_TEMP)) > $(MUX_RUN)/run.sp
 	cd $(MUX_RUN) && ngspice -b run.sp > run.log 2>&1
 	grep -E '^[a-z_]+ = ' $(MUX_RUN)/run.log
 
-comp-sweep: build/xschem/mux_core.spice build/xschem/buffer.spice
+mux-startup: $(MUX_CELLS)
+	@for corner in $(STARTUP_CORNERS); do \
+	  set -- $$(echo $$corner | tr , ' '); run=build/mux/startup/$$1_$$3; \
+	  mkdir -p $$run && cp $(SPICEINIT) $$run/ || exit 1; \
+	  $(call mux_deck,benches/mux_startup.sp,$$1,$$2,,method=gear,3.6,$$3) > $$run/run.sp; \
+	  (cd $$run && ngspice -b run.sp > run.log 2>&1) || exit 1; \
+	  echo "== mux_startup $$1 $$2 3.6 V $$3 C"; grep -E '^[a-z_]+ *= ' $$run/run.log | sed 's/  *from.*//; s/  *at=.*//'; \
+	done
+
+# the seed line is the one that signoff writes for a mismatch sample
+mux-offset: $(MUX_CELLS)
+	@mkdir -p $(OFFSET_RUN)
+	cp $(SPICEINIT) $(OFFSET_RUN)/
+	@for seed in $$(seq 1 $(OFFSET_SAMPLES)); do \
+	  $(call mux_deck,benches/mux_offset.sp,tt,typ,_mismatch,seed=$$seed method=gear rshunt=1e12,3.3,27) > $(OFFSET_RUN)/seed_$$seed.sp; \
+	done
+	cd $(OFFSET_RUN) && seq 1 $(OFFSET_SAMPLES) | xargs -P 2 -I {} sh -c 'ngspice -b seed_{}.sp > seed_{}.log 2>&1'
+	tclsh benches/mux_offset.tcl $$(seq -f '$(OFFSET_RUN)/seed_%g.log' 1 $(OFFSET_SAMPLES))
+
+comp-sweep: $(MUX_CELLS)
 	tclsh benches/comp_sweep.tcl

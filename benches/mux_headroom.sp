@@ -13,7 +13,8 @@ IBN AVDD IBN PWL(0 0 0.5u 20u)
 VSA SEL_A 0 PWL(0 0 0.5u {vdd})
 VSB SEL_B 0 0
 
-* half A ramped slowly through the track-and-hold output impedance, half B held at the opposite full scale
+* Half A is ramped slowly through the track-and-hold output impedance, half B is held at the opposite full
+* scale. The widest span, 1.275 V, is the largest input the track-and-hold presents at 2 x Qfs.
 .param span=0.5
 VD VD 0 PWL(0 0 0.8u 0 1.2u {-span} 3.2u {span})
 EAP SAP 0 VOL='V(VREF) + V(VD) / 2'
@@ -31,7 +32,7 @@ CLN OUTN 0 5p
 
 .control
 set num_threads=1
-foreach span 0.5 0.7
+foreach span 0.5 0.7 1.275
   alterparam span=$span
   reset
   tran 2n 3.2u uic
@@ -54,7 +55,14 @@ foreach span 0.5 0.7
   meas tran casc_min min casc from=1.2u to=3.2u
   meas tran fold_top max ftop from=1.2u to=3.2u
   meas tran fold_idle find v(xmux.fp) at=0.79u
-  let tag = 100 * $span
+  * gain over the full scale, the differential output against the input at -0.5 V and +0.5 V
+  let vo = v(outp) - v(outn)
+  let t_low = 1.2u + 2u * ($span - 0.5) / (2 * $span)
+  let t_high = 1.2u + 2u * ($span + 0.5) / (2 * $span)
+  meas tran out_low find vo at=$&t_low
+  meas tran out_high find vo at=$&t_high
+  let gain = (out_high - out_low) / 1.0
+  let tag = 1000 * $span
   echo "span_mv = $&tag"
   echo "vce_min_v = $&vce_min"
   echo "vce_max_v = $&vce_max"
@@ -63,6 +71,7 @@ foreach span 0.5 0.7
   echo "fold_node_idle_v = $&fold_idle"
   echo "vce_max_startup_v = $&vce_ramp"
   echo "fold_node_max_v = $&fold_top"
+  echo "gain_fs = $&gain"
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 # Figures derived from the samples that a deck prints
 
 namespace eval measure {
-    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require trim_code
+    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require trim_code three_sigma
 }
 
 # "name = value" lines of an ngspice log, as a dict
@@ -130,4 +130,25 @@ proc measure::trim_code {gain_code3 nominal} {
     set wanted [expr {(0.80 + 0.065 * 3) * $gain_code3 / $nominal}]
     set code [expr {int(floor(($wanted - 0.80) / 0.065 + 0.5))}]
     return [expr {max(0, min(7, $code))}]
+}
+
+# mean and three times the sample standard deviation
+proc measure::three_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "three_sigma: $count value(s), at least two are needed"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "three_sigma: $value is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {3.0 * sqrt($squares / ($count - 1))}]]
 }

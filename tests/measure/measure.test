@@ -106,6 +106,26 @@ test settle-garbled-band {a garbled band is an error} -body {
     measure::settle_index {0.1 0.01 0.0} 0 wide
 } -returnCodes error -match glob -result {*not a number*}
 
+# spread
+test three-sigma-known {values of -1 and +1 mV, four each, have a mean of 0 and 3 sigma of 3.207 mV} -body {
+    lassign [measure::three_sigma {-1 1 -1 1 -1 1 -1 1}] mean spread
+    list [format %.3f $mean] [format %.3f $spread]
+} -result {0.000 3.207}
+
+test three-sigma-scale {doubling every value doubles the spread, not quadruples it} -body {
+    lassign [measure::three_sigma {1 2 3 4}] - one
+    lassign [measure::three_sigma {2 4 6 8}] - two
+    format %.3f [expr {$two / $one}]
+} -result 2.000
+
+test three-sigma-one {one value is refused} -body {
+    measure::three_sigma {1.0}
+} -returnCodes error -match glob -result {*at least two*}
+
+test three-sigma-garbled {a garbled value is refused} -body {
+    measure::three_sigma {1.0 x2}
+} -returnCodes error -match glob -result {*not a number*}
+
 # reading a log
 test read-log {figures are read from name = value lines} -setup {
     set path [makeFile "s_a_0 = -8.5e-01\nnoise line\nidd_ma = 11.2\n" log1.txt]

@@ -29,7 +29,8 @@ Xtrim_n1 TN1 FN T1 T1_N AVDD VSS tgate
 Xtrim_n2 TN2 FN T2 T2_N AVDD VSS tgate
 
 * A deselected trim capacitor is shorted onto its own top plate. Its inner node then has a DC path,
-* and the capacitor neither loads the virtual ground nor draws charge from VREF.
+* and the capacitor neither loads the virtual ground nor draws charge from VREF. A selected one hangs
+* from its side's output plate, so the clear switch empties it together with C_F.
 Xpark_p0 TP0 VGP T0_N T0 AVDD VSS tgate
 Xpark_p1 TP1 VGP T1_N T1 AVDD VSS tgate
 Xpark_p2 TP2 VGP T2_N T2 AVDD VSS tgate
@@ -43,7 +44,7 @@ Xint_p2 FP OUTP RST_N RST AVDD VSS tgate
 Xint_n1 FN OUTN RST_N RST AVDD VSS tgate
 Xint_n2 FN OUTN RST_N RST AVDD VSS tgate
 
-* reset: ota shorted, output plates of C_F shorted together
+* reset: ota shorted, output plates of C_F shorted together, which stores the offset
 Xshort_p1 OUTP VGP RST RST_N AVDD VSS tgate
 Xshort_p2 OUTP VGP RST RST_N AVDD VSS tgate
 Xshort_p3 OUTP VGP RST RST_N AVDD VSS tgate
@@ -52,7 +53,6 @@ Xshort_n2 OUTN VGN RST RST_N AVDD VSS tgate
 Xshort_n3 OUTN VGN RST RST_N AVDD VSS tgate
 * The plates meet each other rather than VREF. Each reset would otherwise dump C_F times the gap between
 * the output common mode and VREF into VREF, about 17 uA from each integrator, which ran VREF away.
-* The offset is still stored differentially, and the plates' common charge is set again every cycle.
 * One tgate, 165 ohm for each side: the resistance in series with C_F keeps the reset loop's phase margin.
 Xref FP FN RST RST_N AVDD VSS tgate
 
@@ -63,8 +63,20 @@ XCw_fp FP VSS cparasitic C=30f
 XCw_fn FN VSS cparasitic C=30f
 .ends integrator_network
 
-.subckt integrator AVDD VSS GP GN OUTP OUTN VREF IB STEER STEER_N RST RST_N T0 T0_N T1 T1_N T2 T2_N
+* first step of the reset
+* Each C_F is emptied onto its own top plate for the first 3.2 to 4.7 ns of the reset, so its charge does not
+* pass through the ota output, and the second step adds only the offset to empty plates. The virtual ground's
+* common mode is thus set again in every reset, with no charge into VREF. These switches sit outside the
+* network, which the stability bench opens in the second step, when they are open.
+.subckt integrator_clear AVDD VSS VGP VGN FP FN CLEAR CLEAR_N
+Xclear_p FP VGP CLEAR CLEAR_N AVDD VSS tgate
+Xclear_n FN VGN CLEAR CLEAR_N AVDD VSS tgate
+.ends integrator_clear
+
+.subckt integrator AVDD VSS GP GN OUTP OUTN VREF IB STEER STEER_N RST RST_N CLEAR CLEAR_N
++ T0 T0_N T1 T1_N T2 T2_N
 Xnetwork AVDD VSS GP GN VGP VGN OUTP OUTN VREF STEER STEER_N RST RST_N T0 T0_N T1 T1_N T2 T2_N FP FN
 + integrator_network
+Xclear AVDD VSS VGP VGN FP FN CLEAR CLEAR_N integrator_clear
 Xota AVDD VSS VGN VGP OUTP OUTN VREF IB OUTP OUTN ota
 .ends integrator

@@ -7,11 +7,11 @@ xbias AVDD VSS IBIAS VREF IB_GM IB_INTA IB_INTB IB_THA IB_THB IB_MUX IB_BUFP IB_
 xgm AVDD VSS INP INN GP GN VREF IB_GM gm
 
 * half A
-xinta AVDD VSS GP GN IAP IAN VREF IB_INTA SA SA_N RA RA_N T0 T0_N T1 T1_N T2 T2_N integrator
+xinta AVDD VSS GP GN IAP IAN VREF IB_INTA SA SA_N RA RA_N CA CA_N T0 T0_N T1 T1_N T2 T2_N integrator
 xtha AVDD VSS IAP IAN HAP HAN VREF IB_THA AZA AZA_N TRKA TRKA_N FLIPA FLIPA_N track_hold
 
 * half B
-xintb AVDD VSS GP GN IBP IBN VREF IB_INTB SB SB_N RB RB_N T0 T0_N T1 T1_N T2 T2_N integrator
+xintb AVDD VSS GP GN IBP IBN VREF IB_INTB SB SB_N RB RB_N CB CB_N T0 T0_N T1 T1_N T2 T2_N integrator
 xthb AVDD VSS IBP IBN HBP HBN VREF IB_THB AZB AZB_N TRKB TRKB_N FLIPB FLIPB_N track_hold
 
 * output
@@ -21,8 +21,11 @@ xbufn AVDD VSS MUXN OUTN IB_BUFN OUTN buffer
 
 * phases and trim
 xlogic DVDD VSS CLK RST_N STEER_A RST_A HOLD_A STEER_B RST_B HOLD_B HALF sequencer_logic
-xpda AVDD DVDD VSS STEER_A RST_A HOLD_A SA SA_N RA RA_N AZA AZA_N TRKA TRKA_N FLIPA FLIPA_N SELA phase_driver
-xpdb AVDD DVDD VSS STEER_B RST_B HOLD_B SB SB_N RB RB_N AZB AZB_N TRKB TRKB_N FLIPB FLIPB_N SELB phase_driver
+* While DVDD is absent both drivers hold the reset state, A's with the gm steered into it.
+xpda AVDD DVDD VSS AVDD STEER_A RST_A HOLD_A SA SA_N RA RA_N CA CA_N AZA AZA_N TRKA TRKA_N FLIPA FLIPA_N SELA
++ phase_driver
+xpdb AVDD DVDD VSS VSS STEER_B RST_B HOLD_B SB SB_N RB RB_N CB CB_N AZB AZB_N TRKB TRKB_N FLIPB FLIPB_N SELB
++ phase_driver
 xtrim0 AVDD DVDD VSS GAIN_TRIM0 T0 T0_N level_shifter
 xtrim1 AVDD DVDD VSS GAIN_TRIM1 T1 T1_N level_shifter
 xtrim2 AVDD DVDD VSS GAIN_TRIM2 T2 T2_N level_shifter

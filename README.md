@@ -93,6 +93,11 @@ stands on the list of open items, `signoff/pending`, which CI prints.
 | OUTP, OUTN | output | -1 V to +1 V differential around 1.4 V, 5 pF per side | held sample |
 | HALF | output | DVDD levels | 1 while half B is on the output |
 
+RST_N must be low whenever CLK stops, because the sequencer holds its last phases otherwise and an integrator
+would then integrate the gm's pedestal current until it clips. The supplies may come up in either order. While
+DVDD is absent, the phase drivers hold the reset state from AVDD alone: both integrators in reset, the gm steered
+into A, both track-and-holds tracking and no half selected. The power_order bench checks both cases.
+
 ## Files
 
 | folder | holds |

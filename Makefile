@@ -18,13 +18,14 @@ all: netlists rtl cases
 netlists: $(NETLISTS)
 
 # xschem wants a ~/.xschem folder even in an empty HOME, and comments out the
-# top cell's .subckt lines, which we restore so the netlist can be included
+# top cell's .subckt line and its *+ continuations, which we restore so the
+# netlist can be included
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@
 	@! grep -q 'IS MISSING' $@
-	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
+	sed -i -e '/^\*\*\.subckt /{s/^\*\*//;:more' -e 'n;/^\*+/{s/^\*//;b more' -e '}}' -e 's/^\*\*\.ends/.ends/' $@
 
 rtl: build/rtl/sequencer.vvp
 

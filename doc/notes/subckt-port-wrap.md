@@ -11,8 +11,9 @@ had fewer pins than its instances.
 
 ## Fix
 The port list is kept within one line: the clear outputs are called CLR and CLR_N, and a single static strap,
-PARK, chooses the steering state that a driver holds while DVDD is absent. A cell with more ports would need the
-Makefile to restore `*+` lines as well.
+PARK, chooses the steering state that a driver holds while DVDD is absent. The netlists rule now also restores
+the `*+` continuation lines that follow a `**.subckt` line, so a longer port list would work too; every
+netlist of the project came out unchanged by that rule.
 
 ## Run
 `signoff sim signoff/survey_pulse.toml phases --corner tt`, 2026-12-22.

@@ -20,22 +20,6 @@ set groups {
     drivers    {build/xschem/phase_driver.spice all build/xschem/level_shifter.spice all}
 }
 
-lassign $argv samples cores
-set chosen [lrange $argv 2 end]
-if {![string is integer -strict $samples] || $samples < 2 || ![string is integer -strict $cores] || $cores < 1} {
-    puts stderr "usage: offset_breakdown.tcl SAMPLES CORES \[GROUP ...\] with SAMPLES >= 2"
-    exit 2
-}
-if {[llength $chosen] == 0} {
-    set chosen [dict keys $groups]
-}
-foreach name $chosen {
-    if {![dict exists $groups $name]} {
-        puts stderr "unknown group $name, known: [dict keys $groups]"
-        exit 2
-    }
-}
-
 proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -111,27 +95,55 @@ proc run_offsets {folder} {
     return $offsets
 }
 
-set work [file join $root build breakdown]
-file mkdir $work
-copy_project [file join $work all]
-set reference [run_offsets [file join $work all]]
-lassign [measure::three_sigma $reference] mean spread
-puts [format "all_3sigma_mv = %.4g" $spread]
-puts [format "all_mean_mv = %.4g" $mean]
-
-foreach name $chosen {
-    set folder [file join $work $name]
-    copy_project $folder
-    set held 0
-    foreach {path which} [dict get $groups $name] {
-        incr held [hold_nominal [file join $folder $path] $which]
+# each sample's offset with all mismatch less the same sample with the group nominal
+proc paired_shares {with without} {
+    if {[llength $with] != [llength $without] || [llength $with] == 0} {
+        error "paired_shares: [llength $with] samples against [llength $without]"
     }
-    set offsets [run_offsets $folder]
     set shares {}
-    foreach with $reference without $offsets {
-        lappend shares [expr {$with - $without}]
+    foreach a $with b $without {
+        lappend shares [expr {$a - $b}]
     }
-    puts [format "%s_devices = %d" $name $held]
-    puts [format "%s_nominal_3sigma_mv = %.4g" $name [lindex [measure::three_sigma $offsets] 1]]
-    puts [format "%s_share_3sigma_mv = %.4g" $name [lindex [measure::three_sigma $shares] 1]]
+    return $shares
+}
+
+# run only when called as a script, so the tests can source the procedures
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    lassign $argv samples cores
+    set chosen [lrange $argv 2 end]
+    if {![string is integer -strict $samples] || $samples < 2 || ![string is integer -strict $cores] || $cores < 1} {
+        puts stderr "usage: offset_breakdown.tcl SAMPLES CORES \[GROUP ...\] with SAMPLES >= 2"
+        exit 2
+    }
+    if {[llength $chosen] == 0} {
+        set chosen [dict keys $groups]
+    }
+    foreach name $chosen {
+        if {![dict exists $groups $name]} {
+            puts stderr "unknown group $name, known: [dict keys $groups]"
+            exit 2
+        }
+    }
+
+    set work [file join $root build breakdown]
+    file mkdir $work
+    copy_project [file join $work all]
+    set reference [run_offsets [file join $work all]]
+    lassign [measure::three_sigma $reference] mean spread
+    puts [format "all_3sigma_mv = %.4g" $spread]
+    puts [format "all_mean_mv = %.4g" $mean]
+
+    foreach name $chosen {
+        set folder [file join $work $name]
+        copy_project $folder
+        set held 0
+        foreach {path which} [dict get $groups $name] {
+            incr held [hold_nominal [file join $folder $path] $which]
+        }
+        set offsets [run_offsets $folder]
+        set shares [paired_shares $reference $offsets]
+        puts [format "%s_devices = %d" $name $held]
+        puts [format "%s_nominal_3sigma_mv = %.4g" $name [lindex [measure::three_sigma $offsets] 1]]
+        puts [format "%s_share_3sigma_mv = %.4g" $name [lindex [measure::three_sigma $shares] 1]]
+    }
 }

@@ -45,10 +45,15 @@ test: all
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-# the whole channel at typical on a pulse train; prints the held samples, plots them
+# the whole channel at typical on a pulse train; prints the held samples, plots them under build/
 demo: all
 	signoff sim signoff/survey_pulse.toml demo --corner tt --out build/signoff/demo
-	tclsh benches/plot_demo.tcl build/signoff/demo doc/demo_samples.png
+	tclsh benches/plot_demo.tcl build/signoff/demo build/demo_samples.png
+
+# the committed plots of doc/, each from its own run
+.PHONY: plots
+plots: demo comp-sweep
+	cp build/demo_samples.png doc/demo_samples.png
 
 clean:
 	rm -rf build

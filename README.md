@@ -68,7 +68,7 @@ Two commands do all the work on a fresh machine, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the netlists and the sequencer, runs the whole channel at the typical corner on a pulse train, prints the held samples and writes `doc/demo_samples.png` |
+| `make demo` | builds the netlists and the sequencer, runs the whole channel at the typical corner on a pulse train, prints the held samples and writes `build/demo_samples.png` |
 | `make test` | builds everything from source, runs the measurement-code tests, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what the checks use and calls `make test`.

@@ -4,33 +4,33 @@ Integrator loop gain in integrate, hold and reset
 .include "$ROOT/spice/track_hold.sp"
 
 * supplies, reference and bias
-Vdd avdd 0 {vdd}
-Vref vref_src 0 1.9
+Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
+Vref vref_src 0 dc 1.9 pwl(0 0 200n 1.9)
 Rref vref_src vref 1k
 Cref vref 0 20p
-Iib_int avdd ib_int 20u
-Iib_th avdd ib_th 20u
+Iib_int avdd ib_int dc 20u pwl(0 0 200n 20u)
+Iib_th avdd ib_th dc 20u pwl(0 0 200n 20u)
 
 * phase controls: integrate is 1 0 1 1 0, hold 0 0 0 0 1, reset 0 1 0 0 1
 .param steer_on=1 rst_on=0 az_on=1 trk_on=1 flip_on=0
-Vsteer steer 0 {vdd*steer_on}
-Vsteer_n steer_n 0 {vdd*(1-steer_on)}
-Vrst rst 0 {vdd*rst_on}
-Vrst_n rst_n 0 {vdd*(1-rst_on)}
-Vaz az 0 {vdd*az_on}
-Vaz_n az_n 0 {vdd*(1-az_on)}
-Vtrk trk 0 {vdd*trk_on}
-Vtrk_n trk_n 0 {vdd*(1-trk_on)}
-Vflip flip 0 {vdd*flip_on}
-Vflip_n flip_n 0 {vdd*(1-flip_on)}
+Vsteer steer 0 dc {vdd*steer_on} pwl(0 0 200n {vdd*steer_on})
+Vsteer_n steer_n 0 dc {vdd*(1-steer_on)} pwl(0 0 200n {vdd*(1-steer_on)})
+Vrst rst 0 dc {vdd*rst_on} pwl(0 0 200n {vdd*rst_on})
+Vrst_n rst_n 0 dc {vdd*(1-rst_on)} pwl(0 0 200n {vdd*(1-rst_on)})
+Vaz az 0 dc {vdd*az_on} pwl(0 0 200n {vdd*az_on})
+Vaz_n az_n 0 dc {vdd*(1-az_on)} pwl(0 0 200n {vdd*(1-az_on)})
+Vtrk trk 0 dc {vdd*trk_on} pwl(0 0 200n {vdd*trk_on})
+Vtrk_n trk_n 0 dc {vdd*(1-trk_on)} pwl(0 0 200n {vdd*(1-trk_on)})
+Vflip flip 0 dc {vdd*flip_on} pwl(0 0 200n {vdd*flip_on})
+Vflip_n flip_n 0 dc {vdd*(1-flip_on)} pwl(0 0 200n {vdd*(1-flip_on)})
 
 * trim code 3
-Vt0 t0 0 {vdd}
+Vt0 t0 0 dc {vdd} pwl(0 0 200n {vdd})
 Vt0_n t0_n 0 0
-Vt1 t1 0 {vdd}
+Vt1 t1 0 dc {vdd} pwl(0 0 200n {vdd})
 Vt1_n t1_n 0 0
 Vt2 t2 0 0
-Vt2_n t2_n 0 {vdd}
+Vt2_n t2_n 0 dc {vdd} pwl(0 0 200n {vdd})
 
 * gm outputs: cascode drains, high impedance
 Cgp gp 0 100f
@@ -44,12 +44,11 @@ Rgn gn vref 10meg
 Xnetwork avdd 0 gp gn vgp vgn olp oln vref steer steer_n rst rst_n t0 t0_n t1 t1_n t2 t2_n fp fn
 + integrator_network
 Xota avdd 0 vgn vgp oap oan vref ib_int olp oln ota
-* inject_v or inject_i selects the run, side_n is -1 for differential and +1 for common mode
-.param inject_v=1 inject_i=0 side_n=-1
-Vzp olp oap dc 0 ac {inject_v}
-Vzn oln oan dc 0 ac {inject_v*side_n}
-Izp 0 olp dc 0 ac {inject_i}
-Izn 0 oln dc 0 ac {inject_i*side_n}
+* the control block sets the ac magnitudes and phases of each run
+Vzp olp oap dc 0 ac 0
+Vzn oln oan dc 0 ac 0
+Izp 0 olp dc 0 ac 0
+Izn 0 oln dc 0 ac 0
 
 * Switched nodes that only capacitors hold have no DC level. The bleeds stand in for the charge left by
 * the previous phase and carry the ota's base current, which drops 0.4 V across 1 G. They act below 1 MHz.
@@ -68,15 +67,34 @@ Cmn thn 0 0.2p
 Ibp thp 0 3u
 Ibn thn 0 3u
 
-.nodeset v(olp)=1.9 v(oln)=1.9 v(oap)=1.9 v(oan)=1.9 v(vgp)=1.9 v(vgn)=1.9 v(fp)=1.9 v(fn)=1.9
-.nodeset v(thp)=1.9 v(thn)=1.9 v(botp)=1.9 v(botn)=1.9 v(gp)=1.9 v(gn)=1.9
+
+* ramp end voltages, set by the control block
+.param ns_olp=0 ns_oln=0 ns_oap=0 ns_oan=0 ns_vgp=0 ns_vgn=0 ns_fp=0 ns_fn=0 ns_gp=0 ns_gn=0 ns_botp=0 ns_botn=0 ns_thp=0 ns_thn=0
+.param ns_xota_tail=0 ns_xota_e1=0 ns_xota_e2=0 ns_xota_c1=0 ns_xota_c2=0 ns_xota_g=0 ns_xota_f1=0 ns_xota_f2=0 ns_xota_a1=0 ns_xota_a2=0 ns_xota_b1=0 ns_xota_b2=0 ns_xota_xq1_t=0 ns_xota_xq2_t=0
+.param ns_xthota_tail=0 ns_xthota_e1=0 ns_xthota_e2=0 ns_xthota_c1=0 ns_xthota_c2=0 ns_xthota_g=0 ns_xthota_f1=0 ns_xthota_f2=0 ns_xthota_a1=0 ns_xthota_a2=0 ns_xthota_b1=0 ns_xthota_b2=0 ns_xthota_xq1_t=0 ns_xthota_xq2_t=0
+.nodeset v(olp)={ns_olp} v(oln)={ns_oln} v(oap)={ns_oap} v(oan)={ns_oan}
+.nodeset v(vgp)={ns_vgp} v(vgn)={ns_vgn} v(fp)={ns_fp} v(fn)={ns_fn}
+.nodeset v(gp)={ns_gp} v(gn)={ns_gn} v(botp)={ns_botp} v(botn)={ns_botn}
+.nodeset v(thp)={ns_thp} v(thn)={ns_thn} v(xota.tail)={ns_xota_tail} v(xota.e1)={ns_xota_e1}
+.nodeset v(xota.e2)={ns_xota_e2} v(xota.c1)={ns_xota_c1} v(xota.c2)={ns_xota_c2} v(xota.g)={ns_xota_g}
+.nodeset v(xota.f1)={ns_xota_f1} v(xota.f2)={ns_xota_f2} v(xota.a1)={ns_xota_a1} v(xota.a2)={ns_xota_a2}
+.nodeset v(xota.b1)={ns_xota_b1} v(xota.b2)={ns_xota_b2} v(xota.xq1.t)={ns_xota_xq1_t} v(xota.xq2.t)={ns_xota_xq2_t}
+.nodeset v(xthota.tail)={ns_xthota_tail} v(xthota.e1)={ns_xthota_e1} v(xthota.e2)={ns_xthota_e2} v(xthota.c1)={ns_xthota_c1}
+.nodeset v(xthota.c2)={ns_xthota_c2} v(xthota.g)={ns_xthota_g} v(xthota.f1)={ns_xthota_f1} v(xthota.f2)={ns_xthota_f2}
+.nodeset v(xthota.a1)={ns_xthota_a1} v(xthota.a2)={ns_xthota_a2} v(xthota.b1)={ns_xthota_b1} v(xthota.b2)={ns_xthota_b2}
+.nodeset v(xthota.xq1.t)={ns_xthota_xq1_t} v(xthota.xq2.t)={ns_xthota_xq2_t}
 
 .control
 set num_threads=1
+* Newton from zero volts diverges in the npn13G2 self-heating node, so each configuration first ramps
+* the supplies in a transient and sets its end voltages as nodesets. The largest move of a key node
+* between the ramp's end and the operating point is printed. The ramp's time step is capped at 0.2 ns,
+* because the input npn at zero current stalled it at fast_hot.
 let worst_dm = 180
 let worst_cm = 180
 let found_dm = 0
 let found_cm = 0
+let worst_shift = 0
 foreach config 1 2 3
   if $config = 1
     alterparam steer_on = 1
@@ -94,16 +112,145 @@ foreach config 1 2 3
   if $config = 3
     alterparam rst_on = 1
   end
+  reset
+  tran 0.5n 1.5u 0 0.2n uic
+  set ramp = $curplot
+  let last = length(time) - 1
+  let end_olp = v(olp)[last]
+  let end_oln = v(oln)[last]
+  let end_oap = v(oap)[last]
+  let end_oan = v(oan)[last]
+  let end_vgp = v(vgp)[last]
+  let end_vgn = v(vgn)[last]
+  let end_fp = v(fp)[last]
+  let end_fn = v(fn)[last]
+  let end_gp = v(gp)[last]
+  let end_gn = v(gn)[last]
+  let end_botp = v(botp)[last]
+  let end_botn = v(botn)[last]
+  let end_thp = v(thp)[last]
+  let end_thn = v(thn)[last]
+  let end_xota_tail = v(xota.tail)[last]
+  let end_xota_e1 = v(xota.e1)[last]
+  let end_xota_e2 = v(xota.e2)[last]
+  let end_xota_c1 = v(xota.c1)[last]
+  let end_xota_c2 = v(xota.c2)[last]
+  let end_xota_g = v(xota.g)[last]
+  let end_xota_f1 = v(xota.f1)[last]
+  let end_xota_f2 = v(xota.f2)[last]
+  let end_xota_a1 = v(xota.a1)[last]
+  let end_xota_a2 = v(xota.a2)[last]
+  let end_xota_b1 = v(xota.b1)[last]
+  let end_xota_b2 = v(xota.b2)[last]
+  let end_xota_xq1_t = v(xota.xq1.t)[last]
+  let end_xota_xq2_t = v(xota.xq2.t)[last]
+  let end_xthota_tail = v(xthota.tail)[last]
+  let end_xthota_e1 = v(xthota.e1)[last]
+  let end_xthota_e2 = v(xthota.e2)[last]
+  let end_xthota_c1 = v(xthota.c1)[last]
+  let end_xthota_c2 = v(xthota.c2)[last]
+  let end_xthota_g = v(xthota.g)[last]
+  let end_xthota_f1 = v(xthota.f1)[last]
+  let end_xthota_f2 = v(xthota.f2)[last]
+  let end_xthota_a1 = v(xthota.a1)[last]
+  let end_xthota_a2 = v(xthota.a2)[last]
+  let end_xthota_b1 = v(xthota.b1)[last]
+  let end_xthota_b2 = v(xthota.b2)[last]
+  let end_xthota_xq1_t = v(xthota.xq1.t)[last]
+  let end_xthota_xq2_t = v(xthota.xq2.t)[last]
+  alterparam ns_olp = $&end_olp
+  alterparam ns_oln = $&end_oln
+  alterparam ns_oap = $&end_oap
+  alterparam ns_oan = $&end_oan
+  alterparam ns_vgp = $&end_vgp
+  alterparam ns_vgn = $&end_vgn
+  alterparam ns_fp = $&end_fp
+  alterparam ns_fn = $&end_fn
+  alterparam ns_gp = $&end_gp
+  alterparam ns_gn = $&end_gn
+  alterparam ns_botp = $&end_botp
+  alterparam ns_botn = $&end_botn
+  alterparam ns_thp = $&end_thp
+  alterparam ns_thn = $&end_thn
+  alterparam ns_xota_tail = $&end_xota_tail
+  alterparam ns_xota_e1 = $&end_xota_e1
+  alterparam ns_xota_e2 = $&end_xota_e2
+  alterparam ns_xota_c1 = $&end_xota_c1
+  alterparam ns_xota_c2 = $&end_xota_c2
+  alterparam ns_xota_g = $&end_xota_g
+  alterparam ns_xota_f1 = $&end_xota_f1
+  alterparam ns_xota_f2 = $&end_xota_f2
+  alterparam ns_xota_a1 = $&end_xota_a1
+  alterparam ns_xota_a2 = $&end_xota_a2
+  alterparam ns_xota_b1 = $&end_xota_b1
+  alterparam ns_xota_b2 = $&end_xota_b2
+  alterparam ns_xota_xq1_t = $&end_xota_xq1_t
+  alterparam ns_xota_xq2_t = $&end_xota_xq2_t
+  alterparam ns_xthota_tail = $&end_xthota_tail
+  alterparam ns_xthota_e1 = $&end_xthota_e1
+  alterparam ns_xthota_e2 = $&end_xthota_e2
+  alterparam ns_xthota_c1 = $&end_xthota_c1
+  alterparam ns_xthota_c2 = $&end_xthota_c2
+  alterparam ns_xthota_g = $&end_xthota_g
+  alterparam ns_xthota_f1 = $&end_xthota_f1
+  alterparam ns_xthota_f2 = $&end_xthota_f2
+  alterparam ns_xthota_a1 = $&end_xthota_a1
+  alterparam ns_xthota_a2 = $&end_xthota_a2
+  alterparam ns_xthota_b1 = $&end_xthota_b1
+  alterparam ns_xthota_b2 = $&end_xthota_b2
+  alterparam ns_xthota_xq1_t = $&end_xthota_xq1_t
+  alterparam ns_xthota_xq2_t = $&end_xthota_xq2_t
+  reset
+  op
+  let shift = 0
+  let diff = abs(v(olp) - {$ramp}.end_olp)
+  if diff > shift
+    let shift = diff
+  end
+  let diff = abs(v(oln) - {$ramp}.end_oln)
+  if diff > shift
+    let shift = diff
+  end
+  let diff = abs(v(vgp) - {$ramp}.end_vgp)
+  if diff > shift
+    let shift = diff
+  end
+  let diff = abs(v(vgn) - {$ramp}.end_vgn)
+  if diff > shift
+    let shift = diff
+  end
+  let diff = abs(v(xota.tail) - {$ramp}.end_xota_tail)
+  if diff > shift
+    let shift = diff
+  end
+  let diff = abs(v(xthota.tail) - {$ramp}.end_xthota_tail)
+  if diff > shift
+    let shift = diff
+  end
+  let shift_mv = 1000 * shift
+  echo "configuration $config: operating point minus ramp end at most $&shift_mv mV"
+  if shift_mv > worst_shift
+    let worst_shift = shift_mv
+  end
+
   foreach side -1 1
-    alterparam side_n = $side
-    alterparam inject_v = 1
-    alterparam inject_i = 0
-    reset
+    if $side < 0
+      alter @vzn[acphase] = 180
+      alter @izn[acphase] = 180
+    else
+      alter @vzn[acphase] = 0
+      alter @izn[acphase] = 0
+    end
+    alter @vzp[acmag] = 1
+    alter @vzn[acmag] = 1
+    alter @izp[acmag] = 0
+    alter @izn[acmag] = 0
     ac dec 20 10k 10G
     set vrun = $curplot
-    alterparam inject_v = 0
-    alterparam inject_i = 1
-    reset
+    alter @vzp[acmag] = 0
+    alter @vzn[acmag] = 0
+    alter @izp[acmag] = 1
+    alter @izn[acmag] = 1
     ac dec 20 10k 10G
     set irun = $curplot
     let sign = $side
@@ -143,6 +290,7 @@ end
 if found_dm > 0
   echo "pm_dm_deg = $&worst_dm"
 end
+echo "op_shift_mv = $&worst_shift"
 * A loop that never reaches 0 dB gives no margin, and no figure is printed for it.
 if found_cm > 0
   echo "pm_cm_deg = $&worst_cm"

@@ -10,10 +10,10 @@ xpmt inp inn pmt_stress
 set num_threads=1
 save v(outp) v(outn)
 + v(xdut.xgm.cp) v(xdut.xgm.ep) v(xdut.xgm.cn) v(xdut.xgm.en)
-+ v(xdut.xinta.xota.f1) v(xdut.xinta.xota.f2) v(xdut.xinta.xota.tail)
-+ v(xdut.xintb.xota.f1) v(xdut.xintb.xota.f2) v(xdut.xintb.xota.tail)
-+ v(xdut.xtha.xota.f1) v(xdut.xtha.xota.f2) v(xdut.xtha.xota.tail)
-+ v(xdut.xthb.xota.f1) v(xdut.xthb.xota.f2) v(xdut.xthb.xota.tail)
++ v(xdut.xinta.xota.c1) v(xdut.xinta.xota.e1) v(xdut.xinta.xota.c2) v(xdut.xinta.xota.e2)
++ v(xdut.xintb.xota.c1) v(xdut.xintb.xota.e1) v(xdut.xintb.xota.c2) v(xdut.xintb.xota.e2)
++ v(xdut.xtha.xota.c1) v(xdut.xtha.xota.e1) v(xdut.xtha.xota.c2) v(xdut.xtha.xota.e2)
++ v(xdut.xthb.xota.c1) v(xdut.xthb.xota.e1) v(xdut.xthb.xota.c2) v(xdut.xthb.xota.e2)
 + v(xdut.xmux.fp) v(xdut.xmux.fn)
 + v(xdut.xmux.xcore.eap) v(xdut.xmux.xcore.ean) v(xdut.xmux.xcore.ebp) v(xdut.xmux.xcore.ebn)
 + v(xdut.xmux.xcore.xa) v(xdut.xmux.xcore.xb)
@@ -25,21 +25,21 @@ let wvce_gm_p = v(xdut.xgm.cp) - v(xdut.xgm.ep)
 meas tran vce_gm_p max wvce_gm_p
 let wvce_gm_n = v(xdut.xgm.cn) - v(xdut.xgm.en)
 meas tran vce_gm_n max wvce_gm_n
-let wvce_inta_1 = v(xdut.xinta.xota.f1) - v(xdut.xinta.xota.tail)
+let wvce_inta_1 = v(xdut.xinta.xota.c1) - v(xdut.xinta.xota.e1)
 meas tran vce_inta_1 max wvce_inta_1
-let wvce_inta_2 = v(xdut.xinta.xota.f2) - v(xdut.xinta.xota.tail)
+let wvce_inta_2 = v(xdut.xinta.xota.c2) - v(xdut.xinta.xota.e2)
 meas tran vce_inta_2 max wvce_inta_2
-let wvce_intb_1 = v(xdut.xintb.xota.f1) - v(xdut.xintb.xota.tail)
+let wvce_intb_1 = v(xdut.xintb.xota.c1) - v(xdut.xintb.xota.e1)
 meas tran vce_intb_1 max wvce_intb_1
-let wvce_intb_2 = v(xdut.xintb.xota.f2) - v(xdut.xintb.xota.tail)
+let wvce_intb_2 = v(xdut.xintb.xota.c2) - v(xdut.xintb.xota.e2)
 meas tran vce_intb_2 max wvce_intb_2
-let wvce_tha_1 = v(xdut.xtha.xota.f1) - v(xdut.xtha.xota.tail)
+let wvce_tha_1 = v(xdut.xtha.xota.c1) - v(xdut.xtha.xota.e1)
 meas tran vce_tha_1 max wvce_tha_1
-let wvce_tha_2 = v(xdut.xtha.xota.f2) - v(xdut.xtha.xota.tail)
+let wvce_tha_2 = v(xdut.xtha.xota.c2) - v(xdut.xtha.xota.e2)
 meas tran vce_tha_2 max wvce_tha_2
-let wvce_thb_1 = v(xdut.xthb.xota.f1) - v(xdut.xthb.xota.tail)
+let wvce_thb_1 = v(xdut.xthb.xota.c1) - v(xdut.xthb.xota.e1)
 meas tran vce_thb_1 max wvce_thb_1
-let wvce_thb_2 = v(xdut.xthb.xota.f2) - v(xdut.xthb.xota.tail)
+let wvce_thb_2 = v(xdut.xthb.xota.c2) - v(xdut.xthb.xota.e2)
 meas tran vce_thb_2 max wvce_thb_2
 let wvce_mux_ap = v(xdut.xmux.fn) - v(xdut.xmux.xcore.eap)
 meas tran vce_mux_ap max wvce_mux_ap

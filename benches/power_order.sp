@@ -32,58 +32,15 @@ save v(avdd) v(dvdd)
 + v(xdut.sa) v(xdut.sa_n) v(xdut.sb) v(xdut.sb_n) v(xdut.aza) v(xdut.aza_n) v(xdut.azb) v(xdut.azb_n)
 + v(xdut.trka) v(xdut.trka_n) v(xdut.trkb) v(xdut.trkb_n) v(xdut.flipa) v(xdut.flipa_n)
 + v(xdut.flipb) v(xdut.flipb_n) v(xdut.sela) v(xdut.selb)
-+ v(xdut.xgm.cp) v(xdut.xgm.ep) v(xdut.xgm.cn) v(xdut.xgm.en)
-+ v(xdut.xinta.xota.f1) v(xdut.xinta.xota.f2) v(xdut.xinta.xota.tail)
-+ v(xdut.xintb.xota.f1) v(xdut.xintb.xota.f2) v(xdut.xintb.xota.tail)
-+ v(xdut.xtha.xota.f1) v(xdut.xtha.xota.f2) v(xdut.xtha.xota.tail)
-+ v(xdut.xthb.xota.f1) v(xdut.xthb.xota.f2) v(xdut.xthb.xota.tail)
-+ v(xdut.xmux.fp) v(xdut.xmux.fn)
-+ v(xdut.xmux.xcore.eap) v(xdut.xmux.xcore.ean) v(xdut.xmux.xcore.ebp) v(xdut.xmux.xcore.ebn)
-+ v(xdut.xmux.xcore.xa) v(xdut.xmux.xcore.xb)
+.include "$ROOT/benches/lib/vce_save.sp"
 tran 1n 2.05u
 
-* collector-emitter voltage of every npn13G2 group over the whole run
-let wvce_gm_p = v(xdut.xgm.cp) - v(xdut.xgm.ep)
-meas tran vce_gm_p max wvce_gm_p
-let wvce_gm_n = v(xdut.xgm.cn) - v(xdut.xgm.en)
-meas tran vce_gm_n max wvce_gm_n
-let wvce_inta_1 = v(xdut.xinta.xota.f1) - v(xdut.xinta.xota.tail)
-meas tran vce_inta_1 max wvce_inta_1
-let wvce_inta_2 = v(xdut.xinta.xota.f2) - v(xdut.xinta.xota.tail)
-meas tran vce_inta_2 max wvce_inta_2
-let wvce_intb_1 = v(xdut.xintb.xota.f1) - v(xdut.xintb.xota.tail)
-meas tran vce_intb_1 max wvce_intb_1
-let wvce_intb_2 = v(xdut.xintb.xota.f2) - v(xdut.xintb.xota.tail)
-meas tran vce_intb_2 max wvce_intb_2
-let wvce_tha_1 = v(xdut.xtha.xota.f1) - v(xdut.xtha.xota.tail)
-meas tran vce_tha_1 max wvce_tha_1
-let wvce_tha_2 = v(xdut.xtha.xota.f2) - v(xdut.xtha.xota.tail)
-meas tran vce_tha_2 max wvce_tha_2
-let wvce_thb_1 = v(xdut.xthb.xota.f1) - v(xdut.xthb.xota.tail)
-meas tran vce_thb_1 max wvce_thb_1
-let wvce_thb_2 = v(xdut.xthb.xota.f2) - v(xdut.xthb.xota.tail)
-meas tran vce_thb_2 max wvce_thb_2
-let wvce_mux_ap = v(xdut.xmux.fn) - v(xdut.xmux.xcore.eap)
-meas tran vce_mux_ap max wvce_mux_ap
-let wvce_mux_an = v(xdut.xmux.fp) - v(xdut.xmux.xcore.ean)
-meas tran vce_mux_an max wvce_mux_an
-let wvce_mux_bp = v(xdut.xmux.fn) - v(xdut.xmux.xcore.ebp)
-meas tran vce_mux_bp max wvce_mux_bp
-let wvce_mux_bn = v(xdut.xmux.fp) - v(xdut.xmux.xcore.ebn)
-meas tran vce_mux_bn max wvce_mux_bn
-let wvce_dummy_ap = v(xdut.xmux.fp) - v(xdut.xmux.xcore.xa)
-meas tran vce_dummy_ap max wvce_dummy_ap
-let wvce_dummy_an = v(xdut.xmux.fn) - v(xdut.xmux.xcore.xa)
-meas tran vce_dummy_an max wvce_dummy_an
-let wvce_dummy_bp = v(xdut.xmux.fp) - v(xdut.xmux.xcore.xb)
-meas tran vce_dummy_bp max wvce_dummy_bp
-let wvce_dummy_bn = v(xdut.xmux.fn) - v(xdut.xmux.xcore.xb)
-meas tran vce_dummy_bn max wvce_dummy_bn
+.include "$ROOT/benches/lib/vce_measure.sp"
 
 * A group whose measure failed leaves its name undefined, and the run then fails here.
 let vces = vector(18)
 let k = 0
-foreach group gm_p gm_n inta_1 inta_2 intb_1 intb_2 tha_1 tha_2 thb_1 thb_2 mux_ap mux_an mux_bp mux_bn dummy_ap dummy_an dummy_bp dummy_bn
+foreach group gm_p gm_n 1_inta 2_inta 1_intb 2_intb 1_tha 2_tha 1_thb 2_thb mux_ap mux_an mux_bp mux_bn dummy_ap dummy_an dummy_bp dummy_bn
   let vces[k] = vce_$group
   let k = k + 1
 end
@@ -94,7 +51,7 @@ print vce_max_v
 let absent_vce = vector(18)
 let stopped_vce = vector(18)
 let k = 0
-foreach group gm_p gm_n inta_1 inta_2 intb_1 intb_2 tha_1 tha_2 thb_1 thb_2 mux_ap mux_an mux_bp mux_bn dummy_ap dummy_an dummy_bp dummy_bn
+foreach group gm_p gm_n 1_inta 2_inta 1_intb 2_intb 1_tha 2_tha 1_thb 2_thb mux_ap mux_an mux_bp mux_bn dummy_ap dummy_an dummy_bp dummy_bn
   meas tran window_max max wvce_$group from=0 to=1u
   let absent_vce[k] = window_max
   meas tran window_max max wvce_$group from=1.56u to=2.05u

@@ -10,54 +10,11 @@ xpmt inp inn pmt_stress
 set num_threads=1
 set xtrtol=7
 save v(outp) v(outn)
-+ v(xdut.xgm.cp) v(xdut.xgm.ep) v(xdut.xgm.cn) v(xdut.xgm.en)
-+ v(xdut.xinta.xota.c1) v(xdut.xinta.xota.e1) v(xdut.xinta.xota.c2) v(xdut.xinta.xota.e2)
-+ v(xdut.xintb.xota.c1) v(xdut.xintb.xota.e1) v(xdut.xintb.xota.c2) v(xdut.xintb.xota.e2)
-+ v(xdut.xtha.xota.c1) v(xdut.xtha.xota.e1) v(xdut.xtha.xota.c2) v(xdut.xtha.xota.e2)
-+ v(xdut.xthb.xota.c1) v(xdut.xthb.xota.e1) v(xdut.xthb.xota.c2) v(xdut.xthb.xota.e2)
-+ v(xdut.xmux.fp) v(xdut.xmux.fn)
-+ v(xdut.xmux.xcore.eap) v(xdut.xmux.xcore.ean) v(xdut.xmux.xcore.ebp) v(xdut.xmux.xcore.ebn)
-+ v(xdut.xmux.xcore.xa) v(xdut.xmux.xcore.xb)
+.include "$ROOT/benches/lib/vce_save.sp"
 tran 1n 1355n
 let vod = v(outp) - v(outn)
 
-* collector-emitter voltage of every npn13G2 group over the whole run
-let wvce_gm_p = v(xdut.xgm.cp) - v(xdut.xgm.ep)
-meas tran vce_gm_p max wvce_gm_p
-let wvce_gm_n = v(xdut.xgm.cn) - v(xdut.xgm.en)
-meas tran vce_gm_n max wvce_gm_n
-let wvce_inta_1 = v(xdut.xinta.xota.c1) - v(xdut.xinta.xota.e1)
-meas tran vce_inta_1 max wvce_inta_1
-let wvce_inta_2 = v(xdut.xinta.xota.c2) - v(xdut.xinta.xota.e2)
-meas tran vce_inta_2 max wvce_inta_2
-let wvce_intb_1 = v(xdut.xintb.xota.c1) - v(xdut.xintb.xota.e1)
-meas tran vce_intb_1 max wvce_intb_1
-let wvce_intb_2 = v(xdut.xintb.xota.c2) - v(xdut.xintb.xota.e2)
-meas tran vce_intb_2 max wvce_intb_2
-let wvce_tha_1 = v(xdut.xtha.xota.c1) - v(xdut.xtha.xota.e1)
-meas tran vce_tha_1 max wvce_tha_1
-let wvce_tha_2 = v(xdut.xtha.xota.c2) - v(xdut.xtha.xota.e2)
-meas tran vce_tha_2 max wvce_tha_2
-let wvce_thb_1 = v(xdut.xthb.xota.c1) - v(xdut.xthb.xota.e1)
-meas tran vce_thb_1 max wvce_thb_1
-let wvce_thb_2 = v(xdut.xthb.xota.c2) - v(xdut.xthb.xota.e2)
-meas tran vce_thb_2 max wvce_thb_2
-let wvce_mux_ap = v(xdut.xmux.fn) - v(xdut.xmux.xcore.eap)
-meas tran vce_mux_ap max wvce_mux_ap
-let wvce_mux_an = v(xdut.xmux.fp) - v(xdut.xmux.xcore.ean)
-meas tran vce_mux_an max wvce_mux_an
-let wvce_mux_bp = v(xdut.xmux.fn) - v(xdut.xmux.xcore.ebp)
-meas tran vce_mux_bp max wvce_mux_bp
-let wvce_mux_bn = v(xdut.xmux.fp) - v(xdut.xmux.xcore.ebn)
-meas tran vce_mux_bn max wvce_mux_bn
-let wvce_dummy_ap = v(xdut.xmux.fp) - v(xdut.xmux.xcore.xa)
-meas tran vce_dummy_ap max wvce_dummy_ap
-let wvce_dummy_an = v(xdut.xmux.fn) - v(xdut.xmux.xcore.xa)
-meas tran vce_dummy_an max wvce_dummy_an
-let wvce_dummy_bp = v(xdut.xmux.fp) - v(xdut.xmux.xcore.xb)
-meas tran vce_dummy_bp max wvce_dummy_bp
-let wvce_dummy_bn = v(xdut.xmux.fn) - v(xdut.xmux.xcore.xb)
-meas tran vce_dummy_bn max wvce_dummy_bn
+.include "$ROOT/benches/lib/vce_measure.sp"
 
 * idle held samples of periods 0 to 10, read 22.5 ns into the next period
 let k = 0

@@ -53,8 +53,10 @@ Xshort_n2 OUTN VGN RST RST_N AVDD VSS tgate
 Xshort_n3 OUTN VGN RST RST_N AVDD VSS tgate
 * The plates meet each other rather than VREF. Each reset would otherwise dump C_F times the gap between
 * the output common mode and VREF into VREF, about 17 uA from each integrator, which ran VREF away.
-* One tgate, 165 ohm for each side: the resistance in series with C_F keeps the reset loop's phase margin.
-Xref FP FN RST RST_N AVDD VSS tgate
+* Two tgates in series, 330 ohm for each side: the resistance in series with C_F keeps the reset loop's
+* phase margin with the class-AB ota at fast_hot.
+Xref1 FP FJ RST RST_N AVDD VSS tgate
+Xref2 FJ FN RST RST_N AVDD VSS tgate
 
 * wire load
 XCw_vgp VGP VSS cparasitic C=30f

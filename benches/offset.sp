@@ -5,7 +5,7 @@ xpmt inp inn pmt_idle
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=4
 save v(outp) v(outn)
 
 * half A's period 2 and half B's period 3, at trim code 3

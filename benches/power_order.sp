@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=4
 
 * DVDD stays at 0 for 1 us, then ramps over 200 ns
 set dl = "$&dhigh"

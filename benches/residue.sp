@@ -5,7 +5,7 @@ xpmt inp inn pmt_residue
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=4
 save v(outp) v(outn)
 
 * samples of periods 4 and 6 (half A) and 9 and 11 (half B)

@@ -5,7 +5,7 @@ xpmt inp inn pmt_trim_search
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=4
 save v(outp) v(outn)
 tran 1n 280n
 let vod = v(outp) - v(outn)

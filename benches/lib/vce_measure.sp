@@ -2,10 +2,14 @@
 * Each group leaves its waveform as wvce_GROUP and its peak as vce_GROUP.
 let wvce_gm_p = v(xdut.xgm.cp) - v(xdut.xgm.ep)
 let wvce_gm_n = v(xdut.xgm.cn) - v(xdut.xgm.en)
-foreach ota inta intb tha thb
-  let wvce_1_$ota = v(xdut.x$ota.xota.c1) - v(xdut.x$ota.xota.e1)
-  let wvce_2_$ota = v(xdut.x$ota.xota.c2) - v(xdut.x$ota.xota.e2)
-end
+let wvce_1_inta = v(xdut.xinta.xota.c1) - v(xdut.xinta.xota.e1)
+let wvce_2_inta = v(xdut.xinta.xota.c2) - v(xdut.xinta.xota.e2)
+let wvce_1_intb = v(xdut.xintb.xota.c1) - v(xdut.xintb.xota.e1)
+let wvce_2_intb = v(xdut.xintb.xota.c2) - v(xdut.xintb.xota.e2)
+let wvce_1_tha = v(xdut.xtha.xota.c1) - v(xdut.xtha.xota.e1)
+let wvce_2_tha = v(xdut.xtha.xota.c2) - v(xdut.xtha.xota.e2)
+let wvce_1_thb = v(xdut.xthb.xota.c1) - v(xdut.xthb.xota.e1)
+let wvce_2_thb = v(xdut.xthb.xota.c2) - v(xdut.xthb.xota.e2)
 let wvce_mux_ap = v(xdut.xmux.fn) - v(xdut.xmux.xcore.eap)
 let wvce_mux_an = v(xdut.xmux.fp) - v(xdut.xmux.xcore.ean)
 let wvce_mux_bp = v(xdut.xmux.fn) - v(xdut.xmux.xcore.ebp)

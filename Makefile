@@ -110,3 +110,28 @@ mux-offset: $(MUX_CELLS)
 
 comp-sweep: $(MUX_CELLS)
 	tclsh benches/comp_sweep.tcl
+
+# mux core layout: Magic draws it around the kit's npn13G2 cells, KLayout adds what Magic leaves out
+KIT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech
+MAGICRC := $(KIT_TECH)/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+all: layout
+
+layout: build/layout/mux_core.gds
+
+# the kit's PCell, one instance, for the Nx=4 dummies that sg13g2_pr.gds does not hold
+build/layout/npn13G2_nx4.gds: layout/npn13G2_nx4.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -n sg13g2 -rd output=$@ -r $<
+	@test -s $@
+
+build/layout/mux_core.gds: layout/mux_core.tcl layout/extblock.py build/layout/npn13G2_nx4.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mux_core.tcl > build/layout/magic.log 2>&1 </dev/null
+	@grep '^mux_core ' build/layout/magic.log
+	$(PYTHON_EXE) layout/extblock.py build/layout/mux_core_magic.gds $@
+
+layout-plot: build/layout/mux_core.gds
+	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -n sg13g2 -rd input=$< -rd output=doc/mux_core_layout.png -r layout/plot.py

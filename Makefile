@@ -141,3 +141,29 @@ build/layout/mux_core.gds: layout/mux_core.tcl layout/extblock.py build/layout/n
 
 layout-plot: build/layout/mux_core.gds
 	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -n sg13g2 -rd input=$< -rd output=doc/mux_core_layout.png -r layout/plot.py
+
+# block benches at the crossings of the supply, temperature and process ranges, outside CI
+CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES := gm_balance ota stab_integrator stab_track_hold stab_buffer crosstalk phases
+VCE_BENCHES := gm_balance ota crosstalk
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(bench).$(corner))) \
+	$(foreach bench,$(VCE_BENCHES),$(bench).slow_cold_high)
+CROSSING_TARGETS := $(addprefix crossing/,$(CROSSING_RUNS))
+CROSSING_FIGURES := cm_error_mv|vce_max_v|pm_dm_deg|pm_cm_deg|pm_deg|xtalk_a_pct|xtalk_b_pct|min_gap_ps|reset_state_errors|window_spread_ps
+
+.PHONY: crossings $(CROSSING_TARGETS)
+
+# two runs at a time; a run that fails is printed as FAILED and the others go on
+crossings: netlists rtl layout
+	@$(MAKE) --no-print-directory -j 2 $(CROSSING_TARGETS)
+	@for run in $(subst .,_,$(CROSSING_RUNS)); do \
+	  echo "== $$run"; grep -h -E '^row |FAILED' build/crossings/$$run.log; \
+	  cat build/crossings/$$run/spec/*/*/run.log 2>/dev/null | grep -E '^($(CROSSING_FIGURES)) = ' \
+	    || echo "no figures"; \
+	done
+
+$(CROSSING_TARGETS): crossing/%:
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 2 \
+	  --out build/crossings/$(subst .,_,$*) > build/crossings/$(subst .,_,$*).log 2>&1 \
+	  || echo "$(subst .,_,$*) FAILED" >> build/crossings/$(subst .,_,$*).log

@@ -9,11 +9,11 @@ set xtrtol=4
 save v(outp) v(outn)
 
 * the held sample of each pulse period, read in the next period
-tran 1n 2780n
+tran 1n 2930n
 let vod = v(outp) - v(outn)
 let k = 0
 while k < 35
-  let period = 3 * k + 2
+  let period = 3 * k + 8
   let tread = 130e-9 + (period + 1) * 25e-9 + 22.5e-9
   meas tran sample_$&period find vod at=$&tread
   let k = k + 1

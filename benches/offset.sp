@@ -8,10 +8,12 @@ set num_threads=1
 set xtrtol=4
 save v(outp) v(outn)
 
-* half A's period 2 and half B's period 3, at trim code 3
-tran 1n 255n
+* Half B's period 7 against half A's periods 6 and 8 on either side, at trim code 3. The channel has
+* started by period 6, and the mean of the two A samples cancels what drift is left.
+tran 1n 380n
 let vod = v(outp) - v(outn)
-meas tran ped_a find vod at=227.5n
-meas tran ped_b find vod at=252.5n
+meas tran ped_a_before find vod at=327.5n
+meas tran ped_b find vod at=352.5n
+meas tran ped_a_after find vod at=377.5n
 .endc
 .end

@@ -7,10 +7,10 @@ xpmt inp inn pmt_trim_search
 set num_threads=1
 set xtrtol=4
 save v(outp) v(outn)
-tran 1n 280n
+tran 1n 380n
 let vod = v(outp) - v(outn)
-meas tran s3_pulse find vod at=227.5n
-meas tran s3_ped find vod at=277.5n
+meas tran s3_pulse find vod at=327.5n
+meas tran s3_ped find vod at=377.5n
 let gain_code3_vpc = (s3_pulse - s3_ped) / 8.5
 print gain_code3_vpc
 .endc

@@ -2,52 +2,52 @@
 * decay 12.352 ns, 85% of each pulse in its own period, seed 1
 .subckt pmt_residue plus minus
 ipmt minus plus pwl(
-+ 0.0000e+00 0.000000e+00 1.8175e-07 0 1.8200e-07 2.027741e-17 1.8225e-07 1.915148e-04 
-+ 1.8250e-07 3.830295e-04 1.8275e-07 5.745443e-04 1.8300e-07 7.660590e-04 1.8325e-07 9.575738e-04 
-+ 1.8350e-07 1.149089e-03 1.8375e-07 1.340603e-03 1.8400e-07 1.532118e-03 1.8425e-07 1.501420e-03 
-+ 1.8450e-07 1.471337e-03 1.8475e-07 1.441857e-03 1.8500e-07 1.412968e-03 1.8525e-07 1.384657e-03 
-+ 1.8550e-07 1.356913e-03 1.8575e-07 1.329726e-03 1.8600e-07 1.303083e-03 1.8625e-07 1.276974e-03 
-+ 1.8650e-07 1.251388e-03 1.8675e-07 1.226315e-03 1.8700e-07 1.201744e-03 1.8725e-07 1.177666e-03 
-+ 1.8750e-07 1.154070e-03 1.8775e-07 1.130946e-03 1.8800e-07 1.108286e-03 1.8825e-07 1.086081e-03 
-+ 1.8850e-07 1.064319e-03 1.8875e-07 1.042994e-03 1.8900e-07 1.022097e-03 1.8925e-07 1.001618e-03 
-+ 1.8950e-07 9.815490e-04 1.8975e-07 9.618824e-04 1.9000e-07 9.426098e-04 1.9025e-07 9.237234e-04 
-+ 1.9050e-07 9.052154e-04 1.9075e-07 8.870782e-04 1.9100e-07 8.693045e-04 1.9125e-07 8.518868e-04 
-+ 1.9150e-07 8.348182e-04 1.9175e-07 8.180915e-04 1.9200e-07 8.017000e-04 1.9225e-07 7.856369e-04 
-+ 1.9250e-07 7.698956e-04 1.9275e-07 7.544698e-04 1.9300e-07 7.393530e-04 1.9325e-07 7.245391e-04 
-+ 1.9350e-07 7.100220e-04 1.9375e-07 6.957958e-04 1.9400e-07 6.818546e-04 1.9425e-07 6.681928e-04 
-+ 1.9450e-07 6.548046e-04 1.9475e-07 6.416848e-04 1.9500e-07 6.288278e-04 1.9525e-07 6.162284e-04 
-+ 1.9550e-07 6.038815e-04 1.9575e-07 5.917819e-04 1.9600e-07 5.799248e-04 1.9625e-07 5.683053e-04 
-+ 1.9650e-07 5.569185e-04 1.9675e-07 5.457599e-04 1.9700e-07 5.348249e-04 1.9725e-07 5.241090e-04 
-+ 1.9750e-07 5.136078e-04 1.9775e-07 5.033170e-04 1.9800e-07 4.932324e-04 1.9825e-07 4.833499e-04 
-+ 1.9850e-07 4.736653e-04 1.9875e-07 4.641748e-04 1.9900e-07 4.548745e-04 1.9925e-07 4.457605e-04 
-+ 1.9950e-07 4.368291e-04 1.9975e-07 4.280766e-04 2.0000e-07 4.194996e-04 2.0025e-07 4.110943e-04 
-+ 2.0050e-07 4.028575e-04 2.0075e-07 3.947858e-04 2.0100e-07 3.868757e-04 2.0125e-07 3.791242e-04 
-+ 2.0150e-07 3.715279e-04 2.0175e-07 3.640839e-04 2.0200e-07 3.567890e-04 2.0225e-07 3.496402e-04 
-+ 2.0250e-07 3.426347e-04 2.0275e-07 3.357696e-04 2.0300e-07 3.290420e-04 2.0325e-07 3.224492e-04 
-+ 2.0350e-07 3.159886e-04 2.0375e-07 3.096573e-04 2.0400e-07 3.034529e-04 2.0425e-07 2.973729e-04 
-+ 2.0450e-07 2.914146e-04 2.0475e-07 2.855757e-04 2.0500e-07 0.000000e+00 3.0675e-07 0 
-+ 3.0700e-07 4.055483e-17 3.0725e-07 1.915148e-04 3.0750e-07 3.830295e-04 3.0775e-07 5.745443e-04 
-+ 3.0800e-07 7.660590e-04 3.0825e-07 9.575738e-04 3.0850e-07 1.149089e-03 3.0875e-07 1.340603e-03 
-+ 3.0900e-07 1.532118e-03 3.0925e-07 1.501420e-03 3.0950e-07 1.471337e-03 3.0975e-07 1.441857e-03 
-+ 3.1000e-07 1.412968e-03 3.1025e-07 1.384657e-03 3.1050e-07 1.356913e-03 3.1075e-07 1.329726e-03 
-+ 3.1100e-07 1.303083e-03 3.1125e-07 1.276974e-03 3.1150e-07 1.251388e-03 3.1175e-07 1.226315e-03 
-+ 3.1200e-07 1.201744e-03 3.1225e-07 1.177666e-03 3.1250e-07 1.154070e-03 3.1275e-07 1.130946e-03 
-+ 3.1300e-07 1.108286e-03 3.1325e-07 1.086081e-03 3.1350e-07 1.064319e-03 3.1375e-07 1.042994e-03 
-+ 3.1400e-07 1.022097e-03 3.1425e-07 1.001618e-03 3.1450e-07 9.815490e-04 3.1475e-07 9.618824e-04 
-+ 3.1500e-07 9.426098e-04 3.1525e-07 9.237234e-04 3.1550e-07 9.052154e-04 3.1575e-07 8.870782e-04 
-+ 3.1600e-07 8.693045e-04 3.1625e-07 8.518868e-04 3.1650e-07 8.348182e-04 3.1675e-07 8.180915e-04 
-+ 3.1700e-07 8.017000e-04 3.1725e-07 7.856369e-04 3.1750e-07 7.698956e-04 3.1775e-07 7.544698e-04 
-+ 3.1800e-07 7.393530e-04 3.1825e-07 7.245391e-04 3.1850e-07 7.100220e-04 3.1875e-07 6.957958e-04 
-+ 3.1900e-07 6.818546e-04 3.1925e-07 6.681928e-04 3.1950e-07 6.548046e-04 3.1975e-07 6.416848e-04 
-+ 3.2000e-07 6.288278e-04 3.2025e-07 6.162284e-04 3.2050e-07 6.038815e-04 3.2075e-07 5.917819e-04 
-+ 3.2100e-07 5.799248e-04 3.2125e-07 5.683053e-04 3.2150e-07 5.569185e-04 3.2175e-07 5.457599e-04 
-+ 3.2200e-07 5.348249e-04 3.2225e-07 5.241090e-04 3.2250e-07 5.136078e-04 3.2275e-07 5.033170e-04 
-+ 3.2300e-07 4.932324e-04 3.2325e-07 4.833499e-04 3.2350e-07 4.736653e-04 3.2375e-07 4.641748e-04 
-+ 3.2400e-07 4.548745e-04 3.2425e-07 4.457605e-04 3.2450e-07 4.368291e-04 3.2475e-07 4.280766e-04 
-+ 3.2500e-07 4.194996e-04 3.2525e-07 4.110943e-04 3.2550e-07 4.028575e-04 3.2575e-07 3.947858e-04 
-+ 3.2600e-07 3.868757e-04 3.2625e-07 3.791242e-04 3.2650e-07 3.715279e-04 3.2675e-07 3.640839e-04 
-+ 3.2700e-07 3.567890e-04 3.2725e-07 3.496402e-04 3.2750e-07 3.426347e-04 3.2775e-07 3.357696e-04 
-+ 3.2800e-07 3.290420e-04 3.2825e-07 3.224492e-04 3.2850e-07 3.159886e-04 3.2875e-07 3.096573e-04 
-+ 3.2900e-07 3.034529e-04 3.2925e-07 2.973729e-04 3.2950e-07 2.914146e-04 3.2975e-07 2.855757e-04 
-+ 3.3000e-07 0.000000e+00 4.5475e-07 0 4.5500e-07 0.000000e+00 )
++ 0.0000e+00 0.000000e+00 2.8175e-07 0 2.8200e-07 4.055483e-17 2.8225e-07 1.915148e-04 
++ 2.8250e-07 3.830295e-04 2.8275e-07 5.745443e-04 2.8300e-07 7.660590e-04 2.8325e-07 9.575738e-04 
++ 2.8350e-07 1.149089e-03 2.8375e-07 1.340603e-03 2.8400e-07 1.532118e-03 2.8425e-07 1.501420e-03 
++ 2.8450e-07 1.471337e-03 2.8475e-07 1.441857e-03 2.8500e-07 1.412968e-03 2.8525e-07 1.384657e-03 
++ 2.8550e-07 1.356913e-03 2.8575e-07 1.329726e-03 2.8600e-07 1.303083e-03 2.8625e-07 1.276974e-03 
++ 2.8650e-07 1.251388e-03 2.8675e-07 1.226315e-03 2.8700e-07 1.201744e-03 2.8725e-07 1.177666e-03 
++ 2.8750e-07 1.154070e-03 2.8775e-07 1.130946e-03 2.8800e-07 1.108286e-03 2.8825e-07 1.086081e-03 
++ 2.8850e-07 1.064319e-03 2.8875e-07 1.042994e-03 2.8900e-07 1.022097e-03 2.8925e-07 1.001618e-03 
++ 2.8950e-07 9.815490e-04 2.8975e-07 9.618824e-04 2.9000e-07 9.426098e-04 2.9025e-07 9.237234e-04 
++ 2.9050e-07 9.052154e-04 2.9075e-07 8.870782e-04 2.9100e-07 8.693045e-04 2.9125e-07 8.518868e-04 
++ 2.9150e-07 8.348182e-04 2.9175e-07 8.180915e-04 2.9200e-07 8.017000e-04 2.9225e-07 7.856369e-04 
++ 2.9250e-07 7.698956e-04 2.9275e-07 7.544698e-04 2.9300e-07 7.393530e-04 2.9325e-07 7.245391e-04 
++ 2.9350e-07 7.100220e-04 2.9375e-07 6.957958e-04 2.9400e-07 6.818546e-04 2.9425e-07 6.681928e-04 
++ 2.9450e-07 6.548046e-04 2.9475e-07 6.416848e-04 2.9500e-07 6.288278e-04 2.9525e-07 6.162284e-04 
++ 2.9550e-07 6.038815e-04 2.9575e-07 5.917819e-04 2.9600e-07 5.799248e-04 2.9625e-07 5.683053e-04 
++ 2.9650e-07 5.569185e-04 2.9675e-07 5.457599e-04 2.9700e-07 5.348249e-04 2.9725e-07 5.241090e-04 
++ 2.9750e-07 5.136078e-04 2.9775e-07 5.033170e-04 2.9800e-07 4.932324e-04 2.9825e-07 4.833499e-04 
++ 2.9850e-07 4.736653e-04 2.9875e-07 4.641748e-04 2.9900e-07 4.548745e-04 2.9925e-07 4.457605e-04 
++ 2.9950e-07 4.368291e-04 2.9975e-07 4.280766e-04 3.0000e-07 4.194996e-04 3.0025e-07 4.110943e-04 
++ 3.0050e-07 4.028575e-04 3.0075e-07 3.947858e-04 3.0100e-07 3.868757e-04 3.0125e-07 3.791242e-04 
++ 3.0150e-07 3.715279e-04 3.0175e-07 3.640839e-04 3.0200e-07 3.567890e-04 3.0225e-07 3.496402e-04 
++ 3.0250e-07 3.426347e-04 3.0275e-07 3.357696e-04 3.0300e-07 3.290420e-04 3.0325e-07 3.224492e-04 
++ 3.0350e-07 3.159886e-04 3.0375e-07 3.096573e-04 3.0400e-07 3.034529e-04 3.0425e-07 2.973729e-04 
++ 3.0450e-07 2.914146e-04 3.0475e-07 2.855757e-04 3.0500e-07 0.000000e+00 4.0700e-07 0 
++ 4.0725e-07 1.915148e-04 4.0750e-07 3.830295e-04 4.0775e-07 5.745443e-04 4.0800e-07 7.660590e-04 
++ 4.0825e-07 9.575738e-04 4.0850e-07 1.149089e-03 4.0875e-07 1.340603e-03 4.0900e-07 1.532118e-03 
++ 4.0925e-07 1.501420e-03 4.0950e-07 1.471337e-03 4.0975e-07 1.441857e-03 4.1000e-07 1.412968e-03 
++ 4.1025e-07 1.384657e-03 4.1050e-07 1.356913e-03 4.1075e-07 1.329726e-03 4.1100e-07 1.303083e-03 
++ 4.1125e-07 1.276974e-03 4.1150e-07 1.251388e-03 4.1175e-07 1.226315e-03 4.1200e-07 1.201744e-03 
++ 4.1225e-07 1.177666e-03 4.1250e-07 1.154070e-03 4.1275e-07 1.130946e-03 4.1300e-07 1.108286e-03 
++ 4.1325e-07 1.086081e-03 4.1350e-07 1.064319e-03 4.1375e-07 1.042994e-03 4.1400e-07 1.022097e-03 
++ 4.1425e-07 1.001618e-03 4.1450e-07 9.815490e-04 4.1475e-07 9.618824e-04 4.1500e-07 9.426098e-04 
++ 4.1525e-07 9.237234e-04 4.1550e-07 9.052154e-04 4.1575e-07 8.870782e-04 4.1600e-07 8.693045e-04 
++ 4.1625e-07 8.518868e-04 4.1650e-07 8.348182e-04 4.1675e-07 8.180915e-04 4.1700e-07 8.017000e-04 
++ 4.1725e-07 7.856369e-04 4.1750e-07 7.698956e-04 4.1775e-07 7.544698e-04 4.1800e-07 7.393530e-04 
++ 4.1825e-07 7.245391e-04 4.1850e-07 7.100220e-04 4.1875e-07 6.957958e-04 4.1900e-07 6.818546e-04 
++ 4.1925e-07 6.681928e-04 4.1950e-07 6.548046e-04 4.1975e-07 6.416848e-04 4.2000e-07 6.288278e-04 
++ 4.2025e-07 6.162284e-04 4.2050e-07 6.038815e-04 4.2075e-07 5.917819e-04 4.2100e-07 5.799248e-04 
++ 4.2125e-07 5.683053e-04 4.2150e-07 5.569185e-04 4.2175e-07 5.457599e-04 4.2200e-07 5.348249e-04 
++ 4.2225e-07 5.241090e-04 4.2250e-07 5.136078e-04 4.2275e-07 5.033170e-04 4.2300e-07 4.932324e-04 
++ 4.2325e-07 4.833499e-04 4.2350e-07 4.736653e-04 4.2375e-07 4.641748e-04 4.2400e-07 4.548745e-04 
++ 4.2425e-07 4.457605e-04 4.2450e-07 4.368291e-04 4.2475e-07 4.280766e-04 4.2500e-07 4.194996e-04 
++ 4.2525e-07 4.110943e-04 4.2550e-07 4.028575e-04 4.2575e-07 3.947858e-04 4.2600e-07 3.868757e-04 
++ 4.2625e-07 3.791242e-04 4.2650e-07 3.715279e-04 4.2675e-07 3.640839e-04 4.2700e-07 3.567890e-04 
++ 4.2725e-07 3.496402e-04 4.2750e-07 3.426347e-04 4.2775e-07 3.357696e-04 4.2800e-07 3.290420e-04 
++ 4.2825e-07 3.224492e-04 4.2850e-07 3.159886e-04 4.2875e-07 3.096573e-04 4.2900e-07 3.034529e-04 
++ 4.2925e-07 2.973729e-04 4.2950e-07 2.914146e-04 4.2975e-07 2.855757e-04 4.3000e-07 2.798539e-04 
++ 4.3025e-07 0.000000e+00 5.5475e-07 0 5.5500e-07 0.000000e+00 )
 .ends

@@ -53,7 +53,7 @@ test linearity-gains {each half's slope is found, not swapped} -body {
 } -result {0.1000 0.0950 1}
 
 test linearity-bump {a 12 mV bump on one half A point shows as a deviation of that half only} -body {
-    set found [run_post linearity.tcl [linearity_log 0.1 0.1 2 0.012]]
+    set found [run_post linearity.tcl [linearity_log 0.1 0.1 8 0.012]]
     set dev_a [dict get $found line_dev_a_pct]
     # a lone bump of 12 mV among 18 points leaves between 9 and 12 mV, 0.45 to 0.6% of 2 V
     list [expr {$dev_a > 0.45 && $dev_a < 0.6}] [expr {[dict get $found line_dev_b_pct] < 1e-6}]
@@ -160,15 +160,20 @@ test stress-missing-group {a missing Vce group fails} -body {
 } -returnCodes error -match glob -result {*17 npn13G2 groups*}
 
 test offset-known {pedestals of -0.85 and -0.86 V} -body {
-    set one [run_post offset.tcl "ped_a = -0.85\nped_b = -0.86\n"]
-    set two [run_post offset.tcl "ped_a = -0.86\nped_b = -0.85\n"]
+    set one [run_post offset.tcl "ped_a_before = -0.85\nped_b = -0.86\nped_a_after = -0.85\n"]
+    set two [run_post offset.tcl "ped_a_before = -0.86\nped_b = -0.85\nped_a_after = -0.86\n"]
     list [dict get $one diff_mv] [dict get $two diff_mv] [dict get $one pedestal_mv] \
          [dict get $one ped_margin_mv] [dict get $two ped_margin_mv]
 } -result {10 -10 -855 140 140}
 
+test offset-drift-cancels {a pedestal of A drifting by 2 mV a period gives B's true difference} -body {
+    # A reads -0.852 and -0.848 around B's -0.860: A is -0.850 at B's time, 10 mV above B
+    dict get [run_post offset.tcl "ped_a_before = -0.852\nped_b = -0.860\nped_a_after = -0.848\n"] diff_mv
+} -result 10
+
 test offset-missing {a missing pedestal fails} -body {
-    run_post offset.tcl "ped_a = -0.85\n"
-} -returnCodes error -match glob -result {*ped_b is missing*}
+    run_post offset.tcl "ped_a_before = -0.85\nped_b = -0.86\n"
+} -returnCodes error -match glob -result {*ped_a_after is missing*}
 
 test noise-missing {a log without the chain noise fails} -body {
     set ::env(SIGNOFF_TEMP) 27
@@ -189,7 +194,7 @@ test noise-garbled {a garbled density fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 test offset-garbled {a garbled pedestal fails} -body {
-    run_post offset.tcl "ped_a = -0.8.5\nped_b = -0.86\n"
+    run_post offset.tcl "ped_a_before = -0.8.5\nped_b = -0.86\nped_a_after = -0.85\n"
 } -returnCodes error -match glob -result {*not a number*}
 
 test offset-no-log {a missing log fails} -body {

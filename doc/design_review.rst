@@ -110,3 +110,61 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
      - Not fixed yet: the compensation of the two branches needs separate settings so that their difference
        supplies the even part. Listed as open.
      - linearity rows; a sweep of the two settings, not built yet.
+
+Review of the amended ota, reset and gm
+---------------------------------------
+
+The changes to the ota, the integrator's reset and the gm's current return alter the architecture, so before
+they were built they were read by a reviewer who had no part in them and was given only the specification and a
+text of the amended design (an ota with npn cascodes stacked on its input pair and a fold referred to the tail,
+a two-step reset made by the phase driver, gm return sources that track the tail). The reviewer was asked for
+concrete failing cases, five at most, and worked them from single-device runs of the kit's models (decks not
+kept in the project) and from the kit's model text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The shift that refers the ota's fold cascode gate to the tail has the wrong sign: the stacked npn's Vce
+       is the shift plus a Vsg plus a Vbe, 1.56 V at tt and 27 C and 1.75 V at ss and -40 C even with no shift,
+       and the fold node would need more than 3.3 V, above a 3.0 V supply.
+     - blocking
+     - No npn cascode. The input npn collectors are held by hv nmos cascodes whose gate is the tail plus a
+       shift made by a diode-connected cascode unit over rppd, so the input npn sits near 0.6 V.
+     - ota bench, vce_max_v 1.11 to 1.16 V at the three corners and 1.06 to 1.22 V at the crossings; stress
+       bench.
+   * - D2
+     - With the sign corrected, a fold referred to VREF collides with the class-AB output stage's pmos gate,
+       which is referred to AVDD: AVDD minus the fold node spans 0.25 to 1.47 V over the corners, where the
+       stack needs 0.3 to 0.8 V.
+     - blocking
+     - Fold sources and pmos cascodes referred to AVDD above the hv nmos cascodes; no npn sees the fold.
+     - ota bench at the three corners and at 3.6 V; stab_integrator and stab_track_hold at every corner.
+   * - D3
+     - The gm's transconductance moves by -12.7% and +14.9% over the corners and cap_cmim by 10%, so the
+       charge gain moves by -21% and +28% open loop.
+     - blocking
+     - Already in the plan: the 3-bit C_F trim (0.80 to 1.255 of nominal), chosen by the trim search at each
+       corner before the function, linearity and residue benches.
+     - gain rows at every corner, with the trim code each run chose.
+   * - D4
+     - An nmos-only switch at 1.9 V with a 3.0 V gate has 90 mV of overdrive at ss and -40 C (4.75 kohm at
+       1.9 V, off at 1.98 V), so a reset step made by one AVDD pulse leaves 0.17 V on C_F.
+     - serious
+     - Every reset switch, the new clear switch included, is a transmission gate driven by complementary,
+       non-overlapping phases from the phase driver.
+     - residue rows at every corner; phases bench (clear pulse and gaps).
+   * - D5
+     - In a forced reset with every node at 0 V, the ota's common-mode loop through the reset connection is
+       positive below about 1.3 V of input common mode, so a zero state can hold with a fold node at AVDD.
+     - serious
+     - The CMFB controls the whole fold current. The virtual grounds are not tied to VREF in the forced reset,
+       because the ota starts without it.
+     - ota bench: start-up from all nodes at 0 V in the reset connection reaches 1.95 V at ss, -40 C and at
+       ff, 105 C; power_order bench.

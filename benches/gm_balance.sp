@@ -18,7 +18,7 @@ von held outn dc 0
 eloop shifted 0 vref 0 1
 voffset shifted loopref dc 0
 
-xgm avdd 0 inp inn outp outn loopref ib_gm gm
+xgm avdd 0 inp inn outp outn loopref ib_gm outp outn gm
 
 .control
 set num_threads=1

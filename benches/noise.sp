@@ -13,7 +13,7 @@ vterm term 0 1.7
 vin term_n term dc 0 ac 1
 rtermp inp term 25
 rtermn inn term_n 25
-xgm avdd 0 inp inn gp gn vref ib_gm gm
+xgm avdd 0 inp inn gp gn vref ib_gm gp gn gm
 vgp gp gp_vg 0
 vgn gn gn_vg 0
 egp gp_vg 0 vref 0 1

@@ -16,6 +16,9 @@ C {iopin.sym} -400 -180 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} -400 -120 0 0 {name=p7 lab=VREF}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=IB}
+C {ipin.sym} -400 -60 0 0 {name=p9 lab=SENSE_P}
+C {ipin.sym} -400 -30 0 0 {name=p10 lab=SENSE_N}
+T {SENSE_P and SENSE_N are tied to OUTP and OUTN one level up. The stability bench breaks the common-mode loop between them.} -400 -500 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=CP}
@@ -76,10 +79,10 @@ C {lab_pin.sym} 220 -20 0 1 {name=l36 lab=AVDD}
 
 T {common-mode loop: degenerated nmos pair against VREF, replica 1/5 of MP1} 500 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -180 0 0 {name=RCM1 w=1e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 -210 0 1 {name=l37 lab=OUTP}
+C {lab_pin.sym} 500 -210 0 1 {name=l37 lab=SENSE_P}
 C {lab_pin.sym} 500 -150 0 1 {name=l38 lab=CMS}
 C {sg13g2_pr/rppd.sym} 600 -180 0 0 {name=RCM2 w=1e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -210 0 1 {name=l39 lab=OUTN}
+C {lab_pin.sym} 600 -210 0 1 {name=l39 lab=SENSE_N}
 C {lab_pin.sym} 600 -150 0 1 {name=l40 lab=CMS}
 C {sg13g2_pr/rppd.sym} 800 -220 0 0 {name=RSR w=1e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -250 0 1 {name=l41 lab=AVDD}

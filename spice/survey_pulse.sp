@@ -4,7 +4,7 @@
 
 * bias and transconductor
 xbias AVDD VSS IBIAS VREF IB_GM IB_INTA IB_INTB IB_THA IB_THB IB_MUX IB_BUFP IB_BUFN bias
-xgm AVDD VSS INP INN GP GN VREF IB_GM gm
+xgm AVDD VSS INP INN GP GN VREF IB_GM GP GN gm
 
 * half A
 xinta AVDD VSS GP GN IAP IAN VREF IB_INTA SA SA_N RA RA_N CA CA_N T0 T0_N T1 T1_N T2 T2_N integrator

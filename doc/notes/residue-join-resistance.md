@@ -1,0 +1,13 @@
+# Residue grew when the plates were joined through more resistance
+
+## Seen
+With the class-AB ota and the output plates of C_F joined through two tgates in series (330 ohm a side, done for the reset loop's phase margin at fast_hot), the residue bench at tt gave 0.351 and 0.372 % FS: the next sample of a half after a full-scale one sat 7.0 and 7.4 mV above its pedestal. With one tgate (165 ohm a side) and everything else the same it gave 0.142 and 0.132 % FS, with the next sample 2.8 and 2.6 mV below the pedestal. The two-step reset had given 0.032 and 0.027 % FS at tt with the class-A ota.
+
+## Cause
+The clear pulse (3.8 ns at tt) opens while the ota is still coming back from the full-scale swing. What the virtual grounds still move after that reaches C_F through the joined plates, whose differential time constant is the join resistance times half of C_F: 0.75 ns with one tgate and 1.5 ns with two, against the 8 ns left of the reset. Twice the time constant leaves several millivolts where one left a fraction.
+
+## Fix, not made yet
+Neither setting meets both rows with this ota: one tgate leaves stab_integrator_dm at 59.5 deg at fast_hot, two leave the residue above 0.2 % FS. The next attempt is a longer clear pulse (the phase driver's rppd and MIM delay), so that the ota has settled before the clear opens and the join has only the offset to store, and then the join resistance that the phase margin needs. The channel keeps two tgates, which the whole-channel runs of 2026-12-22 were made with, and residue_a and residue_b stay open.
+
+## Runs
+`signoff sim signoff/survey_pulse.toml residue --corner tt` on 2026-12-22 on main with two tgates and on a scratch copy with one, both on the commit that read after start-up.

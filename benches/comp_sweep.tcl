@@ -2,6 +2,7 @@
 # Sweep each pair's parallel compensation (its R_C in mux_core) and plot the error of mux and buffers.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib measure.tcl]
 set work [file join $root build mux comp_sweep]
 set pdk $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 file mkdir $work
@@ -20,25 +21,6 @@ proc write_file {path text} {
     set f [open $path w]
     puts -nonewline $f $text
     close $f
-}
-
-# least-squares line, then the largest deviation from it
-proc line_error {xs ys} {
-    set n [llength $xs]
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    set offset [expr {($sy - $slope * $sx) / $n}]
-    set errors {}
-    foreach x $xs y $ys {
-        lappend errors [expr {$y - ($slope * $x + $offset)}]
-    }
-    return [list $slope $errors]
 }
 
 set core [read_file [file join $root build xschem mux_core.spice]]
@@ -87,12 +69,12 @@ foreach half {a b} select {1 0} dash {1 2} {
             puts stderr "comp_sweep: half $half, $name: [llength $xs] points in comp_sweep.txt"
             exit 1
         }
-        lassign [line_error $xs $ys] gain errors
-        set worst 0.0
+        # the fit and the worst deviation are the measurement library's, which has its tests
+        lassign [measure::line_fit $xs $ys] gain offset
+        set worst [expr {abs([measure::max_deviation $xs $ys $gain $offset])}]
         set table {}
-        foreach x $xs e $errors {
-            if {abs($e) > $worst} { set worst [expr {abs($e)}] }
-            append table [format "%g %g\n" $x [expr {$e * 1000.0}]]
+        foreach x $xs y $ys {
+            append table [format "%g %g\n" $x [expr {($y - ($gain * $x + $offset)) * 1000.0}]]
         }
         set data [file join $work $half.$name.dat]
         write_file $data $table

@@ -168,3 +168,95 @@ kept in the project) and from the kit's model text.
        because the ota starts without it.
      - ota bench: start-up from all nodes at 0 V in the reset connection reaches 1.95 V at ss, -40 C and at
        ff, 105 C; power_order bench.
+
+Cases traced on the first channel
+---------------------------------
+
+The second review of the plan (cases C1 to C14 of the project's design review of the landed channel) traced the
+first channel's open rows in simulation. Each case below names the test or run that shows its fix, with the
+figure it printed on 2026-12-22; covered stands only where that run shows the fix working.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - case
+     - fix
+     - test or run, and what it showed
+   * - C1
+     - The ota's input npn reached 1.89 to 1.99 V, because its collector sat on a fold node held against
+       ground while its emitter followed the input common mode.
+     - hv nmos cascodes on the input collectors, their gate a fixed step above the tail; fold referred to AVDD.
+     - ota bench across an input common mode of 0 to 2.6 V: 1.14, 1.11 and 1.16 V at tt, slow_cold and fast_hot.
+       Stress bench at tt: every ota group at most 1.24 V. Covered.
+   * - C2
+     - The class-A ota output could not deliver the reset's 1.5 mA, which left charge after the reset.
+     - Push-pull output (at least 3.3 mA each way into 300 ohm) and a two-step reset that clears C_F locally.
+     - Residue bench: 0.351/0.372 % FS at tt, 0.197/0.441 % at slow_cold, 0.218/0.168 % at fast_hot, against
+       0.2 %. Not covered: the join of the plates, slowed for the reset loop's margin, now sets the residue
+       (note "Residue grew when the plates were joined through more resistance").
+   * - C3
+     - The mux pairs reached 1.76 to 1.81 V at the end of the supply ramp and 1.47 V under overload.
+     - Cascode gate bias that starts with the supply (3.7 pF to ground), fold current for a 1.275 V overload.
+     - make mux-startup: 0.97 to 1.17 V over the ramp at four corners; make mux-headroom at 1.275 V: 1.35 V at
+       ss, -40 C, 3.6 V. Stress bench: STRESS_C3.
+   * - C4
+     - The halves' offset difference was 28 mV at 3 sigma; the estimate explained half of it.
+     - Breakdown by block (benches/offset_breakdown.tcl); 96 unit npn a side and wider R_E in the mux (mux
+       alone 3.9 mV at 3 sigma).
+     - Offset bench at tt: 36.1 mV at 3 sigma from 22 samples. The breakdown found the otas' mismatch
+       dominant (2.7 mV with the otas held nominal). Not covered; open.
+   * - C5
+     - The offset, function, residue and trim-search benches read while the channel was still starting.
+     - Every whole-channel bench reads from half A's period 6 on; the offset is B against the mean of A on
+       either side.
+     - A 28-period idle run of the nominal channel: settled within 0.2 mV from period 6; stress bench startup
+       0.213 us at tt. Tests of the offset post script with a drifting A. Covered.
+   * - C6
+     - At slow_cold the gm's return sources fell 60 to 70 uA short of its tail and the shortfall was integrated
+       window after window.
+     - Return sources and pedestal as unit copies of one reference; two-step reset restores the virtual
+       ground's common mode in each cycle.
+     - gm_balance bench (project row): -2.1, -0.1 and 23.6 mV at the three corners, within 80 mV at the
+       crossings. Function bench at slow_cold: gain error 5.9 %. The 60-period idle run at slow_cold was not
+       repeated. Covered for the balance; the slow_cold linearity run gave no figure.
+   * - C7
+     - No bench covered the gm's common-mode loop, which closes through C_F.
+     - gm sense pins; a fourth configuration of stab_integrator with the real gm and its wire load.
+     - stab_integrator: the gm loop crosses at 2.0 to 2.9 MHz with 99 to 106 deg at the three corners.
+       Covered.
+   * - C8
+     - stab_integrator and stab_track_hold had no operating point at fast_hot.
+     - Each configuration ramps the supplies in a transient and starts the operating point from its end,
+       printing the shift between the two.
+     - Both benches print every margin at every corner and at the crossings (doc/crossings.md). Covered.
+   * - C9
+     - The noise estimate left out terms and the mux fold sources were not degenerated.
+     - The gm's pedestal source is degenerated; the other terms are not added yet.
+     - Not covered; listed as noise_terms.
+   * - C10
+     - Nothing forced the reset state with DVDD absent or CLK stopped.
+     - The phase driver holds the reset state from AVDD alone; RST_N low whenever CLK stops is a rule of use.
+     - power_order bench (project row vce_max_power_order): state errors 0 with DVDD absent and with the clock
+       stopped; PO_C10.
+   * - C11
+     - Documents credited figures to the wrong runs and said that runs were made by hand.
+     - Every figure names its run and date; notes say which decks are kept.
+     - README, datasheet and notes as of this commit. Covered.
+   * - C12
+     - Measurement tests missed a reversed source, both orders of a deviation, and missing or garbled input.
+     - The tests were added (80 tests), with three_sigma and the offset breakdown's procedures.
+     - tests/run.tcl: a reversed photomultiplier source fails two tests. comp_sweep.tcl now takes its fit and
+       its worst pick from the measurement library, whose tests cover both procedures; the changed sweep
+       script was not run. Covered except for that run.
+   * - C13
+     - Single windows were off by 50 to 150 ps because the input bridge saw the CLK edge at the next time
+       point.
+     - CLK and RST_N edges carry corners 2.5 ps either side of the bridge threshold.
+     - phases bench with an unrelated busy node: window spread 268.7 ps before, 0.1 ps after at tt, at most
+       1.0 ps at every corner and crossing. Covered.
+   * - C14
+     - At default tolerances held samples after a pulse sat up to 2.4 mV from a reltol=1e-4 reference.
+     - Not rerun on the current circuit; xtrtol=4 moved samples by less than 1 mV against trtol 1.
+     - Not covered; listed as numerical_reference.

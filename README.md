@@ -23,44 +23,66 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 
 ## Results
 
-The table lists every row of the specification with the figures of the runs that made them: one
-`signoff sim signoff/survey_pulse.toml BENCH --corner CORNER` run per bench and corner on 2026-12-21, schematic
-netlists with estimated wire loads (no layout is drawn yet), commit "Measure after the first held sample". The
-offset rows are 30 fixed-seed mismatch samples. CI reruns all of it with `signoff run`, whose output is the
-record of each landing; rows that miss stand in `signoff/pending` with their reasons.
+The table gives every row of the specification with the figures of the runs that made them, all on 2026-12-22
+on the commit "Benches read once the channel has started (period 6 on)" or later commits that change no circuit
+and no whole-channel bench: a `signoff run` of both configurations on a clean clone, which was cut short after the
+function, crosstalk, residue and linearity benches and 22 offset samples at tt, then `signoff sim` runs of the
+stress and power_order benches at every corner, and the stability and gm benches from their own `signoff sim` runs
+on the same circuits. Every whole-channel figure is simulated with the extracted mux core (the drawn core's own
+configuration, signoff/mux_core.toml, passed DRC, LVS and its row) and the schematic of every other block with
+estimated wire loads. CI reruns all of it with `signoff run`, whose output is the record of each landing; rows
+that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical (gain error, worst half) | at most 10 % | 1.20 % | | | met (tt only) |
-| function | at most 10 % | 1.20 % | 2.93 % | 0.42 % | met |
-| supply_current | at most 15 mA | 13.6 mA | | | met (tt only) |
-| gain_a / gain_b | 0.09 to 0.11 V/pC | 0.1005 / 0.1005 | 0.0872 / 0.0864 | 0.0988 / 0.0988 | missed at slow_cold, open |
-| line_dev_a / line_dev_b | at most 0.3 % FS | 0.122 / 0.140 % | 6.87 / 4.62 % | 0.153 / 0.161 % | missed at slow_cold, open |
-| residue_a / residue_b | at most 0.2 % FS | 0.033 / 0.040 % | 0.211 / 0.642 % | 0.331 / 0.342 % | missed at slow_cold and fast_hot, open |
-| crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0007 / 0.0007 % | 0.0007 / 0.0007 % | 0.0010 / 0.0010 % | met |
-| offset_diff (3 sigma, 30 samples) | at most 15 mV | 28.3 mV | 27.1 mV | | missed, open |
-| vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.89 V | 2.02 V | 2.09 V | missed, open |
-| startup | at most 1.0 us | over 1.16 us | over 1.16 us | over 1.16 us | missed, open |
-| stab_integrator_dm / _cm | at least 60 / 45 deg | 69.8 / 55.2 | 77.7 / 61.6 | no operating point | open |
-| stab_track_hold_dm / _cm | at least 60 / 45 deg | 78.8 / 56.9 | 77.9 / 63.3 | no operating point | open |
+| function_typical (gain error, worst half) | at most 10 % | 2.61 % | | | met (tt only) |
+| function | at most 10 % | 2.61 % | 5.91 % | 1.25 % | met |
+| supply_current | at most 15 mA | 13.92 mA | | | met (tt only) |
+| gain_a / gain_b | 0.09 to 0.11 V/pC | 0.1027 / 0.1027 | no figure | no figure | open |
+| line_dev_a / line_dev_b | at most 0.3 % FS | 0.086 / 0.053 % | no figure | no figure | open |
+| residue_a / residue_b | at most 0.2 % FS | 0.351 / 0.372 % | 0.197 / 0.441 % | 0.218 / 0.168 % | missed, open |
+| crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0085 / 0.0101 % | 0.0110 / 0.0129 % | 0.0070 / 0.0083 % | met |
+| offset_diff (3 sigma, 30 samples) | at most 15 mV | 36.1 mV (22 samples) | not run | | missed, open |
+| vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.448 V | VCE_SC | VCE_FH | VCE_STATUS |
+| startup | at most 1.0 us | 0.213 us | START_SC | START_FH | START_STATUS |
+| stab_integrator_dm / _cm | at least 60 / 45 deg | 74.3 / 61.1 | 70.6 / 64.4 | 68.2 / 58.3 | met |
+| stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
 | stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
-| noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | 1.11 mV | 1.02 mV | 1.18 mV | missed, gates nothing |
-| pedestal_range (the project's own, 30 samples) | at least 0 mV | 93 mV | 173 mV | | met |
+| noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | not run | not run | not run | gates nothing |
 | inl, inl_stretch, model_agreement | 0.5 / 0.2 / 0.5 % FS | | | | model not built, open |
 | logic_bench, logic_checks, logic_reset | 0 / 200 / 0 | | | | sequencer bench not built, open |
 | flow_route, flow_setup_*, flow_hold_* | 0 / 0 ns | | | | flow script not built, open |
 
-The planted fault `uncrossed_dummy` (one dummy pair of the mux wired uncrossed) moved crosstalk_b from 0.0007% to
-2.09% of FS at tt in a hand run of the crosstalk bench on a patched copy, made before the buffer was redesigned; CI repeats it as a `[[fault]]` at every corner.
+The project's own rows:
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 58.4 mV (22 samples) | not run | | met at tt |
+| gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -2.1 mV | -0.1 mV | 23.6 mV | met |
+| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | PO_TT | PO_SC | PO_FH | PO_STATUS |
+| gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
+
+The gain rows have no figure at slow_cold because that linearity run stopped with "timestep too small" at 1.69 us
+in the track-and-hold ota's input npn, and none at fast_hot because that run had not finished after 46 CPU minutes
+when the run was cut. The stability figures at fast_hot, where the first channel had no operating point, come
+from operating points started from a supply-ramped transient. The block benches also ran at the crossings of the
+specification's ranges (doc/crossings.md): every block met its limits there.
+
+The planted fault `uncrossed_dummy` wires the collectors of the pair A dummies uncrossed in the schematic and in the
+layout script alike; a `signoff sim` of the crosstalk bench on a patched copy gave crosstalk_b = 17.9 % FS at tt.
+The layout fault `narrow_re` draws one R_E segment 5.4 um wide instead of 6 um, and LVS catches it (24 um against
+23.4 um); a scratch run without LVS moved gm_match to 1.25 %. CI repeats both as `[[fault]]` entries.
 
 Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel
-(doc/notes/whole-channel-operating-point.md). A simulated 25 ns period costs about 11 CPU seconds at tt: 228 ns
-took 97 s with KLU, in a run alone on the machine. At slow_cold it costs about 5% more: the function benches at
-tt and slow_cold, run side by side under the same load of about twelve runs on eight cores, took 16.6 and 17.5 s
-a period. The 105-period linearity run is the longest single job, 38 to 41 minutes under that load, so its bench
-has a time-out of 75 minutes. The whole of `.ci/run` on a fresh clone with an empty HOME took 49 minutes on 8
-cores on 2026-12-21 (22:02 to 22:52) and ended with SIGNOFF OPEN: every miss stands in `signoff/pending`, and the
-planted fault was caught.
+(doc/notes/whole-channel-operating-point.md). With the drawn core, the class-AB ota and the reading after start-up,
+a whole-channel period costs more than the first channel's 11 CPU seconds: an offset sample (380 ns) took 3 to 4
+CPU minutes and a stress run (1355 ns) about 16 CPU minutes while eight runs shared the eight cores, which is
+about 16 to 18 CPU seconds a period; the linearity run at fast_hot had not finished after 46 CPU minutes. These
+were measured under load and not on an unloaded machine, so the CPU seconds a period at slow_cold, CI's wall time
+and its CPU minutes are still to be taken from a clean CI run. The estimate for CI is about 700 CPU minutes,
+against the aim of 200 and the first channel's 431; the ceiling of 60 minutes of wall time is not expected to
+hold on 8 cores (signoff/pending, ci_time). Cutting it without losing a row or a mismatch sample is the next work
+on CI time: the options measured so far are in doc/notes/xspice-trtol.md.
 
 ## Using it
 
@@ -68,16 +90,55 @@ Two commands do all the work on a fresh machine, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the netlists and the sequencer, runs the whole channel at the typical corner on a pulse train, prints the held samples and writes `build/demo_samples.png` |
+| `make demo` | builds the netlists, the drawn mux core and the sequencer, runs the whole channel at the typical corner on a pulse train, prints the held samples and writes `build/demo_samples.png` |
 | `make test` | builds everything from source, runs the measurement-code tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what the checks use and calls `make test`.
+`.ci/run` installs what the checks use and calls `make test`. `make plots` regenerates the committed plots of
+doc/ (the demo samples and the compensation sweep; `make layout-plot` draws the layout plot). Other targets run
+the design benches outside CI: `make mux-headroom`, `make mux-startup`, `make mux-offset`, `make comp-sweep` and
+`make crossings`. `make demo` was not timed on the current circuit; its deck simulates 530 ns (about 21 periods), which at
+the rates below is 6 to 7 CPU minutes.
 
 The project needs these tools, which are on the machine and are not installed by the project: ngspice 45 with
-d_cosim and Icarus Verilog (`ivlng`), xschem, Icarus Verilog, Tcl 8.6, GNU make, the IHP SG13G2 kit in
-`$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command. `signoff` judges every figure against the locked limits
-and ends with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands on the list of open items, `signoff/pending`, which CI prints.
+d_cosim and Icarus Verilog (`ivlng`), xschem, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`,
+else `python3`), Tcl 8.6, GNU make, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk in
+CI), and `signoff`, the sign-off command. `.ci/run` installs gnuplot (for the plots) and patch (for the planted
+faults) from Debian when they are missing. `signoff` judges every figure against the locked limits and ends with
+one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
+list of open items, `signoff/pending`, which CI prints.
+
+## Using it in a chip
+
+The channel is the subcircuit `survey_pulse` in spice/survey_pulse.sp, with this pin order:
+
+```
+.subckt survey_pulse AVDD DVDD VSS INP INN IBIAS CLK RST_N GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 OUTP OUTN HALF
+```
+
+A simulation of the channel includes spice/survey_pulse.sp, integrator.sp, track_hold.sp, mux.sp and logic.sp,
+the leaf netlists that `make netlists` writes into build/xschem/ (bias, gm, ota, tgate, mux_core, buffer,
+phase_driver, level_shifter), the extracted mux core that `make layout` and `signoff extract` give, the kit's
+sg13g2_buf_2 standard cell and the kit's models. The sequencer runs in ngspice through d_cosim: `make rtl`
+compiles rtl/sequencer.sv and its wrapper with Icarus into build/rtl/sequencer.vvp, which spice/logic.sp loads.
+benches/lib/channel.sp is a complete example of the bench around the IP: supplies, 20 uA into IBIAS, the clock
+and reset through 50 ohm, the static trim, the 50 ohm termination and the 5 pF loads.
+
+Power-up works in either supply order. While DVDD is absent the phase drivers hold the reset state from AVDD
+alone: both integrators in reset, the gm steered into A, both track-and-holds tracking and no half selected.
+RST_N must be held low until both supplies are up and CLK runs, and must go low whenever CLK stops, because the
+sequencer otherwise keeps its last phases and an integrator would integrate the pedestal current until it clips.
+After RST_N rises, half A integrates in the second CLK period. The first held sample after release is not
+valid, because the mux and buffers start from their reset state (no mux tail is on during reset), and the
+channel settles within about 0.2 us of the supply (stress bench, startup_us). Every whole-channel bench of the
+project reads from half A's period 6 on.
+
+At zero charge the held sample of each half (its pedestal) sits near -0.85 V at the trimmed gain, so the usable
+charge of a period runs from 0 to about 18 pC before the output reaches +1 V (0.1 V/pC). The pedestals of the two
+halves differ by the offset difference in the results table. Each change of half is seen at the output as a step
+from one held sample to the next, which settles within the 22.5 ns before the sampling point, so a downstream ADC
+must sample at 22.5 ns after the CLK rising edge that opens the select window and not during the step.
+GAIN_TRIM0..2 select C_F (0.80 + 0.065 x code of nominal); the benches pick the code nearest to 0.1 V/pC at each
+corner with a short trim search.
 
 ## Ports
 
@@ -90,13 +151,8 @@ stands on the list of open items, `signoff/pending`, which CI prints.
 | CLK | input | 40 MHz, DVDD levels | period clock |
 | RST_N | input | DVDD levels | holds both integrators in reset with the gm steered into A; half A takes the first period after release |
 | GAIN_TRIM0..2 | input | DVDD levels, static | integrator capacitor trim, 0.80 + 0.065 x code of nominal, code 3 nominal |
-| OUTP, OUTN | output | -1 V to +1 V differential around 1.4 V, 5 pF per side | held sample |
+| OUTP, OUTN | output | -1 V to +1 V differential around 1.25 V, 5 pF per side | held sample |
 | HALF | output | DVDD levels | 1 while half B is on the output |
-
-RST_N must be low whenever CLK stops, because the sequencer holds its last phases otherwise and an integrator
-would then integrate the gm's pedestal current until it clips. The supplies may come up in either order. While
-DVDD is absent, the phase drivers hold the reset state from AVDD alone: both integrators in reset, the gm steered
-into A, both track-and-holds tracking and no half selected. The power_order bench checks both cases.
 
 ## Files
 
@@ -105,7 +161,8 @@ into A, both track-and-holds tracking and no half selected. The power_order benc
 | cells/ | xschem leaf schematics: bias, gm, ota, tgate, mux_core, buffer, phase_driver, level_shifter |
 | spice/ | integrator, track_hold, mux, the logic interface and the survey_pulse top level |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, their post scripts in Tcl and the measurement library |
+| benches/ | ngspice decks, their post scripts in Tcl, the measurement library and the offset breakdown |
+| layout/ | the Magic Tcl script of the mux core and its KLayout helpers |
 | tests/ | photomultiplier cases and their writer, planted faults, tests of the measurement code |
-| signoff/ | the configuration, the copy of the locked limits and the list of open items |
-| doc/ | datasheet, design review, design notes and plots |
+| signoff/ | the configurations of the channel and of the drawn mux core, the copy of the locked limits and the list of open items |
+| doc/ | datasheet, design review, crossings table, design notes and plots |

@@ -7,27 +7,34 @@ It takes the photomultiplier current across a 50 ohm termination and delivers on
 ## How it works
 
 A degenerated npn pair (16 instances a side, R_E about 200 ohm, 1 mA tail) turns the input voltage into a
-differential current of v / (R_E + r_e). Its collectors sit under hv nmos cascodes near 1.5 V, and the bias
-current is returned by degenerated pmos sources, of which a fifth is under a common-mode loop of its own. A
-constant 60 uA differential current sets the pedestal, so that a sample at zero charge sits near -0.8 V and a
-full-scale charge of 17 pC reaches about +0.85 V.
+differential current of v / (R_E + r_e). Its collectors sit under hv nmos cascodes near 1.5 V. The bias current
+is returned by pmos sources that are unit copies of one reference (the tail is 50 units of the same reference
+diode), so the return tracks the tail over process, supply and temperature, and a smaller part of it is under a
+common-mode loop of its own. A constant 65 uA differential current, also made of reference units, sets the
+pedestal, so that a sample at zero charge sits near -0.85 V at the trimmed gain.
 
 The current goes into integrator A in one period and into integrator B in the next. The steering is
 make-before-break, so the gm collectors are never left open. Each integrator is a folded-cascode ota with an
-npn input pair and a Miller output stage, with about 4 pF of MIM feedback capacitance per side and a 3-bit trim
-bank (0.80 + 0.065 x code of nominal). In reset the ota is shorted and the output plates of C_F are shorted to
-each other, so the ota offset is stored on C_F and does not reach the output.
+npn input pair, whose collectors are held by hv nmos cascodes with their gate a fixed step above the tail, so the
+input npn Vce stays near 0.6 V whatever the input common mode does. Its output stage is push-pull (class AB) with
+Miller compensation. C_F is about 4 pF of MIM per side with a 3-bit trim bank (0.80 + 0.065 x code of nominal).
+The reset takes two steps: a transmission gate across each C_F empties it locally for the first 3 to 5 ns, then
+the ota stays in unity gain with the output plates of C_F joined, which stores its offset and sets the common mode
+of the virtual ground again in every cycle.
 
 At the end of its period each integrator is sampled by a bottom-plate flip-around track-and-hold with 1 pF per
-side, whose ota is auto-zeroed while tracking. The held half is picked by a gain-of-two npn multiplexer, folded
-onto pmos cascodes and linearised by parallel compensation ("The mixed analog/digital shaper of the LHCb
-preshower", section II): a small pmos pair beside each npn pair lowers the emitter load of the opposite branch as
-the signal grows, which cancels the pair's Vbe compression without spending a Vbe of headroom. Two always-off
-dummy pairs with crossed collectors cancel the feedthrough of the deselected pair. A class-AB buffer on each side
-drives the 5 pF load.
+side, whose ota is auto-zeroed while tracking. The held half is picked by a gain-of-two npn multiplexer (96 unit
+npn13G2 a side, R_E of four 6 um wide rppd segments), folded onto pmos cascodes whose gate bias starts with the
+supply, and linearised by parallel compensation ("The mixed analog/digital shaper of the LHCb preshower", section
+II): a small pmos pair beside each npn pair lowers the emitter load of the opposite branch as the signal grows,
+which cancels the pair's Vbe compression without spending a Vbe of headroom. Each pair has its own setting. Two
+always-off dummy pairs with crossed collectors cancel the feedthrough of the deselected pair. The mux core is
+drawn (see the layout plot below) and every whole-channel figure is simulated with its extracted netlist. The mux
+output common mode is 1.25 V. A class-AB buffer on each side drives the 5 pF load.
 
 A SystemVerilog sequencer, clocked on both edges of CLK, makes the steer, reset and hold phases; the phase
-drivers lift them to AVDD and add the fine order of the track-and-hold switches (bottom plate, input, flip).
+drivers lift them to AVDD, add the fine order of the track-and-hold switches (bottom plate, input, flip) and the
+clear pulse, and hold the reset state from AVDD alone while DVDD is absent.
 
 ## Timing
 
@@ -37,7 +44,7 @@ drivers lift them to AVDD and add the fine order of the track-and-hold switches 
 | track-and-hold A holds, mux selects A | the next period (P1) |
 | integrator A in reset | the second half of P1 (CLK low) |
 | held sample valid | 22.5 ns after the CLK rising edge that opens P1 |
-| RST_N released | half A integrates in the second CLK period after release; the first held sample after release is still settling and is not valid |
+| RST_N released | half A integrates in the second CLK period after release; the first held sample after release is not valid, and the channel has settled within about 0.2 us of the supply |
 
 ## Electrical figures
 

@@ -189,7 +189,9 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
        ground while its emitter followed the input common mode.
      - hv nmos cascodes on the input collectors, their gate a fixed step above the tail; fold referred to AVDD.
      - ota bench across an input common mode of 0 to 2.6 V: 1.14, 1.11 and 1.16 V at tt, slow_cold and fast_hot.
-       Stress bench at tt: every ota group at most 1.24 V. Covered.
+       Stress bench: every ota group at most 1.25 V where the runs finished. Not covered in full: the
+       power_order bench shows the track-and-hold A ota's input npn at 1.50 to 1.65 V about 0.4 us after
+       DVDD comes up.
    * - C2
      - The class-A ota output could not deliver the reset's 1.5 mA, which left charge after the reset.
      - Push-pull output (at least 3.3 mA each way into 300 ohm) and a two-step reset that clears C_F locally.
@@ -200,7 +202,8 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
      - The mux pairs reached 1.76 to 1.81 V at the end of the supply ramp and 1.47 V under overload.
      - Cascode gate bias that starts with the supply (3.7 pF to ground), fold current for a 1.275 V overload.
      - make mux-startup: 0.97 to 1.17 V over the ramp at four corners; make mux-headroom at 1.275 V: 1.35 V at
-       ss, -40 C, 3.6 V. Stress bench: STRESS_C3.
+       ss, -40 C, 3.6 V. Stress bench: mux groups at most 1.448 V (tt, -40 C, 3.6 V). Covered where the
+       stress runs finished; two of them stop with timestep too small.
    * - C4
      - The halves' offset difference was 28 mV at 3 sigma; the estimate explained half of it.
      - Breakdown by block (benches/offset_breakdown.tcl); 96 unit npn a side and wider R_E in the mux (mux
@@ -239,7 +242,8 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
      - Nothing forced the reset state with DVDD absent or CLK stopped.
      - The phase driver holds the reset state from AVDD alone; RST_N low whenever CLK stops is a rule of use.
      - power_order bench (project row vce_max_power_order): state errors 0 with DVDD absent and with the clock
-       stopped; PO_C10.
+       stopped; largest Vce 0.98 V in those windows. Covered for the forced state; the same bench shows the
+       track-and-hold ota's input npn at up to 1.65 V after DVDD comes up, so vce_max_power_order is open.
    * - C11
      - Documents credited figures to the wrong runs and said that runs were made by hand.
      - Every figure names its run and date; notes say which decks are kept.

@@ -43,8 +43,8 @@ that miss stand in `signoff/pending` with their reasons.
 | residue_a / residue_b | at most 0.2 % FS | 0.351 / 0.372 % | 0.197 / 0.441 % | 0.218 / 0.168 % | missed, open |
 | crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0085 / 0.0101 % | 0.0110 / 0.0129 % | 0.0070 / 0.0083 % | met |
 | offset_diff (3 sigma, 30 samples) | at most 15 mV | 36.1 mV (22 samples) | not run | | missed, open |
-| vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.448 V | VCE_SC | VCE_FH | VCE_STATUS |
-| startup | at most 1.0 us | 0.213 us | START_SC | START_FH | START_STATUS |
+| vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.448 / 1.224 V | 1.368 V / no figure | no figure / 1.248 V | open (two runs stop) |
+| startup | at most 1.0 us | 0.213 us | 0.238 us | 0.213 us | met |
 | stab_integrator_dm / _cm | at least 60 / 45 deg | 74.3 / 61.1 | 70.6 / 64.4 | 68.2 / 58.3 | met |
 | stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
 | stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
@@ -59,12 +59,16 @@ The project's own rows:
 |---|---|---|---|---|---|
 | pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 58.4 mV (22 samples) | not run | | met at tt |
 | gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -2.1 mV | -0.1 mV | 23.6 mV | met |
-| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | PO_TT | PO_SC | PO_FH | PO_STATUS |
+| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.649 / 1.614 V | 1.540 / 1.502 V | 1.639 V / no figure | missed, open |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
 
 The gain rows have no figure at slow_cold because that linearity run stopped with "timestep too small" at 1.69 us
 in the track-and-hold ota's input npn, and none at fast_hot because that run had not finished after 46 CPU minutes
-when the run was cut. The stability figures at fast_hot, where the first channel had no operating point, come
+when the run was cut. Two stress runs (fast_hot at -40 C, slow_cold at 105 C) and one power_order run (fast_hot at
+105 C) stopped the same way (doc/notes/timestep-collapse-npn.md). Where the power_order runs finished, the
+track-and-hold A ota's input npn reached 1.50 to 1.65 V about 0.4 us after DVDD came up, although the stress
+runs kept every ota group at or below 1.25 V, so the ota's bound on its input Vce still has a gap in that
+sequence. The stability figures at fast_hot, where the first channel had no operating point, come
 from operating points started from a supply-ramped transient. The block benches also ran at the crossings of the
 specification's ranges (doc/crossings.md): every block met its limits there.
 

@@ -48,38 +48,38 @@ clear pulse, and hold the reset state from AVDD alone while DVDD is absent.
 
 ## Electrical figures
 
-The figures below are from the schematic (no layout is drawn yet), with the kit's models and estimated wire
-loads, each from one `signoff sim` run named beside it. The full list of rows, with every corner, is in the
-README's results table and in CI's output.
+The figures below come from the transistors: the drawn and extracted mux core, and the schematic of every other
+block with the kit's models and estimated wire loads. Each is from a run of its bench on 2026-12-22, named
+beside it; the README's results table says which runs were cut short. No model figure exists yet.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| gain error at mid-scale, worst half | 1.2 % | 2.9 % | 0.4 % | 10 % | schematic, function bench |
-| gain, half A / half B (five charges) | 0.1005 / 0.1005 V/pC | 0.0872 / 0.0864 V/pC | 0.0988 / 0.0988 V/pC | 0.09 to 0.11 | schematic, linearity bench |
-| largest deviation from the line, A / B | 0.12 / 0.14 % FS | 6.9 / 4.6 % FS | 0.15 / 0.16 % FS | 0.3 % FS | schematic, linearity bench |
-| trim code chosen | 3 | 1 | 5 | | schematic, trim search |
-| pedestal (zero charge) | -0.78 V | -0.80 V | -0.76 V | | schematic, function bench |
-| reset residue, A / B | 0.033 / 0.040 % FS | 0.21 / 0.64 % FS | 0.33 / 0.34 % FS | 0.2 % FS | schematic, residue bench |
-| crosstalk from the deselected input | 0.0007 % FS | 0.0007 % FS | 0.0010 % FS | 0.1 % FS | schematic, crosstalk bench |
-| offset difference of the halves, 3 sigma | 28.3 mV | 27.1 mV | | 15 mV | schematic, 30 mismatch samples |
-| supply current from AVDD | 13.6 mA | 13.1 mA | 14.0 mA | 15 mA at tt | schematic, function bench |
-| peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.89 / 1.61 V | 2.02 / 1.51 V | 2.09 / 1.69 V | 1.5 V | schematic, stress bench |
-| output noise, estimate | 1.11 mV rms | 1.02 mV rms | 1.18 mV rms | 0.7 mV (stretch) | .noise of gm, mux and buffers plus kT/C |
-| phase margin, integrator DM / CM | 69.8 / 55.2 deg | 77.7 / 61.6 deg | no operating point | 60 / 45 deg | schematic, loop broken at the ota |
-| phase margin, track-and-hold DM / CM | 78.8 / 56.9 deg | 77.9 / 63.3 deg | no operating point | 60 / 45 deg | schematic, loop broken at the ota |
-| phase margin, buffer into 5 pF | 67.5 deg | 64.0 deg | 64.5 deg | 60 deg | schematic, loop broken at FB |
-
-Each figure is from one `signoff sim` run of its bench at that corner on 2026-12-21, on the commit
-"Measure after the first held sample". No model figure exists yet.
+| gain error at mid-scale, worst half | 2.61 % | 5.91 % | 1.25 % | 10 % | function bench |
+| trim code chosen | 2 | 1 | 4 | | trim search of the function bench |
+| gain, half A / half B (five charges) | 0.1027 / 0.1027 V/pC | no figure | no figure | 0.09 to 0.11 | linearity bench |
+| largest deviation from the line, A / B | 0.086 / 0.053 % FS | no figure | no figure | 0.3 % FS | linearity bench |
+| pedestal (zero charge), A / B | -0.867 / -0.867 V | | | | linearity bench, fitted line at zero charge |
+| reset residue, A / B | 0.351 / 0.372 % FS | 0.197 / 0.441 % FS | 0.218 / 0.168 % FS | 0.2 % FS | residue bench |
+| crosstalk from the deselected input, A / B | 0.0085 / 0.0101 % FS | 0.0110 / 0.0129 % FS | 0.0070 / 0.0083 % FS | 0.1 % FS | crosstalk bench, extracted core |
+| offset difference of the halves, 3 sigma | 36.1 mV (22 samples) | not run | | 15 mV | offset bench, mismatch samples |
+| supply current from AVDD | 13.92 mA | 12.88 mA | 14.73 mA | 15 mA at tt | function bench |
+| peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.448 / 1.224 V | 1.368 V / no figure | no figure / 1.248 V | 1.5 V | stress bench; two runs stopped |
+| start-up from the supply at 95 % | 0.213 us | 0.238 us | 0.213 us | 1 us | stress bench |
+| phase margin, integrator DM / CM | 74.3 / 61.1 deg | 70.6 / 64.4 deg | 68.2 / 58.3 deg | 60 / 45 deg | stab_integrator, loops broken at the ota and at the gm |
+| phase margin, track-and-hold DM / CM | 76.1 / 61.8 deg | 66.4 / 65.2 deg | 70.2 / 58.9 deg | 60 / 45 deg | stab_track_hold, loop broken at the ota |
+| phase margin, buffer into 5 pF | 67.5 deg | 64.0 deg | 64.5 deg | 60 deg | stab_buffer (tt and fast_hot from 2026-12-21, same buffer) |
+| output noise, estimate | not run | not run | not run | 0.7 mV (stretch) | .noise of gm, mux and buffers plus kT/C |
 
 ## Plots
 
 ![held samples on a pulse train at tt](demo_samples.png)
 
-![error of mux and buffers against input, four compensation settings, tt](mux_compensation.png)
+![error of mux and buffers against input, four compensation settings of each pair, tt](mux_compensation.png)
+
+![layout of the mux core: npn arrays in common centroid, interleaved dummy rows, R_E segments and compensation](mux_core_layout.png)
 
 ## Open items
 
-Everything not met or not built is listed in `signoff/pending`, with its reason. The main ones: the mux core
-layout and its extraction, the real-number model and its INL, the sequencer's self-checking bench and its
-OpenROAD flow, and the rows that miss at some corner.
+Everything not met or not built is listed in `signoff/pending`, with its reason. The main ones: the real-number
+model and its INL, the sequencer's self-checking bench and its OpenROAD flow, the offset difference of the halves,
+the reset residue, and the linearity runs at slow_cold and fast_hot.

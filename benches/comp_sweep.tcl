@@ -10,22 +10,9 @@ file mkdir $work
 # length in um of each half of R_C (2 um wide rppd) for each case; none removes the pmos pair
 set cases {none 25 under 50 right 25 over 12.5}
 
-proc read_file {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_file {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-set core [read_file [file join $root build xschem mux_core.spice]]
-set buffer [read_file [file join $root build xschem buffer.spice]]
-set deck [string map [list {$ROOT} $root] [read_file [file join $root benches comp_sweep.sp]]]
+set core [measure::read_text [file join $root build xschem mux_core.spice]]
+set buffer [measure::read_text [file join $root build xschem buffer.spice]]
+set deck [string map [list {$ROOT} $root] [measure::read_text [file join $root benches comp_sweep.sp]]]
 set lines [split $deck "\n"]
 set title [lindex $lines 0]
 set body [join [lrange $lines 1 end] "\n"]
@@ -48,8 +35,8 @@ foreach half {a b} select {1 0} dash {1 2} {
             append header ".lib $pdk/models/$lib $section\n"
         }
         append header ".param vdd=3.3\n.temp 27\n"
-        write_file [file join $dir cells.spice] "$variant\n$buffer\n"
-        write_file [file join $dir run.sp] "$header.include cells.spice\n[string map [list {.param sel=1} ".param sel=$select"] $body]"
+        measure::write_text [file join $dir cells.spice] "$variant\n$buffer\n"
+        measure::write_text [file join $dir run.sp] "$header.include cells.spice\n[string map [list {.param sel=1} ".param sel=$select"] $body]"
 
         set here [pwd]
         cd $dir
@@ -60,7 +47,7 @@ foreach half {a b} select {1 0} dash {1 2} {
         cd $here
 
         set xs {}; set ys {}
-        foreach row [split [string trim [read_file [file join $dir comp_sweep.txt]]] "\n"] {
+        foreach row [split [string trim [measure::read_text [file join $dir comp_sweep.txt]]] "\n"] {
             lassign $row x y
             lappend xs $x
             lappend ys $y
@@ -77,7 +64,7 @@ foreach half {a b} select {1 0} dash {1 2} {
             append table [format "%g %g\n" $x [expr {($y - ($gain * $x + $offset)) * 1000.0}]]
         }
         set data [file join $work $half.$name.dat]
-        write_file $data $table
+        measure::write_text $data $table
         puts [format "half %s %-6s R_C 2 x %-5s um  gain=%.4f  error=%.3f mV" $half $name $length $gain [expr {$worst * 1000.0}]]
         lappend plot "'$data' using 1:2 with lines lw 2 dt $dash lc '[dict get {none #888888 under #1f77b4 right #2ca02c over #d62728} $name]' title '$half $name'"
     }
@@ -89,5 +76,5 @@ append script "set output '[file join $root doc mux_compensation.png]'\n"
 append script "set xlabel 'input, V differential'\nset ylabel 'error from best line, mV at the output'\n"
 append script "set grid\nset key top center maxrows 4\n"
 append script "plot [join $plot {, }]\n"
-write_file [file join $work plot.gp] $script
+measure::write_text [file join $work plot.gp] $script
 exec gnuplot [file join $work plot.gp]

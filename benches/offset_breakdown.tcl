@@ -20,26 +20,13 @@ set groups {
     drivers    {build/xschem/phase_driver.spice all build/xschem/level_shifter.spice all}
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # mm_ok=0 on every instance line of a kit device (of one model, or of all), ahead of any $ comment
 proc hold_nominal {path which} {
     global models
     set kinds [expr {$which eq "all" ? $models : [list $which]}]
     set lines {}
     set held 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         set words [split [lindex [split $line \$] 0]]
         foreach word $words {
             if {[lsearch -exact $kinds $word] >= 0 && [string match -nocase x* $line]} {
@@ -58,7 +45,7 @@ proc hold_nominal {path which} {
     if {$held == 0} {
         error "no kit device of $which in $path"
     }
-    write_text $path [join $lines \n]
+    measure::write_text $path [join $lines \n]
     return $held
 }
 

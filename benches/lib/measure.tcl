@@ -1,7 +1,7 @@
 # Figures derived from the samples that a deck prints
 
 namespace eval measure {
-    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require trim_code three_sigma
+    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require trim_code three_sigma read_text write_text
 }
 
 # "name = value" lines of an ngspice log, as a dict
@@ -151,4 +151,18 @@ proc measure::three_sigma {values} {
         set squares [expr {$squares + ($value - $mean) ** 2}]
     }
     return [list $mean [expr {3.0 * sqrt($squares / ($count - 1))}]]
+}
+
+# whole text files, for the scripts that edit decks and netlists
+proc measure::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc measure::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }

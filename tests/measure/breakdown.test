@@ -11,14 +11,14 @@ test hold-every-kit-device {every kit device is held nominal, comments kept, oth
     set path [makeFile "* cell\nXM1 a b c d sg13_hv_nmos w=4u l=1u m=2 \$ mirror\nXR1 a b VSS rppd w=1e-6 l=9e-6\nXu1 a b tgate\nXC1 a 0 cparasitic C=1f" cell.spice]
 } -body {
     set count [hold_nominal $path all]
-    list $count [split [string trim [read_text $path]] \n]
+    list $count [split [string trim [measure::read_text $path]] \n]
 } -result {2 {{* cell} {XM1 a b c d sg13_hv_nmos w=4u l=1u m=2 mm_ok=0 $ mirror} {XR1 a b VSS rppd w=1e-6 l=9e-6 mm_ok=0} {Xu1 a b tgate} {XC1 a 0 cparasitic C=1f}}}
 
 test hold-one-model {only the named model is held} -setup {
     set path [makeFile "XC1 a b cap_cmim w=9u l=9u\nXM1 a b c d sg13_hv_pmos w=1u l=1u" two.spice]
 } -body {
     hold_nominal $path cap_cmim
-    split [string trim [read_text $path]] \n
+    split [string trim [measure::read_text $path]] \n
 } -result {{XC1 a b cap_cmim w=9u l=9u mm_ok=0} {XM1 a b c d sg13_hv_pmos w=1u l=1u}}
 
 test hold-nothing-found {a file without the group's devices fails} -setup {

@@ -237,7 +237,8 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
    * - C9
      - The noise estimate left out terms and the mux fold sources were not degenerated.
      - The gm's pedestal source is degenerated; the other terms are not added yet.
-     - Not covered; listed as noise_terms.
+     - Noise bench: 1.055, 0.943 and 1.129 mV rms at the three corners, an estimate without the missing
+       terms. Not covered; listed as noise_terms.
    * - C10
      - Nothing forced the reset state with DVDD absent or CLK stopped.
      - The phase driver holds the reset state from AVDD alone; RST_N low whenever CLK stops is a rule of use.
@@ -252,8 +253,8 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
      - Measurement tests missed a reversed source, both orders of a deviation, and missing or garbled input.
      - The tests were added (80 tests), with three_sigma and the offset breakdown's procedures.
      - tests/run.tcl: a reversed photomultiplier source fails two tests. comp_sweep.tcl now takes its fit and
-       its worst pick from the measurement library, whose tests cover both procedures; the changed sweep
-       script was not run. Covered except for that run.
+       its worst pick from the measurement library, whose tests cover both procedures, and make comp-sweep
+       gave the same figures after the change (1.64, 1.18, 0.07 and 1.14 mV for each pair). Covered.
    * - C13
      - Single windows were off by 50 to 150 ps because the input bridge saw the CLK edge at the next time
        point.

@@ -27,7 +27,7 @@ The table gives every row of the specification with the figures of the runs that
 on the commit "Benches read once the channel has started (period 6 on)" or later commits that change no circuit
 and no whole-channel bench: a `signoff run` of both configurations on a clean clone, which was cut short after the
 function, crosstalk, residue and linearity benches and 22 offset samples at tt, then `signoff sim` runs of the
-stress and power_order benches at every corner, and the stability and gm benches from their own `signoff sim` runs
+stress, power_order and noise benches at every corner, and the stability and gm benches from their own `signoff sim` runs
 on the same circuits. Every whole-channel figure is simulated with the extracted mux core (the drawn core's own
 configuration, signoff/mux_core.toml, passed DRC, LVS and its row) and the schematic of every other block with
 estimated wire loads. CI reruns all of it with `signoff run`, whose output is the record of each landing; rows
@@ -48,7 +48,7 @@ that miss stand in `signoff/pending` with their reasons.
 | stab_integrator_dm / _cm | at least 60 / 45 deg | 74.3 / 61.1 | 70.6 / 64.4 | 68.2 / 58.3 | met |
 | stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
 | stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
-| noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | not run | not run | not run | gates nothing |
+| noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | 1.055 mV | 0.943 mV | 1.129 mV | missed, gates nothing |
 | inl, inl_stretch, model_agreement | 0.5 / 0.2 / 0.5 % FS | | | | model not built, open |
 | logic_bench, logic_checks, logic_reset | 0 / 200 / 0 | | | | sequencer bench not built, open |
 | flow_route, flow_setup_*, flow_hold_* | 0 / 0 ns | | | | flow script not built, open |

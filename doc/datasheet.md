@@ -68,7 +68,7 @@ beside it; the README's results table says which runs were cut short. No model f
 | phase margin, integrator DM / CM | 74.3 / 61.1 deg | 70.6 / 64.4 deg | 68.2 / 58.3 deg | 60 / 45 deg | stab_integrator, loops broken at the ota and at the gm |
 | phase margin, track-and-hold DM / CM | 76.1 / 61.8 deg | 66.4 / 65.2 deg | 70.2 / 58.9 deg | 60 / 45 deg | stab_track_hold, loop broken at the ota |
 | phase margin, buffer into 5 pF | 67.5 deg | 64.0 deg | 64.5 deg | 60 deg | stab_buffer (tt and fast_hot from 2026-12-21, same buffer) |
-| output noise, estimate | not run | not run | not run | 0.7 mV (stretch) | .noise of gm, mux and buffers plus kT/C |
+| output noise, estimate | 1.055 mV rms | 0.943 mV rms | 1.129 mV rms | 0.7 mV (stretch) | .noise of gm, mux and buffers plus kT/C, an estimate |
 
 ## Plots
 

@@ -72,9 +72,9 @@ beside it; the README's results table says which runs were cut short. No model f
 
 ## Plots
 
-![held samples on a pulse train at tt](demo_samples.png)
+![held samples on a pulse train at tt, demo bench of 2026-12-22 (make plots); the spikes between samples are the steps at each change of half](demo_samples.png)
 
-![error of mux and buffers against input, four compensation settings of each pair, tt](mux_compensation.png)
+![error of mux and buffers against input, four compensation settings of each pair, tt, make comp-sweep of 2026-12-22](mux_compensation.png)
 
 ![layout of the mux core: npn arrays in common centroid, interleaved dummy rows, R_E segments and compensation](mux_core_layout.png)
 

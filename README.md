@@ -79,14 +79,15 @@ The layout fault `narrow_re` draws one R_E segment 5.4 um wide instead of 6 um, 
 
 Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel
 (doc/notes/whole-channel-operating-point.md). With the drawn core, the class-AB ota and the reading after start-up,
-a whole-channel period costs more than the first channel's 11 CPU seconds: an offset sample (380 ns) took 3 to 4
-CPU minutes and a stress run (1355 ns) about 16 CPU minutes while eight runs shared the eight cores, which is
-about 16 to 18 CPU seconds a period; the linearity run at fast_hot had not finished after 46 CPU minutes. These
-were measured under load and not on an unloaded machine, so the CPU seconds a period at slow_cold, CI's wall time
-and its CPU minutes are still to be taken from a clean CI run. The estimate for CI is about 700 CPU minutes,
-against the aim of 200 and the first channel's 431; the ceiling of 60 minutes of wall time is not expected to
-hold on 8 cores (signoff/pending, ci_time). Cutting it without losing a row or a mismatch sample is the next work
-on CI time: the options measured so far are in doc/notes/xspice-trtol.md.
+a simulated 25 ns period costs 14.8 CPU seconds at slow_cold (the function bench with its trim search, 965 ns in
+570 s) and 13.5 at tt (the offset bench without mismatch, 380 ns in 205 s), each run with one other run on the
+eight cores on 2026-12-22; the first channel took about 11 at tt. With eight runs sharing the cores the same
+work took 16 to 18 CPU seconds a period, and the linearity run at fast_hot had not finished after 46 CPU minutes.
+From these rates CI comes to about 700 CPU minutes and 90 to 100 minutes of wall time on 8 cores, against the aim
+of 200 CPU minutes and the ceiling of 60 minutes (signoff/pending, ci_time); the offset rows' 60 samples take
+about 200 CPU minutes of it. A clean `.ci/run` was not run on this circuit, so CI's own wall time and CPU minutes
+are still to be written here from its run. Cutting the time without losing a row or a mismatch sample is the next
+work on CI time; the tolerance runs so far are in doc/notes/xspice-trtol.md.
 
 ## Using it
 

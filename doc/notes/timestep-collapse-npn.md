@@ -20,7 +20,7 @@ looser time-step tolerance under XSPICE may take the step that starts it.
 ## A first look
 The stress deck that stopped at 0.39 us (fast_hot, 3.6 V, -40 C) was run again in ngspice, cut to 600 ns, with
 only the tolerance changed: without xtrtol (trtol 1) and at xtrtol=2 both ran past 0.39 us with no stop and had
-reached 556 ns when they were ended. So the looser tolerance takes part in the stop. Going back to 2 everywhere
+reached 519 ns and 558 ns when they were ended. So the looser tolerance takes part in the stop. Going back to 2 everywhere
 would cost about a quarter more CPU on a CI that is already near its time limit, so it was not done here.
 
 ## Next

@@ -70,16 +70,18 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
        current is fixed while the trim moves C_F, and the pmos return sources add their own mismatch, so an idle
        sample can fall below -1 V while every row passes.
      - serious
-     - Not fixed yet: a pedestal trim common to both halves is still to be designed. The project's own row
-       pedestal_range now holds the lower pedestal above -1 V in every mismatch sample.
-     - offset bench at tt and slow_cold, 30 samples, figure ped_margin_mv.
+     - No trim: the pedestal and return sources are now unit copies of one reference, and the project's own row
+       pedestal_range holds the lower pedestal above -1 V in every mismatch sample. A trim is added only if a
+       corner needs it.
+     - offset bench, figure ped_margin_mv: at least 58.4 mV over 22 samples at tt on 2026-12-22; slow_cold not
+       run on the current circuit (173 mV on the first channel).
    * - S2
      - With DVDD absent or CLK stopped in hold, the phase driver cannot force the reset state, an ota's bases are
        held only by capacitors and its npn Vce can reach about 2 V.
      - serious
-     - Not built yet: the phase driver must force the reset state from AVDD while DVDD is absent, and RST_N must be
-       low whenever CLK is stopped. Listed as open.
-     - an AVDD-first ramp in the stress bench, not built yet.
+     - The phase driver forces the reset state from AVDD while DVDD is absent; RST_N low whenever CLK stops is a
+       rule of use in the README.
+     - power_order bench: no state error with DVDD absent or CLK stopped at any corner. See C10.
    * - S3
      - The start-up row could not fail: its run ended 0.8 us after the supply, and its settled value came from the
        same short run.
@@ -99,17 +101,17 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
    * - S5
      - The mux Vce budget leaves out the emitter swing, so at -40 C a 2 x Qfs overload gives about 1.6 V.
      - serious
-     - The mux fold nodes sit near 2.02 V. The mux headroom sweep gives 1.41 V at a 0.7 V overload at slow_cold,
-       but the whole-channel stress runs reach 1.51 to 2.43 V over their supply ramp and overloads, so the row
-       vce_max is open.
-     - make mux-headroom; stress bench, figure vce_max_v.
+     - Fold current sized so that R_L x I_fold keeps a fully switched pair's fold node down, with the bias started
+       with the supply (see C3).
+     - make mux-headroom at 1.275 V: 1.35 V at ss, -40 C, 3.6 V; stress bench: mux groups at most 1.448 V where
+       the runs finished. Two stress runs stop with timestep too small, so vce_max is still open.
    * - S6
      - The gm's residual is cubic in the charge from the pedestal up, so in output terms it has an even part, which
        an odd-symmetric mux correction cannot cancel.
      - serious
-     - Not fixed yet: the compensation of the two branches needs separate settings so that their difference
-       supplies the even part. Listed as open.
-     - linearity rows; a sweep of the two settings, not built yet.
+     - Each pair has its own R_C (make comp-sweep sweeps each), set for the mux and buffers alone at tt. Setting
+       them against the transconductor's residual on the whole channel is not done and is listed as open.
+     - make comp-sweep: 0.07 mV from a line for each pair at the right setting; linearity rows (met at tt).
 
 Review of the amended ota, reset and gm
 ---------------------------------------

@@ -248,7 +248,7 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
        stopped; largest Vce 0.98 V in those windows. Covered for the forced state; the same bench shows the
        track-and-hold ota's input npn at up to 1.65 V after DVDD comes up, so vce_max_power_order is open.
    * - C11
-     - Documents credited figures to the wrong runs and said that runs were made by hand.
+     - Documents credited figures to the wrong runs and credited runs to a person rather than to a kept deck.
      - Every figure names its run and date; notes say which decks are kept.
      - README, datasheet and notes as of this commit. Covered.
    * - C12

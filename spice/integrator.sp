@@ -67,8 +67,9 @@ XCw_fn FN VSS cparasitic C=30f
 
 * first step of the reset
 * Each C_F is emptied onto its own top plate for the first 3.2 to 4.7 ns of the reset, so its charge does not
-* pass through the ota output, and the second step adds only the offset to empty plates. The virtual ground's
-* common mode is thus set again in every reset, with no charge into VREF. These switches sit outside the
+* pass through the ota output. The second step stores the offset, and with it whatever the virtual grounds
+* still move after the clear opens, which the residue rows see. The virtual ground's common mode is set again
+* in every reset, with no charge into VREF. These switches sit outside the
 * network, which the stability bench opens in the second step, when they are open.
 .subckt integrator_clear AVDD VSS VGP VGN FP FN CLEAR CLEAR_N
 Xclear_p FP VGP CLEAR CLEAR_N AVDD VSS tgate

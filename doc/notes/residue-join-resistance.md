@@ -9,5 +9,13 @@ The clear pulse (3.8 ns at tt) opens while the ota is still coming back from the
 ## Fix, not made yet
 Neither setting meets both rows with this ota: one tgate leaves stab_integrator_dm at 59.5 deg at fast_hot, two leave the residue above 0.2 % FS. The next attempt is a longer clear pulse (the phase driver's rppd and MIM delay), so that the ota has settled before the clear opens and the join has only the offset to store, and then the join resistance that the phase margin needs. The channel keeps two tgates, which the whole-channel runs of 2026-12-22 were made with, and residue_a and residue_b stay open.
 
+## Attempt: a longer clear pulse
+The clear pulse's end delay (R_clear_end of the phase driver) was made 1.5 and 2 times as long, everything else
+as on d949c63. The residue at tt went from 0.351 and 0.372 % FS to 0.330 and 0.350 % FS (1.5 times) and 0.350
+and 0.373 % FS (2 times), so the time the ota has before the clear opens is not what sets the residue. Both
+copies were scratch worktrees and are not kept; the phase driver keeps its delay. What is left to test is the
+charge that the second step of the reset still moves through the join resistance, and the join resistance itself.
+
 ## Runs
 `signoff sim signoff/survey_pulse.toml residue --corner tt` on 2026-12-22 on main with two tgates and on a scratch copy with one, both on the commit that read after start-up.
+The longer clear pulses: `signoff sim signoff/survey_pulse.toml residue --corner tt` on scratch copies of d949c63, 2026-12-22.

@@ -23,6 +23,27 @@ only the tolerance changed: without xtrtol (trtol 1) and at xtrtol=2 both ran pa
 reached 519 ns and 558 ns when they were ended. So the looser tolerance takes part in the stop. Going back to 2 everywhere
 would cost about a quarter more CPU on a CI that is already near its time limit, so it was not done here.
 
+## Second look: self-heating, tolerance and integration method
+The offset run at slow_cold (`signoff sim signoff/survey_pulse.toml offset --corner slow_cold` on d949c63,
+2026-12-22) lost sample 13 of 30: it stops with "Timestep too small" at 80.5 ns, at the clock edge during the
+reset before release, on one npn of the gm pair (xdut.xgm.xq1[15]). This voids pedestal_range at slow_cold, which
+the CI run on d949c63 failed on. Its deck was run again in ngspice, cut to 130 ns, with one change each:
+
+| change | past 80.5 ns | CPU to 130 ns |
+|---|---|---|
+| none (xtrtol 4, gear) | no, stops at 80.5 ns | 32.2 s |
+| xtrtol 2 | yes | 31.6 s |
+| xtrtol 3 | yes | 28.2 s |
+| xtrtol 4, every npn13G2 with selft=0 (a private copy of the kit's HBT files) | no, same stop | 27.2 s |
+| xtrtol 4, itl4=40 | no, same stop | 26.3 s |
+| xtrtol 4, method=trap | yes | 21.7 s |
+
+So the npn's self-heating node is not the cause, and more Newton iterations at a time point do not help; the
+step that gear takes at xtrtol 4 on this edge is. Trap ran through and was the fastest, which bears on CI time too,
+but trap can ring on the switch edges, so it needs the whole-channel figures compared before it is chosen. The
+CPU figures are for 130 ns only and were taken on a loaded machine. The decks are build/ts/ copies of the run's
+deck, not kept in the project.
+
 ## Next
 Run the other stopped decks the same way, and try the npn's self-heating off where it carries no power, to tell
 the tolerance from the device model; then choose per bench. Until then the rows that these runs judge stay open.

@@ -45,8 +45,8 @@ CPU figures are for 130 ns only and were taken on a loaded machine. The decks ar
 deck, not kept in the project.
 
 ## Next
-Run the other stopped decks the same way, and try the npn's self-heating off where it carries no power, to tell
-the tolerance from the device model; then choose per bench. Until then the rows that these runs judge stay open.
+Run the other stopped decks the same way at xtrtol 3 and with method=trap, compare each whole-channel figure
+against the present setting, and then choose per bench. Until then the rows that these runs judge stay open.
 ## Runs
 `signoff run signoff/survey_pulse.toml` on a clean clone (cut short) and `signoff sim signoff/survey_pulse.toml
 stress --corner slow_cold,fast_hot`, 2026-12-22.

@@ -58,6 +58,11 @@ plots: demo comp-sweep
 clean:
 	rm -rf build
 
+# the sequencer through the stock ORFS flow on ihp-sg13g2, run under build/flow
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl
+
 # mux design runs, outside CI
 MUX_PROCESS ?= ss
 MUX_PASSIVE ?= wcs

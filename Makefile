@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all netlists rtl cases test demo clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl cases
+all: netlists rtl cases model
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,31 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL)
+
+# real-number model, its linearity sweep and the sequencer's benches in Icarus
+MODEL := $(wildcard model/*.sv)
+MODEL_RUNS := build/model/inl_sweep.vvp build/model/sequencer_bench.vvp build/model/sequencer_reset.vvp
+
+.PHONY: model sequencer-bench
+
+model: $(MODEL_RUNS)
+
+build/model/inl_sweep.vvp: $(MODEL) rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/model/sequencer_bench.vvp: benches/sequencer_bench.sv $(MODEL) rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s sequencer_bench -o $@ $^
+
+build/model/sequencer_reset.vvp: benches/sequencer_reset.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# signoff's sequencer bench: the self-checking bench on the linear test parameters, then the reset test
+sequencer-bench: build/model/sequencer_bench.vvp build/model/sequencer_reset.vvp
+	vvp -n build/model/sequencer_bench.vvp +params=tests/model/linear.params
+	vvp -n build/model/sequencer_reset.vvp
 
 # the photomultiplier cases are committed; a stale one fails the build
 cases:

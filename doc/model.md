@@ -110,7 +110,14 @@ the held samples.
 
 ## Results
 
-`make -s sequencer-bench` on commit 7860fbc (2026-12-22) printed `failures = 0`, `checks = 5605` and
-`reset_unknowns = 0`. A `signoff run --only spec,faults` of a scratch configuration in build/ that holds the
-three logic rows of the locked limits, the same bench and the same fault passed the rows and caught the fault
-with `failures = 410`.
+These runs were made on 2026-12-22 on commit 4fa9e9c, whose model and benches are those of 7860fbc.
+
+| run | figures |
+|---|---|
+| `signoff sim signoff/survey_pulse.toml sequencer --corner tt` | failures = 0, checks = 5605, reset_unknowns = 0, so logic_bench, logic_checks and logic_reset are met |
+| the same on a copy with tests/faults/reset_rising_edge.patch applied | failures = 410, checks = 5378, so logic_bench is missed |
+| `signoff run --only spec,faults` of a scratch configuration in build/ with the three logic rows of the locked limits, this bench and this fault | rows passed, fault caught by spec:logic_bench with 410 failures |
+| `tclsh tests/run.tcl` | model.test 16 passed, 0 failed |
+
+A `signoff run signoff/survey_pulse.toml --only faults` first starts a clean run of every row of the
+configuration, so it was stopped after 8 minutes and has no result here.

@@ -50,8 +50,8 @@ that miss stand in `signoff/pending` with their reasons.
 | stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
 | noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | 1.055 mV | 0.943 mV | 1.129 mV | missed, gates nothing |
 | inl, inl_stretch, model_agreement | 0.5 / 0.2 / 0.5 % FS | | | | model not built, open |
-| logic_bench, logic_checks, logic_reset | 0 / 200 / 0 | | | | sequencer bench not built, open |
-| flow_route, flow_setup_*, flow_hold_* | 0 / 0 ns | | | | flow script not built, open |
+| logic_bench, logic_checks, logic_reset (Icarus, no corner) | 0 / at least 200 / 0 | 0 / 5605 / 0 | | | met |
+| flow_route, flow_setup_slow / _fast, flow_hold_slow / _fast (OpenROAD, its own corners) | 0 / at least 0 ns | 0, 4.504 / 4.798 ns, 0.805 / 0.308 ns | | | met |
 
 The project's own rows:
 
@@ -105,7 +105,7 @@ the design benches outside CI: `make mux-headroom`, `make mux-startup`, `make mu
 the rates below is 6 to 7 CPU minutes.
 
 The project needs these tools, which are on the machine and are not installed by the project: ngspice 45 with
-d_cosim and Icarus Verilog (`ivlng`), xschem, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`,
+d_cosim and Icarus Verilog (`ivlng`), xschem, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout with its Python module (`$PYTHON_EXE`,
 else `python3`), Tcl 8.6, GNU make, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk in
 CI), and `signoff`, the sign-off command. `.ci/run` installs gnuplot (for the plots) and patch (for the planted
 faults) from Debian when they are missing. `signoff` judges every figure against the locked limits and ends with
@@ -166,7 +166,9 @@ corner with a short trim search.
 | cells/ | xschem leaf schematics: bias, gm, ota, tgate, mux_core, buffer, phase_driver, level_shifter |
 | spice/ | integrator, track_hold, mux, the logic interface and the survey_pulse top level |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, their post scripts in Tcl, the measurement library and the offset breakdown |
+| model/ | the real-number SystemVerilog model of the channel and its linearity sweep |
+| flow/ | the sequencer through the kit's stock OpenROAD flow: settings, constraints, driver and report reader |
+| benches/ | ngspice decks, their post scripts in Tcl, the measurement library, the offset breakdown, and the sequencer's self-checking bench and reset test |
 | layout/ | the Magic Tcl script of the mux core and its KLayout helpers |
 | tests/ | photomultiplier cases and their writer, planted faults, tests of the measurement code |
 | signoff/ | the configurations of the channel and of the drawn mux core, the copy of the locked limits and the list of open items |

@@ -16,6 +16,35 @@ and 0.373 % FS (2 times), so the time the ota has before the clear opens is not 
 copies were scratch worktrees and are not kept; the phase driver keeps its delay. What is left to test is the
 charge that the second step of the reset still moves through the join resistance, and the join resistance itself.
 
+## Attempt: the join resistance
+The join was changed on scratch copies of 763ff28 and the residue bench run at tt, then the stability bench at
+fast_hot, where one tgate had left too little phase margin. Resistance is given for each side.
+
+| join | residue_a / residue_b at tt | slow_cold | fast_hot | stab_integrator_dm at fast_hot |
+|---|---|---|---|---|
+| two tgates in series, 330 ohm (kept) | 0.351 / 0.372 % | 0.197 / 0.441 % | 0.218 / 0.168 % | 68.2 deg |
+| one tgate and two in parallel, 250 ohm | 0.225 / 0.247 % | not run | not run | 64.4 deg |
+| one tgate and 84 ohm of rsil, 205 ohm | 0.071 / 0.087 % | 0.186 / 0.413 % | 0.129 / 0.187 % | 62.8 deg |
+| one tgate, 165 ohm | 0.142 / 0.132 % | not run | not run | 59.5 deg (missed) |
+
+The next sample after a full-scale one moves from 2.8 mV below the pedestal with one tgate to 1.4 mV above it
+at 205 ohm and 4.5 mV above at 250 ohm, so the residue at tt crosses zero near 190 ohm. At slow_cold half B keeps
+8 mV whatever the join (0.441 % at 330 ohm, 0.413 % at 205 ohm) while half A halves, so a second cause sits in
+half B at slow_cold, not in the join.
+
+The 205 ohm join would meet residue_a at every corner and residue_b at tt and fast_hot. It was not kept, because
+with it the stability bench at fast_hot no longer runs its fourth configuration (the gm's common-mode loop): the
+operating point after the supply ramp goes to NaN in the kit's self-heating code and ngspice stops with "timestep
+too small" on an npn of the gm pair. The ramp itself ends cleanly (the hottest gm device is 0.16 K above
+ambient). The same happens with one tgate and with 250 ohm, and the unchanged channel passes only because its
+operating point happens to converge. A larger itl1, gmin stepping settings, noopiter, the KLU solver, gmin of 1e-9, rshunt of 1e9 or 1e10
+and a ramp step capped at 0.1 or 0.15 ns did not help. The join waits until that operating point is made robust,
+and half B's residue at slow_cold is the next cause to find.
+
+Runs: `signoff sim signoff/survey_pulse.toml residue --corner tt` (and `--corner slow_cold,fast_hot` for 205 ohm)
+and `signoff sim signoff/survey_pulse.toml stab_integrator --corner fast_hot` on scratch copies of 763ff28,
+2026-12-22; the operating point variants are that run's deck rerun in ngspice with one option changed (not kept).
+
 ## Runs
 `signoff sim signoff/survey_pulse.toml residue --corner tt` on 2026-12-22 on main with two tgates and on a scratch copy with one, both on the commit that read after start-up.
 The longer clear pulses: `signoff sim signoff/survey_pulse.toml residue --corner tt` on scratch copies of d949c63, 2026-12-22.

@@ -5,7 +5,7 @@ xpmt inp inn pmt_function
 
 .control
 set num_threads=1
-set xtrtol=4
+set xtrtol=3
 save v(outp) v(outn) i(vavdd)
 
 tran 1n 585n

@@ -5,7 +5,7 @@ xpmt inp inn pmt_linearity
 
 .control
 set num_threads=1
-set xtrtol=4
+set xtrtol=3
 save v(outp) v(outn)
 
 * the held sample of each pulse period, read in the next period

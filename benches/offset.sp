@@ -5,7 +5,7 @@ xpmt inp inn pmt_idle
 
 .control
 set num_threads=1
-set xtrtol=4
+set xtrtol=3
 save v(outp) v(outn)
 
 * Half B's period 7 against half A's periods 6 and 8 on either side, at trim code 3. The channel has

@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-set xtrtol=4
+set xtrtol=3
 
 * DVDD stays at 0 for 1 us, then ramps over 200 ns
 set dl = "$&dhigh"

@@ -5,7 +5,7 @@ xpmt inp inn pmt_residue
 
 .control
 set num_threads=1
-set xtrtol=4
+set xtrtol=3
 save v(outp) v(outn)
 
 * samples of periods 8 and 10 (half A) and 13 and 15 (half B)

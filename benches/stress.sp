@@ -8,7 +8,7 @@ xpmt inp inn pmt_stress
 
 .control
 set num_threads=1
-set xtrtol=4
+set xtrtol=3
 save v(outp) v(outn)
 .include "$ROOT/benches/lib/vce_save.sp"
 tran 1n 1355n

@@ -5,7 +5,7 @@ xpmt inp inn pmt_trim_search
 
 .control
 set num_threads=1
-set xtrtol=4
+set xtrtol=3
 save v(outp) v(outn)
 tran 1n 380n
 let vod = v(outp) - v(outn)

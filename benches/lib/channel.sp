@@ -12,8 +12,8 @@
 * KLU solves the whole channel about 20% faster than the sparse solver; noise decks must not use it
 .option klu
 * Every XSPICE device makes ngspice cut trtol to 1 for the whole circuit. Each whole-channel deck sets
-* xtrtol=4 in its control block, which saves about a third of the time and moves held samples by less than
-* 1 mV. At 7, one mismatch sample in about twenty stopped with "timestep too small" in the mux.
+* xtrtol=3 in its control block, which saves about a quarter of the time and moves held samples by less than
+* 1 mV. At 4 and above, runs stopped now and then with "timestep too small" on an npn near zero current.
 
 .param dvdd=1.2 tclk=5n trelease=102n ramp_from=0 tramp=20n
 .param trim=3

@@ -44,9 +44,27 @@ but trap can ring on the switch edges, so it needs the whole-channel figures com
 CPU figures are for 130 ns only and were taken on a loaded machine. The decks are build/ts/ copies of the run's
 deck, not kept in the project.
 
-## Next
-Run the other stopped decks the same way at xtrtol 3 and with method=trap, compare each whole-channel figure
-against the present setting, and then choose per bench. Until then the rows that these runs judge stay open.
+## Third look: xtrtol 3 on the runs that stopped
+Every whole-channel deck was set to xtrtol 3 on a scratch copy of 763ff28, and the runs that had stopped were
+repeated with `signoff sim` on 2026-12-22, next to method=trap at xtrtol 4 on another copy.
+
+| run | gear, xtrtol 4 | trap, xtrtol 4 | gear, xtrtol 3 |
+|---|---|---|---|
+| stress, fast_hot, 3.6 V, -40 C | stops at 0.39 us | ran | ran, vce_max 1.406 V |
+| stress, fast_hot, 3.6 V, 105 C, and the fast_hot start-up run | ran | stops at 0.91 us in the gm pair | ran |
+| stress, slow_cold, 3.6 V, 105 C | stops at 0.85 us | stops at 0.15 us in the mux core | ran |
+| power_order, fast_hot, 3.6 V, 105 C | stops at 1.11 us | not run | ran, 1.696 V (row missed, see the note on DVDD arrival) |
+| function at tt: gain_err_pct, CPU | 2.606 %, 327 s | 2.599 %, 255 s | |
+| stress, slow_cold, 3.6 V, -40 C: CPU | 513 s | | about 560 s, on a fuller machine |
+
+Trap is the fastest and agrees with gear on the held samples within 0.6 mV, but it moved the stops rather than
+removing them, so it was not taken. Every whole-channel deck now runs gear at xtrtol 3, which ran through every
+case that had stopped, for about a tenth more CPU than xtrtol 4 on the one run compared.
+
+The stability bench has a separate weak point: its gm-loop configuration at fast_hot reaches NaN in the
+operating point after the supply ramp whenever the circuit is changed slightly (see the note on the join
+resistance), which xtrtol does not touch, because that is an operating point and not a transient.
+
 ## Runs
 `signoff run signoff/survey_pulse.toml` on a clean clone (cut short) and `signoff sim signoff/survey_pulse.toml
 stress --corner slow_cold,fast_hot`, 2026-12-22.

@@ -23,15 +23,17 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 
 ## Results
 
-The table gives every row of the specification with the figures of the runs that made them, all on 2026-12-22
-on the commit "Benches read once the channel has started (period 6 on)" or later commits that change no circuit
-and no whole-channel bench: a `signoff run` of both configurations on a clean clone, which was cut short after the
-function, crosstalk, residue and linearity benches and 22 offset samples at tt, then `signoff sim` runs of the
-stress, power_order and noise benches at every corner, and the stability and gm benches from their own `signoff sim` runs
-on the same circuits. Every whole-channel figure is simulated with the extracted mux core (the drawn core's own
-configuration, signoff/mux_core.toml, passed DRC, LVS and its row) and the schematic of every other block with
-estimated wire loads. CI reruns all of it with `signoff run`, whose output is the record of each landing; rows
-that miss stand in `signoff/pending` with their reasons.
+The table gives every row of the specification with the figures of the runs that made them, all on 2026-12-22.
+The tt column of the whole-channel rows comes from a `signoff run` of both configurations on a clean clone of the
+commit "Benches read once the channel has started (period 6 on)", cut short after the function, crosstalk,
+residue and linearity benches and 22 offset samples, with the decks at xtrtol 4. The gain, line deviation,
+offset, pedestal and Vce figures at slow_cold and fast_hot, and vce_max at tt, come from `signoff sim` runs on a
+scratch copy of 763ff28 with the decks at xtrtol 3, which the project now uses. The remaining figures are from
+`signoff sim` runs of their own benches on the same circuits, and the logic and flow rows from `signoff sim` of the
+sequencer and flow benches on the merge of the model and flow work. Every whole-channel figure is simulated with
+the extracted mux core (the drawn core's own configuration, signoff/mux_core.toml, passed DRC, LVS and its row)
+and the schematic of every other block with estimated wire loads. CI reruns all of it with `signoff run`, whose
+output is the record of each landing; rows that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -62,13 +64,12 @@ The project's own rows:
 | vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.649 / 1.614 V | 1.540 / 1.502 V | 1.639 / 1.696 V | missed, open |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
 
-The gain rows have no figure at slow_cold because that linearity run stopped with "timestep too small" at 1.69 us
-in the track-and-hold ota's input npn, and none at fast_hot because that run had not finished after 46 CPU minutes
-when the run was cut. Two stress runs (fast_hot at -40 C, slow_cold at 105 C) and one power_order run (fast_hot at
-105 C) stopped the same way (doc/notes/timestep-collapse-npn.md). Where the power_order runs finished, the
-track-and-hold A ota's input npn reached 1.50 to 1.65 V about 0.4 us after DVDD came up, although the stress
-runs kept every ota group at or below 1.25 V, so the ota's bound on its input Vce still has a gap in that
-sequence. The stability figures at fast_hot, where the first channel had no operating point, come
+Runs at xtrtol 4 stopped now and then with "timestep too small" on an npn whose current nears zero, which left
+the gain rows at slow_cold and fast_hot, two stress runs and one power_order run without a figure. At xtrtol 3
+every one of those runs went through (the note on whole-channel runs that stop with "timestep too small"). The
+power_order bench still misses its row: in the fast_hot run at -40 C reset A opens while DVDD is still ramping
+and RST_N is low, and integrator A and the track-and-hold A ota are then driven off their common mode (the note
+on integrator A leaving reset while DVDD ramps; its cause is not found). The stability figures at fast_hot, where the first channel had no operating point, come
 from operating points started from a supply-ramped transient. The block benches also ran at the crossings of the
 specification's ranges (doc/crossings.md): every block met its limits there.
 
@@ -77,17 +78,18 @@ layout script alike; a `signoff sim` of the crosstalk bench on a patched copy ga
 The layout fault `narrow_re` draws one R_E segment 5.4 um wide instead of 6 um, and LVS catches it (24 um against
 23.4 um); a scratch run without LVS moved gm_match to 1.25 %. CI repeats both as `[[fault]]` entries.
 
-Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel
-(doc/notes/whole-channel-operating-point.md). With the drawn core, the class-AB ota and the reading after start-up,
-a simulated 25 ns period costs 14.8 CPU seconds at slow_cold (the function bench with its trim search, 965 ns in
-570 s) and 13.5 at tt (the offset bench without mismatch, 380 ns in 205 s), each run with one other run on the
-eight cores on 2026-12-22; the first channel took about 11 at tt. With eight runs sharing the cores the same
-work took 16 to 18 CPU seconds a period, and the linearity run at fast_hot had not finished after 46 CPU minutes.
-From these rates CI comes to about 700 CPU minutes and 90 to 100 minutes of wall time on 8 cores, against the aim
-of 200 CPU minutes and the ceiling of 60 minutes (signoff/pending, ci_time); the offset rows' 60 samples take
-about 200 CPU minutes of it. A clean `.ci/run` was not run on this circuit, so CI's own wall time and CPU minutes
-are still to be written here from its run. Cutting the time without losing a row or a mismatch sample is the next
-work on CI time; the tolerance runs so far are in doc/notes/xspice-trtol.md.
+Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel.
+Most of a run's CPU goes into evaluating the device models. The offset deck without mismatch at tt (380 ns, 15.2
+periods) spent 104 s in the transient, of which 81.6 s loading the matrix, 11.2 s factoring and 3.0 s solving,
+over 4665 time points with 1125 rejected (ngspice's `rusage` on the signoff run's deck at xtrtol 4, 2026-12-22).
+The channel holds 659 PSP transistors, 520 npn13G2 and 89 rppd resistors after flattening, and a short deck of
+200 of each gave 4.0, 2.6 and 0.8 us per device and Newton iteration, so about two thirds of the load time is the
+PSP switches and one third the npn13G2. The drawn core costs little: the same deck with the mux core's schematic
+took 118 s against 122 s with the extracted core. At slow_cold, with xtrtol 3, a simulated 25 ns period costs
+8.3 CPU seconds (one offset sample, 380 ns in 126 s of analysis, with `rusage` on a lightly loaded machine), and a
+linearity run of 105 periods with its trim search took 31 CPU minutes at slow_cold and 30 at fast_hot on a loaded
+machine. That run sets CI's wall time. CI took 4736 s (79 minutes) for 763ff28 on the CI machine, against the
+ceiling of 60 minutes (signoff/pending, ci_time).
 
 ## Using it
 

@@ -1,0 +1,291 @@
+# Fits the real-number model to block simulations at this corner, then runs it against the transistors.
+# usage, as a signoff command bench: tclsh benches/model_fit.tcl [MODEL_FOLDER]  (model/ by default)
+set root [pwd]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib fit.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+        puts stderr "$name is not set: run this through signoff"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set model_folder [file normalize [expr {$argc > 0 ? [lindex $argv 0] : "model"}]]
+
+# the held-sample swing that counts as full scale, and the mismatch samples of the mux
+set full_scale_swing 1.0
+set mismatch_seeds 10
+set parallel 2
+
+proc fail {message} {
+    puts stderr "model_fit: $message"
+    exit 1
+}
+
+# the deck with the project's own .include files read in and $ROOT replaced
+proc flatten {path} {
+    global root
+    set text [string map [list {$ROOT} $root] [measure::read_text $path]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.include\s+"?([^"\s]+)"?} $line -> name] && [string match $root/* $name]} {
+            lappend lines "* from [string range $name [string length $root/] end]"
+            lappend lines {*}[flatten $name]
+        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# a deck body of benches/, with the corner's dvdd and the trim code set
+proc body_of {bench {code 3}} {
+    global root
+    set body [string map [list ".param dvdd=1.2 " ".param "] [flatten [file join $root benches $bench.sp]]]
+    if {$code != 3} {
+        set index [lsearch -exact $body ".param trim=3"]
+        if {$index < 0} {
+            fail "$bench: no '.param trim=3' line to set"
+        }
+        lset body $index ".param trim=$code"
+    }
+    return $body
+}
+
+# writes NAME.sp in the run folder; the header may be a mismatch copy of signoff's
+proc write_deck {name body {header ""}} {
+    global folder env root
+    if {$header eq ""} {
+        set header $env(SIGNOFF_HEADER)
+    }
+    set text "* $name at $env(SIGNOFF_CORNER)\n"
+    # ngspice lowers the case of sim_args paths, so the sequencer is linked into the run folder
+    append text [string map [list "$root/build/rtl/sequencer.vvp" ./sequencer.vvp] [join [lrange $body 1 end] \n]]
+    append text "\n.include \"$env(SIGNOFF_NETLIST)\"\n.include \"$header\"\n.end\n"
+    measure::write_text [file join $folder $name.sp] $text
+}
+
+# runs the decks, at most $parallel at once, and fails on any ngspice error
+proc simulate {names} {
+    global folder parallel
+    set running {}
+    set queue $names
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $parallel} {
+            set name [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lappend running $name [open [list | sh -c "ngspice -b $name.sp > $name.log 2>&1"] r]
+        }
+        set running [lassign $running name pipe]
+        set status [catch {close $pipe}]
+        set text [measure::read_text [file join $folder $name.log]]
+        set faults [regexp -all -inline -line {^.*(?:Error|error:|aborted|Timestep too small|failed!).*$} $text]
+        if {$status || [llength $faults]} {
+            puts stderr "$name: ngspice failed, see [file join $folder $name.log]"
+            foreach line [lrange $faults 0 4] {
+                puts stderr "  $line"
+            }
+            exit 1
+        }
+    }
+}
+
+proc figures_of {name names} {
+    global folder
+    if {[catch {measure::require [measure::read_figures [file join $folder $name.log]] $names} values]} {
+        fail "$name: $values"
+    }
+    foreach figure $names value $values {
+        if {[catch {fit::number $value $figure} message]} {
+            fail "$name: $message"
+        }
+    }
+    return $values
+}
+
+set vvp [file join $root build rtl sequencer.vvp]
+if {![file readable $vvp]} {
+    fail "no $vvp: run make rtl"
+}
+set sources [lsort [glob -nocomplain -directory $model_folder *.sv]]
+if {![llength $sources]} {
+    fail "no model sources in $model_folder"
+}
+file delete [file join $folder sequencer.vvp]
+file link -symbolic [file join $folder sequencer.vvp] $vvp
+file copy -force [file join $root tests cases pmt_pulse.tcl] $folder
+cd $folder
+
+# trim search at code 3
+write_deck trim_search [body_of trim_search]
+simulate trim_search
+set code [measure::trim_code [figures_of trim_search gain_code3_vpc] 0.1]
+puts "trim_code = $code"
+
+# charge sweep of each half through the whole channel
+set charges [dict create]
+foreach line [split [measure::read_text [file join $root tests cases model_hold.case]] \n] {
+    if {[lindex $line 0] eq "pulse"} {
+        dict set charges [lindex $line 1] [lindex $line 2]
+    }
+}
+write_deck model_hold [body_of model_hold $code]
+simulate model_hold
+set periods {a {6 8 10 12 14 16 18} b {7 9 11 13 15 17 19}}
+set names {common_a_v common_b_v vref_v}
+foreach period [concat {*}[dict values $periods]] {
+    lappend names held_$period out_$period
+}
+set hold [dict create {*}[join [lmap name $names value [figures_of model_hold $names] {list $name $value}]]]
+set common [expr {([dict get $hold common_a_v] + [dict get $hold common_b_v]) / 2}]
+
+# mux and buffers about the channel's common mode, nominal and with mismatch
+set mux_body [string map [list ".param common=1.9 vref_dc=1.9" \
+    [format ".param common=%.6g vref_dc=%.6g" $common [dict get $hold vref_v]]] [flatten [file join $root benches model_mux.sp]]]
+write_deck model_mux $mux_body
+set header [measure::read_text $env(SIGNOFF_HEADER)]
+set mismatch_decks {}
+foreach half {a b} {
+    set held [lmap period [dict get $periods $half] {dict get $hold held_$period}]
+    set qs [lmap period [dict get $periods $half] {expr {[dict exists $charges $period] ? [dict get $charges $period] : 0.0}}]
+    if {[catch {fit::hold $qs $held} result]} {
+        fail "half $half: $result"
+    }
+    dict set block $half $result
+}
+set centre [expr {([dict get $block a pedestal] + [dict get $block b pedestal]) / 2}]
+for {set seed 1} {$seed <= $mismatch_seeds} {incr seed} {
+    set text [regsub -all -line {^(\.lib\s+\S+\s+(?:mos|hbt|res|cap)_[a-z]+)\s*$} $header {\1_mismatch}]
+    set text [regsub {seed=\d+} $text "seed=$seed"]
+    if {![regexp {_mismatch} $text] || ![regexp "seed=$seed" $text]} {
+        fail "cannot turn $env(SIGNOFF_HEADER) into a mismatch header"
+    }
+    measure::write_text [file join $folder mismatch_header_$seed.spice] $text
+    set body [string map [list "dc VD -0.6 0.6 0.02" [format "dc VD %.6g %.6g 0.05" [expr {$centre - 0.05}] [expr {$centre + 0.05}]] \
+        mux_a.txt mux_a_$seed.txt mux_b.txt mux_b_$seed.txt] $mux_body]
+    write_deck mismatch_$seed $body [file join $folder mismatch_header_$seed.spice]
+    lappend mismatch_decks mismatch_$seed
+}
+simulate [list model_mux {*}$mismatch_decks]
+
+# each half: track-and-hold polynomial, referred to the output by the mux's slope at the pedestal
+set parameters [dict create]
+foreach half {a b} {
+    if {[catch {fit::read_table mux_$half.txt 20} table]} {
+        fail $table
+    }
+    lassign $table xs ys
+    set pedestal [dict get $block $half pedestal]
+    set top [expr {$pedestal + [dict get $block $half c1] * 18 + [dict get $block $half c2] * 18 ** 2 + [dict get $block $half c3] * 18 ** 3}]
+    set used_x {}
+    set used_y {}
+    foreach x $xs y $ys {
+        if {$x >= min($pedestal, $top) - 0.05 && $x <= max($pedestal, $top) + 0.05} {
+            lappend used_x $x
+            lappend used_y $y
+        }
+    }
+    if {[llength $used_x] < 8} {
+        fail "half $half: the held samples span [format %.3f $pedestal] to [format %.3f $top] V, outside the mux sweep"
+    }
+    lassign [fit::taylor [fit::polynomial $used_x $used_y 3] $pedestal] - b1 b2 b3
+    dict set parameters gain_${half}_v_per_pc [expr {$b1 * [dict get $block $half c1]}]
+    dict set parameters k2_$half [expr {$b1 * [dict get $block $half c2]}]
+    dict set parameters k3_$half [expr {$b1 * [dict get $block $half c3]}]
+    dict set parameters residue_$half [dict get $block $half residue]
+    dict set parameters comp_m2_$half [expr {$b2 / $b1 ** 2}]
+    dict set parameters comp_m3_$half [expr {$b3 / $b1 ** 3}]
+    dict set parameters pedestal_${half}_v [dict get $hold out_[lindex [dict get $periods $half] 0]]
+}
+
+# half-to-half difference of the mux at 3 sigma
+set gain_diffs {}
+set offset_diffs {}
+for {set seed 1} {$seed <= $mismatch_seeds} {incr seed} {
+    foreach half {a b} {
+        if {[catch {fit::read_table mux_${half}_$seed.txt 3} table]} {
+            fail $table
+        }
+        lassign $table xs ys
+        lassign [measure::line_fit $xs $ys] slope intercept
+        set gain($half) $slope
+        set offset($half) [expr {$slope * $centre + $intercept}]
+    }
+    lappend gain_diffs [expr {2 * ($gain(a) - $gain(b)) / ($gain(a) + $gain(b))}]
+    lappend offset_diffs [expr {$offset(a) - $offset(b)}]
+}
+dict set parameters half_gain_diff_3sigma [lindex [measure::three_sigma $gain_diffs] 1]
+dict set parameters half_offset_diff_3sigma_v [lindex [measure::three_sigma $offset_diffs] 1]
+
+# the composed parameters against the channel's own output samples of the sweep
+set worst 0.0
+foreach half {a b} {
+    set previous 0.0
+    foreach period [dict get $periods $half] {
+        set q [expr {[dict exists $charges $period] ? [dict get $charges $period] : 0.0}]
+        set x [expr {[dict get $parameters gain_${half}_v_per_pc] * $q + [dict get $parameters k2_$half] * $q ** 2
+            + [dict get $parameters k3_$half] * $q ** 3 + [dict get $parameters residue_$half] * $previous}]
+        set previous $x
+        set out [expr {[dict get $parameters pedestal_${half}_v] + $x * (1 + [dict get $parameters comp_m2_$half] * $x
+            + [dict get $parameters comp_m3_$half] * $x ** 2)}]
+        set worst [expr {max($worst, abs($out - [dict get $hold out_$period]))}]
+    }
+}
+puts [format "sweep_check_mv = %.4g" [expr {1000 * $worst}]]
+
+set swings {}
+foreach half {a b} {
+    lappend swings [fit::full_scale_charge [dict get $parameters gain_${half}_v_per_pc] [dict get $parameters k2_$half] \
+        [dict get $parameters k3_$half] [dict get $parameters comp_m2_$half] [dict get $parameters comp_m3_$half] $full_scale_swing]
+}
+dict set parameters full_scale_charge_pc [tcl::mathfunc::min {*}$swings]
+
+# parameter files: the die with its halves 3 sigma apart, and the nominal one for the agreement
+set names {gain_a_v_per_pc gain_b_v_per_pc pedestal_a_v pedestal_b_v k2_a k3_a k2_b k3_b residue_a residue_b
+    comp_m2_a comp_m3_a comp_m2_b comp_m3_b half_gain_diff_3sigma half_offset_diff_3sigma_v full_scale_charge_pc}
+set about "model parameters at $env(SIGNOFF_CORNER), trim code $code, written by benches/model_fit.tcl"
+fit::write_params model_params.txt $names $parameters $about
+set nominal [dict merge $parameters {half_gain_diff_3sigma 0 half_offset_diff_3sigma_v 0}]
+fit::write_params model_params_nominal.txt $names $nominal "$about\nhalves without mismatch"
+dict for {name value} $parameters {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# the transistors at the model's mid-scale charge
+set mid [expr {[dict get $parameters full_scale_charge_pc] / 2}]
+measure::write_text model_midscale.case "t0 130\nstop 405\npulse 6 [format %.4f $mid]\npulse 9 [format %.4f $mid]\n"
+if {[catch {exec tclsh pmt_pulse.tcl model_midscale.case} message]} {
+    fail "model_midscale.case: $message"
+}
+write_deck model_midscale [body_of model_midscale $code]
+simulate model_midscale
+lassign [figures_of model_midscale {s_a_pulse s_b_pulse}] transistor_a transistor_b
+
+# the model, once per parameter file
+proc run_model {params} {
+    global sources root folder
+    set vvp [file join $folder model.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp {*}$sources [file join $root rtl sequencer.sv] 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    if {[catch {exec vvp -n $vvp +params=$params 2>@1} output]} {
+        fail "model with $params: $output"
+    }
+    measure::write_text [file rootname $params].log $output
+    if {[catch {measure::require [measure::read_figures [file rootname $params].log] {inl_pct midscale_a_v midscale_b_v}} values]} {
+        fail "model with $params: $values"
+    }
+    return $values
+}
+set inl [lindex [run_model model_params.txt] 0]
+lassign [run_model model_params_nominal.txt] - model_a model_b
+set diff [expr {100 * max(abs($model_a - $transistor_a), abs($model_b - $transistor_b)) / 2.0}]
+
+puts [format "midscale_charge_pc = %.5g" $mid]
+puts [format "midscale_a_v = %.6g" $transistor_a]
+puts [format "midscale_b_v = %.6g" $transistor_b]
+puts [format "model_midscale_a_v = %.6g" $model_a]
+puts [format "model_midscale_b_v = %.6g" $model_b]
+puts [format "inl_pct = %.5g" $inl]
+puts [format "midscale_diff_pct = %.5g" $diff]

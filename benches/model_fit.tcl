@@ -244,7 +244,9 @@ dict set parameters full_scale_charge_pc [tcl::mathfunc::min {*}$swings]
 # parameter files: the die with its halves 3 sigma apart, and the nominal one for the agreement
 set names {gain_a_v_per_pc gain_b_v_per_pc pedestal_a_v pedestal_b_v k2_a k3_a k2_b k3_b residue_a residue_b
     comp_m2_a comp_m3_a comp_m2_b comp_m3_b half_gain_diff_3sigma half_offset_diff_3sigma_v full_scale_charge_pc}
-set about "model parameters at $env(SIGNOFF_CORNER), trim code $code, written by benches/model_fit.tcl"
+set about "model parameters at $env(SIGNOFF_CORNER), trim code $code, written by benches/model_fit.tcl
+a half's sample of charge q (pC) is pedestal + x (1 + comp_m2 x + comp_m3 x^2),
+with x = gain q + k2 q^2 + k3 q^3 + residue x_prev and x_prev the half's previous x"
 fit::write_params model_params.txt $names $parameters $about
 set nominal [dict merge $parameters {half_gain_diff_3sigma 0 half_offset_diff_3sigma_v 0}]
 fit::write_params model_params_nominal.txt $names $nominal "$about\nhalves without mismatch"

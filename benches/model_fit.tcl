@@ -163,19 +163,31 @@ for {set seed 1} {$seed <= $mismatch_seeds} {incr seed} {
     }
     measure::write_text [file join $folder mismatch_header_$seed.spice] $text
     set body [string map [list "dc VD -0.6 0.6 0.02" [format "dc VD %.6g %.6g 0.05" [expr {$centre - 0.05}] [expr {$centre + 0.05}]] \
-        mux_a.txt mux_a_$seed.txt mux_b.txt mux_b_$seed.txt] $mux_body]
+        mux.txt mux_$seed.txt] $mux_body]
     write_deck mismatch_$seed $body [file join $folder mismatch_header_$seed.spice]
     lappend mismatch_decks mismatch_$seed
 }
 simulate [list model_mux {*}$mismatch_decks]
 
-# each half: track-and-hold polynomial, referred to the output by the mux's slope at the pedestal
-set parameters [dict create]
-foreach half {a b} {
-    if {[catch {fit::read_table mux_$half.txt 20} table]} {
+# a sweep of both halves, B's rows first, as a dict of xs and ys by half
+proc mux_halves {path count} {
+    if {[catch {fit::read_table $path [expr {2 * $count}]} table]} {
         fail $table
     }
     lassign $table xs ys
+    set size [llength $xs]
+    set middle [expr {$size / 2}]
+    if {$size % 2 || [lrange $xs 0 $middle-1] ne [lrange $xs $middle end]} {
+        fail "$path: the sweeps of the two halves differ"
+    }
+    return [dict create b [list [lrange $xs 0 $middle-1] [lrange $ys 0 $middle-1]] \
+        a [list [lrange $xs $middle end] [lrange $ys $middle end]]]
+}
+
+# each half: track-and-hold polynomial, referred to the output by the mux's slope at the pedestal
+set parameters [dict create]
+foreach half {a b} {
+    lassign [dict get [mux_halves mux.txt 20] $half] xs ys
     set pedestal [dict get $block $half pedestal]
     set top [expr {$pedestal + [dict get $block $half c1] * 18 + [dict get $block $half c2] * 18 ** 2 + [dict get $block $half c3] * 18 ** 3}]
     set used_x {}
@@ -203,11 +215,9 @@ foreach half {a b} {
 set gain_diffs {}
 set offset_diffs {}
 for {set seed 1} {$seed <= $mismatch_seeds} {incr seed} {
+    set sweeps [mux_halves mux_$seed.txt 3]
     foreach half {a b} {
-        if {[catch {fit::read_table mux_${half}_$seed.txt 3} table]} {
-            fail $table
-        }
-        lassign $table xs ys
+        lassign [dict get $sweeps $half] xs ys
         lassign [measure::line_fit $xs $ys] slope intercept
         set gain($half) $slope
         set offset($half) [expr {$slope * $centre + $intercept}]

@@ -33,12 +33,10 @@ CLN OUTN 0 5p
 .control
 set num_threads=1
 set wr_singlescale
-dc VD -0.6 0.6 0.02
+
+* B first, then A; one sweep of both keeps to one operating point search
+dc VD -0.6 0.6 0.02 VSEL 0 1 1
 let out = v(outp) - v(outn)
-wrdata mux_a.txt out
-alter VSEL dc=0
-dc VD -0.6 0.6 0.02
-let out = v(outp) - v(outn)
-wrdata mux_b.txt out
+wrdata mux.txt out
 .endc
 .end

@@ -132,7 +132,17 @@ foreach line [split [measure::read_text [file join $root tests cases model_hold.
 }
 write_deck model_hold [body_of model_hold $code]
 simulate model_hold
-set periods {a {6 8 10 12 14 16 18} b {7 9 11 13 15 17 19}}
+set periods {a {6 8 10 12 14 16 18 20 22} b {7 9 11 13 15 17 19 21 23}}
+
+# A sample integrates its own charge and the tail of the other half's pulse in the period before it.
+# tests/cases/pmt_pulse.tcl puts 85% of a pulse in its own period and the rest in the next.
+set tail_share [expr {1 / 0.85 - 1}]
+proc charge_in {period} {
+    global charges tail_share
+    set own [expr {[dict exists $charges $period] ? [dict get $charges $period] : 0.0}]
+    set before [expr {[dict exists $charges [expr {$period - 1}]] ? [dict get $charges [expr {$period - 1}]] : 0.0}]
+    return [expr {$own + $tail_share * $before}]
+}
 set names {common_a_v common_b_v vref_v}
 foreach period [concat {*}[dict values $periods]] {
     lappend names held_$period out_$period
@@ -148,7 +158,7 @@ set header [measure::read_text $env(SIGNOFF_HEADER)]
 set mismatch_decks {}
 foreach half {a b} {
     set held [lmap period [dict get $periods $half] {dict get $hold held_$period}]
-    set qs [lmap period [dict get $periods $half] {expr {[dict exists $charges $period] ? [dict get $charges $period] : 0.0}}]
+    set qs [lmap period [dict get $periods $half] {charge_in $period}]
     if {[catch {fit::hold $qs $held} result]} {
         fail "half $half: $result"
     }
@@ -233,7 +243,7 @@ set worst 0.0
 foreach half {a b} {
     set previous 0.0
     foreach period [dict get $periods $half] {
-        set q [expr {[dict exists $charges $period] ? [dict get $charges $period] : 0.0}]
+        set q [charge_in $period]
         set x [expr {[dict get $parameters gain_${half}_v_per_pc] * $q + [dict get $parameters k2_$half] * $q ** 2
             + [dict get $parameters k3_$half] * $q ** 3 + [dict get $parameters residue_$half] * $previous}]
         set previous $x

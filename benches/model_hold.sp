@@ -9,7 +9,7 @@ set xtrtol=4
 save v(outp) v(outn) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn) v(xdut.vref)
 
 * the sample of period p is read in period p + 1, 22.5 ns after its start; A integrates the even periods
-tran 1n 655n
+tran 1n 755n
 let vod = v(outp) - v(outn)
 let held_a = v(xdut.hap) - v(xdut.han)
 let held_b = v(xdut.hbp) - v(xdut.hbn)
@@ -17,7 +17,7 @@ let common_a = (v(xdut.hap) + v(xdut.han)) / 2
 let common_b = (v(xdut.hbp) + v(xdut.hbn)) / 2
 let vref = v(xdut.vref)
 let p = 6
-while p < 20
+while p < 24
   let tread = 130e-9 + (p + 1) * 25e-9 + 22.5e-9
   meas tran out_$&p find vod at=$&tread
   meas tran held_$&p find held_a at=$&tread

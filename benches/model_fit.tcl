@@ -134,14 +134,11 @@ write_deck model_hold [body_of model_hold $code]
 simulate model_hold
 set periods {a {6 8 10 12 14 16 18 20 22} b {7 9 11 13 15 17 19 21 23}}
 
-# A sample integrates its own charge and the tail of the other half's pulse in the period before it.
-# tests/cases/pmt_pulse.tcl puts 85% of a pulse in its own period and the rest in the next.
-set tail_share [expr {1 / 0.85 - 1}]
-proc charge_in {period} {
-    global charges tail_share
-    set own [expr {[dict exists $charges $period] ? [dict get $charges $period] : 0.0}]
-    set before [expr {[dict exists $charges [expr {$period - 1}]] ? [dict get $charges [expr {$period - 1}]] : 0.0}]
-    return [expr {$own + $tail_share * $before}]
+# A sample integrates its own charge and part of the tail of the other half's pulse in the period
+# before it. The part is fitted: the steering and the gm's delay keep it below the 15% of the source.
+proc charge_of {period} {
+    global charges
+    return [expr {[dict exists $charges $period] ? [dict get $charges $period] : 0.0}]
 }
 set names {common_a_v common_b_v vref_v}
 foreach period [concat {*}[dict values $periods]] {
@@ -158,8 +155,9 @@ set header [measure::read_text $env(SIGNOFF_HEADER)]
 set mismatch_decks {}
 foreach half {a b} {
     set held [lmap period [dict get $periods $half] {dict get $hold held_$period}]
-    set qs [lmap period [dict get $periods $half] {charge_in $period}]
-    if {[catch {fit::hold $qs $held} result]} {
+    set owns [lmap period [dict get $periods $half] {charge_of $period}]
+    set befores [lmap period [dict get $periods $half] {charge_of [expr {$period - 1}]}]
+    if {[catch {fit::hold_with_tail $owns $befores $held} result]} {
         fail "half $half: $result"
     }
     dict set block $half $result
@@ -243,7 +241,7 @@ set worst 0.0
 foreach half {a b} {
     set previous 0.0
     foreach period [dict get $periods $half] {
-        set q [charge_in $period]
+        set q [expr {[charge_of $period] + [dict get $block $half tail] * [charge_of [expr {$period - 1}]]}]
         set x [expr {[dict get $parameters gain_${half}_v_per_pc] * $q + [dict get $parameters k2_$half] * $q ** 2
             + [dict get $parameters k3_$half] * $q ** 3 + [dict get $parameters residue_$half] * $previous}]
         set previous $x
@@ -253,6 +251,10 @@ foreach half {a b} {
     }
 }
 puts [format "sweep_check_mv = %.4g" [expr {1000 * $worst}]]
+foreach half {a b} {
+    puts [format "tail_share_$half = %.4g" [dict get $block $half tail]]
+    puts [format "hold_rms_${half}_mv = %.4g" [expr {1000 * [dict get $block $half rms]}]]
+}
 
 set swings {}
 foreach half {a b} {

@@ -154,7 +154,48 @@ proc fit::hold {charges samples} {
     if {abs($r) >= 0.5} {
         error "hold: residue $r is not a small fraction"
     }
-    return [dict create pedestal [expr {$c0 / (1 - $r)}] c1 $c1 c2 $c2 c3 $c3 residue $r]
+    set squares 0.0
+    foreach row $rows u $samples {
+        set fitted 0.0
+        foreach value $row coefficient [list $c0 $c1 $c2 $c3 $r] {
+            set fitted [expr {$fitted + $value * $coefficient}]
+        }
+        set squares [expr {$squares + ($u - $fitted) ** 2}]
+    }
+    return [dict create pedestal [expr {$c0 / (1 - $r)}] c1 $c1 c2 $c2 c3 $c3 residue $r \
+        rms [expr {sqrt($squares / [llength $samples])}]]
+}
+
+# As hold, where a sample takes its own charge and a share of the charge of the period before, which
+# falls in the other half. The share is found by a golden-section search between 0 and 0.5.
+proc fit::hold_with_tail {owns befores samples} {
+    if {[llength $owns] != [llength $befores]} {
+        error "hold_with_tail: [llength $owns] charges against [llength $befores] charges before"
+    }
+    foreach value [concat $owns $befores] {
+        fit::number $value hold_with_tail
+    }
+    set ratio [expr {(sqrt(5) - 1) / 2}]
+    set low 0.0
+    set high 0.5
+    for {set k 0} {$k < 40} {incr k} {
+        set left [expr {$high - $ratio * ($high - $low)}]
+        set right [expr {$low + $ratio * ($high - $low)}]
+        foreach share [list $left $right] {
+            set charges [lmap own $owns before $befores {expr {$own + $share * $before}}]
+            set rms($share) [dict get [fit::hold $charges $samples] rms]
+        }
+        if {$rms($left) < $rms($right)} {
+            set high $right
+        } else {
+            set low $left
+        }
+        array unset rms
+    }
+    set share [expr {($low + $high) / 2}]
+    set result [fit::hold [lmap own $owns before $befores {expr {$own + $share * $before}}] $samples]
+    dict set result tail $share
+    return $result
 }
 
 # two columns of an ngspice wrdata file, at least count rows of numbers

@@ -105,6 +105,19 @@ test hold-garbled {a sample that is not a number is refused} -body {
     fit::hold $sweep {-0.42 0.43 -0.41 abc -0.25 0.26 -0.08}
 } -returnCodes error -match glob -result {*not a number*}
 
+test hold-tail-known {the share of the tail from the period before is found with the polynomial} -body {
+    set owns {0 17 0 10.2 3.4 13.6 6.8 0 8.5}
+    set befores {0 0 6.8 17 0 13.6 3.4 10.2 17}
+    set charges [lmap own $owns before $befores {expr {$own + 0.149 * $before}}]
+    set result [fit::hold_with_tail $owns $befores [held_samples $charges -0.428 0.05 1.2e-4 -5e-6 0.005]]
+    list [close_to [dict get $result tail] 0.149 1e-5] [close_to [dict get $result c1] 0.05 1e-6] \
+        [close_to [dict get $result residue] 0.005 1e-5] [expr {[dict get $result rms] < 1e-6}]
+} -result {1 1 1 1}
+
+test hold-tail-unequal {charges before of another count are refused} -body {
+    fit::hold_with_tail {0 17 0 10.2 3.4 13.6 6.8} {0 0 6.8} {-0.42 0.43 -0.41 0.09 -0.25 0.26 -0.08}
+} -returnCodes error -match glob -result {*charges before*}
+
 # full scale
 test full-scale-linear {0.1 V/pC reaches 1 V at 10 pC} -body {
     format %.6f [fit::full_scale_charge 0.1 0 0 0 0 1.0]

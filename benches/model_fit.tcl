@@ -16,7 +16,7 @@ set model_folder [file normalize [expr {$argc > 0 ? [lindex $argv 0] : "model"}]
 # the held-sample swing that counts as full scale, and the mismatch samples of the mux
 set full_scale_swing 1.0
 set mismatch_seeds 10
-set parallel 2
+set parallel 1
 
 proc fail {message} {
     puts stderr "model_fit: $message"

@@ -34,8 +34,14 @@ CLN OUTN 0 5p
 set num_threads=1
 set wr_singlescale
 
-* B first, then A; one sweep of both keeps to one operating point search
-dc VD -0.6 0.6 0.02 VSEL 0 1 1
+* B first, then A; a two-source sweep loses its way when the select changes, so each half starts afresh
+alter VSEL dc=0
+dc VD -0.6 0.6 0.02
+let out = v(outp) - v(outn)
+wrdata mux.txt out
+set appendwrite
+alter VSEL dc=1
+dc VD -0.6 0.6 0.02
 let out = v(outp) - v(outn)
 wrdata mux.txt out
 .endc

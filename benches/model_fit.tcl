@@ -13,8 +13,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 set folder $env(SIGNOFF_DIR)
 set model_folder [file normalize [expr {$argc > 0 ? [lindex $argv 0] : "model"}]]
 
-# the held-sample swing that counts as full scale, and the mismatch samples of the mux
-set full_scale_swing 1.0
+# the output that counts as full scale (+1 V, the top of the specification's range), and the mux's mismatch samples
+set full_scale_output 1.0
 set mismatch_seeds 10
 set parallel 1
 
@@ -259,7 +259,8 @@ foreach half {a b} {
 set swings {}
 foreach half {a b} {
     lappend swings [fit::full_scale_charge [dict get $parameters gain_${half}_v_per_pc] [dict get $parameters k2_$half] \
-        [dict get $parameters k3_$half] [dict get $parameters comp_m2_$half] [dict get $parameters comp_m3_$half] $full_scale_swing]
+        [dict get $parameters k3_$half] [dict get $parameters comp_m2_$half] [dict get $parameters comp_m3_$half] \
+        [expr {$full_scale_output - [dict get $parameters pedestal_$half]}]]
 }
 dict set parameters full_scale_charge_pc [tcl::mathfunc::min {*}$swings]
 

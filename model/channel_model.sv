@@ -1,7 +1,8 @@
 // Real-number model of the interleaved channel. Each half integrates the gm
 // current while it is steered, takes its sample at the rising edge of its hold,
-// and is cleared by its reset but for a fraction of that sample. The mux passes
-// the selected half through its own branch's compensation residual.
+// and is cleared by its reset but for a fraction of that sample. A sample leaves
+// the channel as its pedestal plus the swing x above it, bent by the residual of
+// its own mux branch: out = pedestal + x (1 + m2 x + m3 x^2).
 
 `timescale 1ns / 1ps
 
@@ -28,27 +29,9 @@ module channel_model (
     real full_scale_charge_pc;
     logic loaded = 1'b0;
 
-    // mux branch: out = v (1 + m2 v + m3 v^2)
-    function automatic real mux(input real v, input real m2, input real m3);
-        return v * (1.0 + m2 * v + m3 * v * v);
-    endfunction
-
-    function automatic real mux_slope(input real v, input real m2, input real m3);
-        return 1.0 + 2.0 * m2 * v + 3.0 * m3 * v * v;
-    endfunction
-
-    // held sample before the mux that gives the output out, by Newton from v = out
-    function automatic real mux_inverse(input real out, input real m2, input real m3);
-        real v;
-        v = out;
-        for (int step = 0; step < 50; step++) begin
-            if (mux_slope(v, m2, m3) <= 0.0)
-                $fatal(1, "channel_model: the mux residual (m2 %g, m3 %g) folds over before %g V", m2, m3, out);
-            v = v - (mux(v, m2, m3) - out) / mux_slope(v, m2, m3);
-        end
-        if ((mux(v, m2, m3) - out) > 1e-12 || (mux(v, m2, m3) - out) < -1e-12)
-            $fatal(1, "channel_model: no held sample gives %g V through the mux", out);
-        return v;
+    // mux branch around the half's pedestal: x is the swing above it
+    function automatic real mux(input real x, input real m2, input real m3);
+        return x * (1.0 + m2 * x + m3 * x * x);
     endfunction
 
     // integrator and track-and-hold: charge in, held sample out
@@ -56,23 +39,21 @@ module channel_model (
         return gain * charge + k2 * charge * charge + k3 * charge * charge * charge;
     endfunction
 
-    // each half referred to the mux input, with the die's half-to-half difference
-    real base_a_v, base_b_v;
-    real slope_a, slope_b;
+    // each half's pedestal and gain, with the die's half-to-half difference
+    real pedestal_die_a_v, pedestal_die_b_v;
+    real gain_die_a, gain_die_b;
 
-    // state of each half
+    // state of each half: charge, carry from the last sample, and the held swing
     real charge_a_pc = 0.0, charge_b_pc = 0.0;
     real carry_a_v = 0.0, carry_b_v = 0.0;
-    real held_a_v, held_b_v;
+    real held_a_v = 0.0, held_b_v = 0.0;
 
     initial begin
         load_parameters();
-        base_a_v = mux_inverse(pedestal_a_v + half_offset_diff_3sigma_v / 2.0, comp_m2_a, comp_m3_a);
-        base_b_v = mux_inverse(pedestal_b_v - half_offset_diff_3sigma_v / 2.0, comp_m2_b, comp_m3_b);
-        slope_a = gain_a_v_per_pc * (1.0 + half_gain_diff_3sigma / 2.0) / mux_slope(base_a_v, comp_m2_a, comp_m3_a);
-        slope_b = gain_b_v_per_pc * (1.0 - half_gain_diff_3sigma / 2.0) / mux_slope(base_b_v, comp_m2_b, comp_m3_b);
-        held_a_v = base_a_v;
-        held_b_v = base_b_v;
+        pedestal_die_a_v = pedestal_a_v + half_offset_diff_3sigma_v / 2.0;
+        pedestal_die_b_v = pedestal_b_v - half_offset_diff_3sigma_v / 2.0;
+        gain_die_a = gain_a_v_per_pc * (1.0 + half_gain_diff_3sigma / 2.0);
+        gain_die_b = gain_b_v_per_pc * (1.0 - half_gain_diff_3sigma / 2.0);
         loaded = 1'b1;
     end
 
@@ -104,15 +85,15 @@ module channel_model (
 
         // sample at the start of the hold
         if (loaded && hold_a && !hold_a_was)
-            held_a_v = base_a_v + response(charge_a_pc, slope_a, k2_a, k3_a) + carry_a_v;
+            held_a_v = response(charge_a_pc, gain_die_a, k2_a, k3_a) + carry_a_v;
         if (loaded && hold_b && !hold_b_was)
-            held_b_v = base_b_v + response(charge_b_pc, slope_b, k2_b, k3_b) + carry_b_v;
+            held_b_v = response(charge_b_pc, gain_die_b, k2_b, k3_b) + carry_b_v;
 
         // reset clears the integrator but for the residue of the held sample
         if (rst_a && !rst_a_was)
-            carry_a_v = residue_a * (held_a_v - base_a_v);
+            carry_a_v = residue_a * held_a_v;
         if (rst_b && !rst_b_was)
-            carry_b_v = residue_b * (held_b_v - base_b_v);
+            carry_b_v = residue_b * held_b_v;
         if (rst_a)
             charge_a_pc = 0.0;
         if (rst_b)
@@ -128,7 +109,8 @@ module channel_model (
     end
 
     // mux and buffer
-    assign out_v = half ? mux(held_b_v, comp_m2_b, comp_m3_b) : mux(held_a_v, comp_m2_a, comp_m3_a);
+    assign out_v = half ? pedestal_die_b_v + mux(held_b_v, comp_m2_b, comp_m3_b)
+                        : pedestal_die_a_v + mux(held_a_v, comp_m2_a, comp_m3_a);
     assign out_held = loaded && (half ? hold_b : hold_a);
 
     // Every name must be given once; anything else in the file stops the run,

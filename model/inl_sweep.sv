@@ -6,8 +6,8 @@ module inl_sweep;
 
     localparam real PERIOD_NS = 25.0;
     localparam real FULL_SCALE_V = 2.0;
-    localparam int STEPS = 20;
-    localparam int POINTS = 2 * STEPS + 1;
+    localparam int STEPS = 40;
+    localparam int POINTS = STEPS + 1;
 
     logic CLK = 1'b0;
     logic RST_N = 1'b0;
@@ -56,9 +56,10 @@ module inl_sweep;
         charges.push_back(scale / 2.0);
         repeat (8) charges.push_back(0.0);
         sweep_start = charges.size();
+        // the charge of a photomultiplier pulse is never negative: 0 to full scale
         for (int point = 0; point < POINTS; point++) begin
-            charges.push_back(scale * (point - STEPS) / STEPS);
-            charges.push_back(scale * (point - STEPS) / STEPS);
+            charges.push_back(scale * point / STEPS);
+            charges.push_back(scale * point / STEPS);
         end
         charges.push_back(0.0);
 

@@ -38,6 +38,55 @@ proc check {found inl midscale_a midscale_b} {
          [near [dict get $found midscale_b_v] $midscale_b 1e-8]
 }
 
+# The same schedule worked out directly from the equations: 41 charges from 0 to full scale on each half,
+# each half's swing x = g q + k2 q^2 + k3 q^3 + r x_prev, output pedestal + x (1 + m2 x + m3 x^2),
+# one least-squares line through both halves, less their pedestals. The sweep has no timing in it.
+proc reference {params} {
+    global root
+    set file [open [file join $root tests model $params]]
+    set p [dict create]
+    foreach line [split [read $file] \n] {
+        regsub {#.*} $line {} line
+        if {[llength $line] == 2} {
+            dict set p {*}$line
+        }
+    }
+    close $file
+    set full [dict get $p full_scale_charge_pc]
+    set difference [dict get $p half_gain_diff_3sigma]
+    set qs {}
+    set ys {}
+    foreach half {a b} sign {1 -1} {
+        set gain [expr {[dict get $p gain_${half}_v_per_pc] * (1 + $sign * $difference / 2)}]
+        set k2 [dict get $p k2_$half]
+        set k3 [dict get $p k3_$half]
+        set r [dict get $p residue_$half]
+        set m2 [dict get $p comp_m2_$half]
+        set m3 [dict get $p comp_m3_$half]
+        set previous 0.0
+        for {set i 0} {$i <= 40} {incr i} {
+            set q [expr {$full * $i / 40.0}]
+            set x [expr {$gain * $q + $k2 * $q ** 2 + $k3 * $q ** 3 + $r * $previous}]
+            set previous $x
+            lappend qs $q
+            lappend ys [expr {$x * (1 + $m2 * $x + $m3 * $x ** 2)}]
+        }
+    }
+    set n [llength $qs]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach q $qs y $ys {
+        set sx [expr {$sx + $q}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $q * $q}]; set sxy [expr {$sxy + $q * $y}]
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set intercept [expr {($sy - $slope * $sx) / $n}]
+    set worst 0.0
+    foreach q $qs y $ys {
+        set worst [expr {max($worst, abs($y - $slope * $q - $intercept))}]
+    }
+    return [expr {100 * $worst / 2.0}]
+}
+
 test model-linear {linear halves: no INL, mid-scale at the pedestal plus 0.5 V} -body {
     check [sweep linear.params] 0.0 -0.35 -0.35
 } -result {1 1 1}
@@ -46,42 +95,46 @@ test model-pedestal {each half's own pedestal is removed, and the die offset goe
     check [sweep pedestal.params] 0.0 -0.345 -0.305
 } -result {1 1 1}
 
-# A cubic k q^3 over 41 evenly spaced points from -Q to Q leaves (1 - sum k^4 / (400 sum k^2)) k Q^3
-# from the best-fit line at the ends, 0.3705 of 20 mV
-test model-cubic {a cubic in both halves} -body {
-    check [sweep cubic.params] 0.3705 -0.3475 -0.3475
-} -result {1 1 1}
-
-# opposite cubics cancel in the common line, so each half keeps its whole 20 mV
+# opposite cubics cancel in the common line, so each half keeps its whole 2e-5 x 10^3 = 20 mV at full scale
 test model-swapped-sign {cubics of opposite sign are not taken for the same} -body {
     check [sweep swapped.params] 1.0 -0.3475 -0.3525
 } -result {1 1 1}
 
-# the common line takes half the mean square (0.35 of 10 mV); B keeps 8.25 mV at full scale
-test model-square-one-half {a square term reaches half B only} -body {
-    check [sweep square_b.params] 0.4125 -0.35 -0.3475
-} -result {1 1 1}
-
-# The mux sees the held sample with its pedestal, so the square residual m2 leaves a square of
-# m2 / M'(v0)^2 at full scale, where M(v0) is the pedestal and M'(v0) = sqrt(1 + 4 m2 p)
-test model-mux-square {the mux residual acts on the held sample around the pedestal} -body {
-    check [sweep mux_square.params] [expr {0.65 * 0.01 / 0.966 / 2 * 100}] \
-        [expr {-0.35 + 0.01 * 0.25 / 0.966}] [expr {-0.35 + 0.01 * 0.25 / 0.966}]
-} -result {1 1 1}
-
-test model-mux-branch {the residual of branch B reaches half B only} -body {
-    check [sweep mux_cubic_b.params] 0.68525 0.5 0.5025
-} -result {1 1 1}
-
-# +1 % of gain on A and -1 % on B leave 10 mV of each at the ends of the common line
+# +1 % of gain on A and -1 % on B leave 10 mV of each at full scale against the common line
 test model-gain-difference {half the die's gain difference goes to each half, with its sign} -body {
     check [sweep gain_diff.params] 0.5 -0.345 -0.355
 } -result {1 1 1}
 
-# the sweep rises, so each sample carries 1 % of the one below it; -1 % gives 0.471145
+# A cubic on both halves: the line through t^3 on 0 to 1 is 0.9 t - 0.2, which leaves 0.3 of the cubic's
+# 20 mV at full scale, about 0.3 % of 2 V
+test model-cubic {a cubic in both halves} -body {
+    set inl [reference cubic.params]
+    list [check [sweep cubic.params] $inl -0.3475 -0.3475] [expr {$inl > 0.27 && $inl < 0.31}]
+} -result {{1 1 1} 1}
+
+# a square on half B only (10 mV at full scale): the common line takes part of it and B keeps the rest
+test model-square-one-half {a square term reaches half B only} -body {
+    set inl [reference square_b.params]
+    list [check [sweep square_b.params] $inl -0.35 -0.3475] [expr {$inl > 0.27 && $inl < 0.31}]
+} -result {{1 1 1} 1}
+
+# The mux residual acts on the swing above the pedestal: m2 = 0.01 1/V on x = 0.1 q is 1e-4 V/pC^2 on
+# both halves, whose line t - 1/6 leaves 1/6 of 10 mV (about 0.083 %), and lifts mid-scale by 0.01 x 0.5^2
+test model-mux-square {the mux residual acts on the swing above the pedestal} -body {
+    set inl [reference mux_square.params]
+    list [check [sweep mux_square.params] $inl -0.3475 -0.3475] [expr {$inl > 0.075 && $inl < 0.09}]
+} -result {{1 1 1} 1}
+
+test model-mux-branch {the residual of branch B reaches half B only} -body {
+    set inl [reference mux_cubic_b.params]
+    list [check [sweep mux_cubic_b.params] $inl 0.5 0.5025] [expr {$inl > 0.6 && $inl < 0.7}]
+} -result {{1 1 1} 1}
+
+# the sweep rises, so each sample carries 1 % of the one below it, about 0.25 mV a step
 test model-residue {each half carries a fraction of its own previous sample} -body {
-    check [sweep residue.params] 0.48016 -0.35 -0.35
-} -result {1 1 1}
+    set inl [reference residue.params]
+    list [check [sweep residue.params] $inl -0.35 -0.35] [expr {$inl > 0.001 && $inl < 0.05}]
+} -result {{1 1 1} 1}
 
 # broken parameter files
 foreach {name file message} {

@@ -7,28 +7,26 @@ gm current (`gm_current_ma`, which is pC/ns), and gives the held differential sa
 whether a half is selected (`out_held`). It contains no transistor and no filter. Every number in it comes from a
 parameter file, so the same model serves the transistor fit at each corner and the test files of known answer.
 
-Each half works on a held sample v that is referred to the output but taken before the mux's residual. While a
-half is steered and not in reset, its integrator sums the gm current into a charge q. At the rising edge of the
-half's hold the track-and-hold takes
+Each half works on its swing x, the held sample above its pedestal, referred to the output. While a half is
+steered and not in reset, its integrator sums the gm current into a charge q. At the rising edge of the half's
+hold the track-and-hold takes
 
-    v = v0 + g0 q + k2 q^2 + k3 q^3 + c
+    x = g q + k2 q^2 + k3 q^3 + c
 
-where v0 and g0 are the half's pedestal and gain before the mux, and c is the residue that the last reset left.
-When the reset opens, the integrator is cleared and c becomes `residue` times the sample just held, less v0. If a
-half is never reset, its charge keeps adding up from one window to the next, which is what a reset fault does to
-the circuit too. The gm current is shared equally if both halves are steered, and is lost while a half is in reset.
+where g is the half's small-signal gain at the output and c is the residue that the last reset left. When the
+reset opens, the integrator is cleared and c becomes `residue` times the swing just held. If a half is never
+reset, its charge keeps adding up from one window to the next, which is what a reset fault does to the circuit
+too. The gm current is shared equally if both halves are steered, and is lost while a half is in reset.
 
-The mux puts the half that HALF names on the output through that branch's residual
+The mux puts the half that HALF names on the output through that branch's residual, taken around the pedestal
+at which the fit measures it:
 
-    out = v (1 + m2 v + m3 v^2)
+    out = pedestal + x (1 + m2 x + m3 x^2)
 
-and the held sample includes its pedestal, because that is what the mux pairs see. The parameter file gives the
-pedestal and the small-signal gain at the output, so the model turns them into v0 and g0 once at the start: v0 is
-the v whose output is the pedestal (solved by Newton), and g0 is the gain divided by the mux slope at v0. With this
-choice the output at zero charge is the pedestal, and its slope there is the gain. The k2 and k3
-terms are taken in the same units as v, ahead of the mux. For a die with mismatch, half A gets +1/2 of
-`half_gain_diff_3sigma` on its gain and +1/2 of `half_offset_diff_3sigma_v` on its pedestal, and half B gets -1/2
-of each.
+So the output at zero charge is the pedestal and its slope there is the gain, and m2 and m3 are the mux's
+curvature over the swing. This is the composition that benches/model_fit.tcl fits and writes at the head of every
+parameter file. For a die with mismatch, half A gets +1/2 of `half_gain_diff_3sigma` on its gain and +1/2 of
+`half_offset_diff_3sigma_v` on its pedestal, and half B gets -1/2 of each.
 
 ## Parameter file
 
@@ -44,7 +42,7 @@ not exactly a name and a decimal number, if a name is unknown or given twice, or
 | residue_a, residue_b | fraction | part of a half's previous held sample, pedestal removed, that appears in its next |
 | comp_m2_a, comp_m3_a, comp_m2_b, comp_m3_b | 1/V, 1/V^2 | compensation residual of each mux branch with its buffers |
 | half_gain_diff_3sigma, half_offset_diff_3sigma_v | fraction, V | half-to-half gain and offset difference at 3 sigma |
-| full_scale_charge_pc | pC | charge that moves the output 1 V from the pedestal |
+| full_scale_charge_pc | pC | charge that takes the output from its pedestal to +1 V, the top of the range |
 
 ## Linearity sweep
 
@@ -54,8 +52,8 @@ model/inl_sweep.sv runs the sequencer (rtl/sequencer.sv) with the model. It is t
     vvp build/model/inl_sweep.vvp +params=FILE
 
 builds and runs it (`make model` builds it too). After release it gives each half four idle periods, one sample
-at half of full_scale_charge_pc, four more idle periods, and then a rising sweep of 41 charges from
--full_scale_charge_pc to +full_scale_charge_pc, so both polarities of the 2 V full scale are covered. The halves
+at half of full_scale_charge_pc, four more idle periods, and then a rising sweep of 41 charges from 0 to
+full_scale_charge_pc, since a photomultiplier pulse only has one sign. The halves
 take turns, so each one sees the sweep in order and carries its own residue from the point below. The gm current
 is a 10 ns pulse in the middle of each window, and every sample is read 22.5 ns after the rising edge of the
 period in which its half is selected.
@@ -69,12 +67,15 @@ The pedestal that the sweep removes is the half's last idle sample, so a pedesta
 difference never shows in inl_pct, while a gain difference does. For example, a 2 % gain difference between
 otherwise ideal halves leaves 10 mV at each end of the common line, and inl_pct is 0.5.
 
-tests/measure/model.test runs the sweep on the parameter files in tests/model/ and compares the figures with their
-closed forms (inl_pct to 2e-6 %, the mid-scale samples to 10 nV). The cases are linear halves, a pedestal and an
-offset difference, the same cubic in both halves, cubics of opposite sign, a square term in half B alone, the mux
-square residual around a -0.85 V pedestal, the mux cubic residual on branch B alone, a gain difference, and a 1 %
-residue, whose -1 % counterpart gives a different figure. Files with a missing name, a garbled value, a unit after
-the value, an unknown or a repeated name, a file that does not exist and a run without `+params` must all stop.
+tests/measure/model.test runs the sweep on the parameter files in tests/model/ and compares the figures with
+closed forms where there is one (linear halves, a pedestal and an offset difference, cubics of opposite sign,
+which leave 1 % because the common line cancels them, and a 2 % gain difference, which leaves 0.5 %), and
+otherwise with the same schedule worked out from the equations in Tcl, with no timing in it (inl_pct to 2e-6 %,
+the mid-scale samples to 10 nV). Those cases are the same cubic in both halves (about 0.3 %, from the line
+0.9 t - 0.2 through t^3), a square term in half B alone, the mux square residual, the mux cubic residual on branch
+B alone and a 1 % residue, and each is also held to a range around its continuous estimate. Files with a missing
+name, a garbled value, a unit after the value, an unknown or a repeated name, a file that does not exist and a
+run without `+params` must all stop.
 
 ## Sequencer bench
 

@@ -103,8 +103,9 @@ Two commands do all the work on a fresh machine, from the project's root:
 `.ci/run` installs what the checks use and calls `make test`. `make plots` regenerates the committed plots of
 doc/ (the demo samples and the compensation sweep; `make layout-plot` draws the layout plot). Other targets run
 the design benches outside CI: `make mux-headroom`, `make mux-startup`, `make mux-offset`, `make comp-sweep` and
-`make crossings`. `make demo` was not timed on the current circuit; its deck simulates 530 ns (about 21 periods), which at
-the rates below is 6 to 7 CPU minutes.
+`make crossings`. `make demo` simulates 530 ns (about 21 periods) and took 258 CPU seconds, about four and a half
+minutes, on 2026-12-22 with the decks at xtrtol 3 (the plot step failed in that run only because gnuplot was not
+yet installed on the machine).
 
 The project needs these tools, which are on the machine and are not installed by the project: ngspice 45 with
 d_cosim and Icarus Verilog (`ivlng`), xschem, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout with its Python module (`$PYTHON_EXE`,

@@ -260,7 +260,7 @@ set swings {}
 foreach half {a b} {
     lappend swings [fit::full_scale_charge [dict get $parameters gain_${half}_v_per_pc] [dict get $parameters k2_$half] \
         [dict get $parameters k3_$half] [dict get $parameters comp_m2_$half] [dict get $parameters comp_m3_$half] \
-        [expr {$full_scale_output - [dict get $parameters pedestal_$half]}]]
+        [expr {$full_scale_output - [dict get $parameters pedestal_${half}_v]}]]
 }
 dict set parameters full_scale_charge_pc [tcl::mathfunc::min {*}$swings]
 

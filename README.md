@@ -27,8 +27,9 @@ The table gives every row of the specification with the figures of the runs that
 The tt column of the whole-channel rows comes from a `signoff run` of both configurations on a clean clone of the
 commit "Benches read once the channel has started (period 6 on)", cut short after the function, crosstalk,
 residue and linearity benches and 22 offset samples, with the decks at xtrtol 4. The gain, line deviation,
-offset, pedestal and Vce figures at slow_cold and fast_hot, and vce_max at tt, come from `signoff sim` runs on a
-scratch copy of 763ff28 with the decks at xtrtol 3, which the project now uses. The remaining figures are from
+offset, pedestal and Vce figures at slow_cold and fast_hot, and vce_max, offset_diff and pedestal_range at tt,
+come from `signoff sim` runs with the decks at xtrtol 3, which the project now uses (tt offset on main with the circuits and decks of 791e7b9, the
+rest on a scratch copy of 763ff28 with the same decks). The remaining figures are from
 `signoff sim` runs of their own benches on the same circuits, and the logic and flow rows from `signoff sim` of the
 sequencer and flow benches on the merge of the model and flow work. Every whole-channel figure is simulated with
 the extracted mux core (the drawn core's own configuration, signoff/mux_core.toml, passed DRC, LVS and its row)
@@ -44,7 +45,7 @@ output is the record of each landing; rows that miss stand in `signoff/pending` 
 | line_dev_a / line_dev_b | at most 0.3 % FS | 0.086 / 0.053 % | 0.104 / 0.079 % | 0.157 / 0.158 % | met |
 | residue_a / residue_b | at most 0.2 % FS | 0.351 / 0.372 % | 0.197 / 0.441 % | 0.218 / 0.168 % | missed, open |
 | crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0085 / 0.0101 % | 0.0110 / 0.0129 % | 0.0070 / 0.0083 % | met |
-| offset_diff (3 sigma, 30 samples) | at most 15 mV | 36.1 mV (22 samples) | 41.3 mV | | missed, open |
+| offset_diff (3 sigma, 30 samples) | at most 15 mV | 35.3 mV | 41.3 mV | | missed, open |
 | vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.441 / 1.225 V | 1.368 / 1.139 V | 1.406 / 1.248 V | met |
 | startup | at most 1.0 us | 0.213 us | 0.238 us | 0.213 us | met |
 | stab_integrator_dm / _cm | at least 60 / 45 deg | 74.3 / 61.1 | 70.6 / 64.4 | 68.2 / 58.3 | met |
@@ -59,7 +60,7 @@ The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 58.4 mV (22 samples) | 177.5 mV | | met |
+| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 58.3 mV | 177.5 mV | | met |
 | gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -2.1 mV | -0.1 mV | 23.6 mV | met |
 | vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.649 / 1.614 V | 1.540 / 1.502 V | 1.639 / 1.696 V | missed, open |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |

@@ -62,8 +62,8 @@ figures are in their own table below.
 | pedestal (zero charge), A / B | -0.867 / -0.867 V | | | | linearity bench, fitted line at zero charge |
 | reset residue, A / B | 0.351 / 0.372 % FS | 0.197 / 0.441 % FS | 0.218 / 0.168 % FS | 0.2 % FS | residue bench |
 | crosstalk from the deselected input, A / B | 0.0085 / 0.0101 % FS | 0.0110 / 0.0129 % FS | 0.0070 / 0.0083 % FS | 0.1 % FS | crosstalk bench, extracted core |
-| offset difference of the halves, 3 sigma | 36.1 mV (22 samples) | 41.3 mV (30 samples) | | 15 mV | offset bench, mismatch samples |
-| lower pedestal above -1 V, least of the samples | 58.4 mV (22 samples) | 177.5 mV (30 samples) | | 0 mV | offset bench, mismatch samples |
+| offset difference of the halves, 3 sigma | 35.3 mV (30 samples) | 41.3 mV (30 samples) | | 15 mV | offset bench, mismatch samples |
+| lower pedestal above -1 V, least of the samples | 58.3 mV (30 samples) | 177.5 mV (30 samples) | | 0 mV | offset bench, mismatch samples |
 | supply current from AVDD | 13.92 mA | 12.88 mA | 14.73 mA | 15 mA at tt | function bench |
 | peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.441 / 1.225 V | 1.368 / 1.139 V | 1.406 / 1.248 V | 1.5 V | stress bench at xtrtol 3 |
 | peak npn13G2 Vce, AVDD first with DVDD late (3.6 V, -40 C / 105 C) | 1.649 / 1.614 V | 1.540 / 1.502 V | 1.639 / 1.696 V | 1.5 V | power_order bench; missed |

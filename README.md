@@ -31,7 +31,9 @@ offset, pedestal and Vce figures at slow_cold and fast_hot, and vce_max, offset_
 come from `signoff sim` runs with the decks at xtrtol 3, which the project now uses (tt offset on main with the circuits and decks of 791e7b9, the
 rest on a scratch copy of 763ff28 with the same decks). The remaining figures are from
 `signoff sim` runs of their own benches on the same circuits, and the logic and flow rows from `signoff sim` of the
-sequencer and flow benches on the merge of the model and flow work. Every whole-channel figure is simulated with
+sequencer and flow benches on the merge of the model and flow work. The model rows come from `signoff sim` of the
+model bench at each corner on main after 5a1e224 (2026-12-22), which fits the real-number model to the
+transistors at that corner and runs it. Every whole-channel figure is simulated with
 the extracted mux core (the drawn core's own configuration, signoff/mux_core.toml, passed DRC, LVS and its row)
 and the schematic of every other block with estimated wire loads. CI reruns all of it with `signoff run`, whose
 output is the record of each landing; rows that miss stand in `signoff/pending` with their reasons.
@@ -52,7 +54,9 @@ output is the record of each landing; rows that miss stand in `signoff/pending` 
 | stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
 | stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
 | noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | 1.055 mV | 0.943 mV | 1.129 mV | missed, gates nothing |
-| inl, inl_stretch, model_agreement | 0.5 / 0.2 / 0.5 % FS | | | | model not built, open |
+| inl (model, halves 3 sigma apart) | at most 0.5 % FS | 0.452 % | 0.458 % | 1.702 % | missed at fast_hot, open |
+| inl_stretch (model) | at most 0.2 % FS | 0.452 % | 0.458 % | 1.702 % | missed, gates nothing |
+| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.108 % | 0.270 % | 0.064 % | met |
 | logic_bench, logic_checks, logic_reset (Icarus, no corner) | 0 / at least 200 / 0 | 0 / 5605 / 0 | | | met |
 | flow_route, flow_setup_slow / _fast, flow_hold_slow / _fast (OpenROAD, its own corners) | 0 / at least 0 ns | 0, 4.504 / 4.798 ns, 0.805 / 0.308 ns | | | met |
 

@@ -73,6 +73,34 @@ figures are in their own table below.
 | phase margin, buffer into 5 pF | 67.5 deg | 64.0 deg | 64.5 deg | 60 deg | stab_buffer (tt and fast_hot from 2026-12-21, same buffer) |
 | output noise, estimate | 1.055 mV rms | 0.943 mV rms | 1.129 mV rms | 0.7 mV (stretch) | .noise of gm, mux and buffers plus kT/C, an estimate |
 
+## Model figures
+
+The real-number model (model/) takes its parameters from the model bench, which simulates the whole channel's
+charge sweep, the mux with its buffers and ten fixed-seed mux mismatch decks at each corner and fits them
+(`signoff sim signoff/survey_pulse.toml model`, main after 5a1e224, 2026-12-22, 2325 CPU seconds for the three
+corners). Its INL is that of a die whose halves sit 3 sigma apart in gain and offset.
+
+| figure | tt | slow_cold | fast_hot | limit | source |
+|---|---|---|---|---|---|
+| INL of the interleaved channel, 0 to +1 V | 0.452 % FS | 0.458 % FS | 1.702 % FS | 0.5 % FS | model |
+| model against transistors, mid-scale held sample | 0.108 % FS | 0.270 % FS | 0.064 % FS | 0.5 % FS | model and schematic with extracted core |
+| half-to-half gain difference, 3 sigma (mux, ten samples) | 0.82 % | 0.40 % | 2.50 % | | mux mismatch decks |
+| half-to-half offset difference, 3 sigma (mux, ten samples) | 5.9 mV | 4.6 mV | 8.7 mV | | mux mismatch decks |
+| charge for +1 V (full scale) | 18.2 pC | 18.8 pC | 18.2 pC | | model fit |
+
+## Logic figures
+
+| figure | value | limit | source |
+|---|---|---|---|
+| sequencer bench failures / checks | 0 / 5605 | 0 / at least 200 | self-checking bench in Icarus |
+| outputs unknown after reset | 0 | 0 | reset test in Icarus |
+| routing violations | 0 | 0 | stock OpenROAD flow |
+| setup slack, slow / fast corner, 5 % derate | 4.504 / 4.798 ns | at least 0 | OpenSTA on the routed sequencer |
+| hold slack, slow / fast corner, 5 % derate | 0.805 / 0.308 ns | at least 0 | OpenSTA on the routed sequencer |
+
+The logic figures are from `signoff sim signoff/survey_pulse.toml sequencer flow --corner tt` on the merge of
+the model and flow work, 2026-12-22.
+
 ## Plots
 
 ![held samples on a pulse train at tt, demo bench of 2026-12-22 (make plots); the spikes between samples are the steps at each change of half](demo_samples.png)

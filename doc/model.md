@@ -111,7 +111,8 @@ the held samples.
 
 ## Results
 
-These runs were made on 2026-12-22 on commit 4fa9e9c, whose model and benches are those of 7860fbc.
+These runs were made on 2026-12-22. The logic runs are on commit 4fa9e9c, whose model and benches are those of
+7860fbc, and the model bench on main after 5a1e224.
 
 | run | figures |
 |---|---|
@@ -119,6 +120,7 @@ These runs were made on 2026-12-22 on commit 4fa9e9c, whose model and benches ar
 | the same on a copy with tests/faults/reset_rising_edge.patch applied | failures = 410, checks = 5378, so logic_bench is missed |
 | `signoff run --only spec,faults` of a scratch configuration in build/ with the three logic rows of the locked limits, this bench and this fault | rows passed, fault caught by spec:logic_bench with 410 failures |
 | `tclsh tests/run.tcl` | model.test 16 passed, 0 failed |
+| `signoff sim signoff/survey_pulse.toml model --corner tt,slow_cold,fast_hot` on main after 5a1e224, with the fit's composition | inl_pct 0.452 / 0.458 / 1.702, midscale_diff_pct 0.108 / 0.270 / 0.064, 2325 CPU seconds for the three corners |
 
 A `signoff run signoff/survey_pulse.toml --only faults` first starts a clean run of every row of the
 configuration, so it was stopped after 8 minutes and has no result here.

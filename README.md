@@ -23,33 +23,29 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 
 ## Results
 
-The table gives every row of the specification with the figures of the runs that made them, all on 2026-12-22.
-The tt column of the whole-channel rows comes from a `signoff run` of both configurations on a clean clone of the
-commit "Benches read once the channel has started (period 6 on)", cut short after the function, crosstalk,
-residue and linearity benches and 22 offset samples, with the decks at xtrtol 4. The gain, line deviation,
-offset, pedestal and Vce figures at slow_cold and fast_hot, and vce_max, offset_diff and pedestal_range at tt,
-come from `signoff sim` runs with the decks at xtrtol 3, which the project now uses (tt offset on main with the circuits and decks of 791e7b9, the
-rest on a scratch copy of 763ff28 with the same decks). The remaining figures are from
-`signoff sim` runs of their own benches on the same circuits, and the logic and flow rows from `signoff sim` of the
-sequencer and flow benches on the merge of the model and flow work. The model rows come from `signoff sim` of the
-model bench at each corner on main after 5a1e224 (2026-12-22), which fits the real-number model to the
-transistors at that corner and runs it. Every whole-channel figure is simulated with
-the extracted mux core (the drawn core's own configuration, signoff/mux_core.toml, passed DRC, LVS and its row)
-and the schematic of every other block with estimated wire loads. CI reruns all of it with `signoff run`, whose
-output is the record of each landing; rows that miss stand in `signoff/pending` with their reasons.
+The table gives every row of the specification with its figures from one run: `.ci/run` on a clean clone of
+4766fbe with an empty HOME, on 2026-12-22, on this machine's 8 cores (71 minutes of wall time, 411 CPU minutes).
+Every figure of the tables below comes from its `build/signoff/survey_pulse/spec/values.csv`, and gm_match from
+that of the mux core's configuration in the same run. That run ended SIGNOFF FAIL on one item only: signoff
+counted the planted fault compensation_branch as able to catch nothing, because inl already misses at fast_hot
+without it, and that fault now stands in `signoff/pending`. Every whole-channel figure is simulated with the
+extracted mux core (the drawn core's own configuration, signoff/mux_core.toml, passed DRC, LVS and its row in the
+same run) and the schematic of every other block with estimated wire loads; the model rows come from the
+real-number model that the model bench fits at each corner. CI reruns all of it with `signoff run`, whose output
+is the record of each landing; rows that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | function_typical (gain error, worst half) | at most 10 % | 2.61 % | | | met (tt only) |
-| function | at most 10 % | 2.61 % | 5.91 % | 1.25 % | met |
+| function | at most 10 % | 2.61 % | 5.90 % | 1.25 % | met |
 | supply_current | at most 15 mA | 13.92 mA | | | met (tt only) |
 | gain_a / gain_b | 0.09 to 0.11 V/pC | 0.1027 / 0.1027 | 0.0967 / 0.0966 | 0.1009 / 0.1008 | met |
-| line_dev_a / line_dev_b | at most 0.3 % FS | 0.086 / 0.053 % | 0.104 / 0.079 % | 0.157 / 0.158 % | met |
-| residue_a / residue_b | at most 0.2 % FS | 0.351 / 0.372 % | 0.197 / 0.441 % | 0.218 / 0.168 % | missed, open |
+| line_dev_a / line_dev_b | at most 0.3 % FS | 0.085 / 0.052 % | 0.104 / 0.079 % | 0.157 / 0.158 % | met |
+| residue_a / residue_b | at most 0.2 % FS | 0.350 / 0.371 % | 0.185 / 0.430 % | 0.220 / 0.171 % | missed, open |
 | crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0085 / 0.0101 % | 0.0110 / 0.0129 % | 0.0070 / 0.0083 % | met |
 | offset_diff (3 sigma, 30 samples) | at most 15 mV | 35.3 mV | 41.3 mV | | missed, open |
 | vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.441 / 1.225 V | 1.368 / 1.139 V | 1.406 / 1.248 V | met |
-| startup | at most 1.0 us | 0.213 us | 0.238 us | 0.213 us | met |
+| startup | at most 1.0 us | 0.238 us | 0.238 us | 0.213 us | met |
 | stab_integrator_dm / _cm | at least 60 / 45 deg | 74.3 / 61.1 | 70.6 / 64.4 | 68.2 / 58.3 | met |
 | stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
 | stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
@@ -66,7 +62,7 @@ The project's own rows:
 |---|---|---|---|---|---|
 | pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 58.3 mV | 177.5 mV | | met |
 | gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -2.1 mV | -0.1 mV | 23.6 mV | met |
-| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.649 / 1.614 V | 1.540 / 1.502 V | 1.639 / 1.696 V | missed, open |
+| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.650 / 1.614 V | 1.539 / 1.503 V | 1.639 / 1.696 V | missed, open |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
 
 Runs at xtrtol 4 stopped now and then with "timestep too small" on an npn whose current nears zero, which left
@@ -81,7 +77,12 @@ specification's ranges (doc/crossings.md): every block met its limits there.
 The planted fault `uncrossed_dummy` wires the collectors of the pair A dummies uncrossed in the schematic and in the
 layout script alike; a `signoff sim` of the crosstalk bench on a patched copy gave crosstalk_b = 17.9 % FS at tt.
 The layout fault `narrow_re` draws one R_E segment 5.4 um wide instead of 6 um, and LVS catches it (24 um against
-23.4 um); a scratch run without LVS moved gm_match to 1.25 %. CI repeats both as `[[fault]]` entries.
+23.4 um); a scratch run without LVS moved gm_match to 1.25 %. CI repeats both as `[[fault]]` entries. Two more faults
+come with the model and the logic. `reset_rising_edge` clocks the flops that open the reset windows on the rising
+edge, and the sequencer bench catches it (410 failures on a patched copy). `compensation_branch` wires pair A's
+compensation to the wrong branch; in the run named above it moved inl to 4.17 to 5.08 % FS at the three corners,
+but signoff counts it as catching nothing while inl misses at fast_hot without it, so it stands in
+`signoff/pending`.
 
 Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel.
 Most of a run's CPU goes into evaluating the device models. The offset deck without mismatch at tt (380 ns, 15.2
@@ -93,8 +94,10 @@ PSP switches and one third the npn13G2. The drawn core costs little: the same de
 took 118 s against 122 s with the extracted core. At slow_cold, with xtrtol 3, a simulated 25 ns period costs
 8.3 CPU seconds (one offset sample, 380 ns in 126 s of analysis, with `rusage` on a lightly loaded machine), and a
 linearity run of 105 periods with its trim search took 31 CPU minutes at slow_cold and 30 at fast_hot on a loaded
-machine. That run sets CI's wall time. CI took 4736 s (79 minutes) for 763ff28 on the CI machine, against the
-ceiling of 60 minutes (signoff/pending, ci_time).
+machine. That run sets CI's wall time. CI took 4736 s (79 minutes) for 763ff28 on the CI machine, and the
+`.ci/run` named above took 71 minutes of wall time and 411 CPU minutes of user time (`/usr/bin/time -v`), 50
+minutes of it in the channel's spec group and 20 in its faults, against the ceiling of 60 minutes and the aim of
+200 CPU minutes (signoff/pending, ci_time).
 
 ## Using it
 

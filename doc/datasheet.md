@@ -50,24 +50,26 @@ clear pulse, and hold the reset state from AVDD alone while DVDD is absent.
 
 The figures below come from the transistors: the drawn and extracted mux core, and the schematic of every other
 block with the kit's models and estimated wire loads. Each is from a run of its bench on 2026-12-22, named
-beside it; the README's results table says which runs were cut short and which ran at xtrtol 3. The model's
-figures are in their own table below.
+beside it. Where a figure is also a row of the specification, the table gives the value of the `.ci/run` on a
+clean clone of 4766fbe (2026-12-22), which the README's results table names; the supply current at slow_cold and
+fast_hot and the trim codes are from the function bench runs of the same day. The model's figures are in their
+own table below.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| gain error at mid-scale, worst half | 2.61 % | 5.91 % | 1.25 % | 10 % | function bench |
+| gain error at mid-scale, worst half | 2.61 % | 5.90 % | 1.25 % | 10 % | function bench |
 | trim code chosen | 2 | 1 | 4 | | trim search of the function bench |
 | gain, half A / half B (five charges) | 0.1027 / 0.1027 V/pC | 0.0967 / 0.0966 V/pC | 0.1009 / 0.1008 V/pC | 0.09 to 0.11 | linearity bench |
-| largest deviation from the line, A / B | 0.086 / 0.053 % FS | 0.104 / 0.079 % FS | 0.157 / 0.158 % FS | 0.3 % FS | linearity bench |
+| largest deviation from the line, A / B | 0.085 / 0.052 % FS | 0.104 / 0.079 % FS | 0.157 / 0.158 % FS | 0.3 % FS | linearity bench |
 | pedestal (zero charge), A / B | -0.867 / -0.867 V | | | | linearity bench, fitted line at zero charge |
-| reset residue, A / B | 0.351 / 0.372 % FS | 0.197 / 0.441 % FS | 0.218 / 0.168 % FS | 0.2 % FS | residue bench |
+| reset residue, A / B | 0.350 / 0.371 % FS | 0.185 / 0.430 % FS | 0.220 / 0.171 % FS | 0.2 % FS | residue bench |
 | crosstalk from the deselected input, A / B | 0.0085 / 0.0101 % FS | 0.0110 / 0.0129 % FS | 0.0070 / 0.0083 % FS | 0.1 % FS | crosstalk bench, extracted core |
 | offset difference of the halves, 3 sigma | 35.3 mV (30 samples) | 41.3 mV (30 samples) | | 15 mV | offset bench, mismatch samples |
 | lower pedestal above -1 V, least of the samples | 58.3 mV (30 samples) | 177.5 mV (30 samples) | | 0 mV | offset bench, mismatch samples |
 | supply current from AVDD | 13.92 mA | 12.88 mA | 14.73 mA | 15 mA at tt | function bench |
 | peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.441 / 1.225 V | 1.368 / 1.139 V | 1.406 / 1.248 V | 1.5 V | stress bench at xtrtol 3 |
-| peak npn13G2 Vce, AVDD first with DVDD late (3.6 V, -40 C / 105 C) | 1.649 / 1.614 V | 1.540 / 1.502 V | 1.639 / 1.696 V | 1.5 V | power_order bench; missed |
-| start-up from the supply at 95 % | 0.213 us | 0.238 us | 0.213 us | 1 us | stress bench |
+| peak npn13G2 Vce, AVDD first with DVDD late (3.6 V, -40 C / 105 C) | 1.650 / 1.614 V | 1.539 / 1.503 V | 1.639 / 1.696 V | 1.5 V | power_order bench; missed |
+| start-up from the supply at 95 % | 0.238 us | 0.238 us | 0.213 us | 1 us | stress bench |
 | phase margin, integrator DM / CM | 74.3 / 61.1 deg | 70.6 / 64.4 deg | 68.2 / 58.3 deg | 60 / 45 deg | stab_integrator, loops broken at the ota and at the gm |
 | phase margin, track-and-hold DM / CM | 76.1 / 61.8 deg | 66.4 / 65.2 deg | 70.2 / 58.9 deg | 60 / 45 deg | stab_track_hold, loop broken at the ota |
 | phase margin, buffer into 5 pF | 67.5 deg | 64.0 deg | 64.5 deg | 60 deg | stab_buffer (tt and fast_hot from 2026-12-21, same buffer) |

@@ -16,33 +16,17 @@ set model_folder [file normalize [expr {$argc > 0 ? [lindex $argv 0] : "model"}]
 # the output that counts as full scale (+1 V, the top of the specification's range), and the mux's mismatch samples
 set full_scale_output 1.0
 set mismatch_seeds 10
-set parallel 1
+set parallel 3
 
 proc fail {message} {
     puts stderr "model_fit: $message"
     exit 1
 }
 
-# the deck with the project's own .include files read in and $ROOT replaced
-proc flatten {path} {
-    global root
-    set text [string map [list {$ROOT} $root] [measure::read_text $path]]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\.include\s+"?([^"\s]+)"?} $line -> name] && [string match $root/* $name]} {
-            lappend lines "* from [string range $name [string length $root/] end]"
-            lappend lines {*}[flatten $name]
-        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # a deck body of benches/, with the corner's dvdd and the trim code set
 proc body_of {bench {code 3}} {
     global root
-    set body [string map [list ".param dvdd=1.2 " ".param "] [flatten [file join $root benches $bench.sp]]]
+    set body [string map [list ".param dvdd=1.2 " ".param "] [measure::flatten [file join $root benches $bench.sp] $root]]
     if {$code != 3} {
         set index [lsearch -exact $body ".param trim=3"]
         if {$index < 0} {
@@ -68,27 +52,45 @@ proc write_deck {name body {header ""}} {
 
 # runs the decks, at most $parallel at once, and fails on any ngspice error
 proc simulate {names} {
-    global folder parallel
-    set running {}
+    global parallel simulation
     set queue $names
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $parallel} {
-            set name [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            lappend running $name [open [list | sh -c "ngspice -b $name.sp > $name.log 2>&1"] r]
+    set simulation(running) {}
+    while {[llength $queue] || [llength $simulation(running)]} {
+        while {[llength $queue] && [llength $simulation(running)] < $parallel} {
+            set queue [lassign $queue name]
+            set pipe [open [list | sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list simulation_ended $name $pipe]
+            lappend simulation(running) $name $pipe
         }
-        set running [lassign $running name pipe]
-        set status [catch {close $pipe}]
-        set text [measure::read_text [file join $folder $name.log]]
-        set faults [regexp -all -inline -line {^.*(?:Error|error:|aborted|Timestep too small|failed!).*$} $text]
-        if {$status || [llength $faults]} {
-            puts stderr "$name: ngspice failed, see [file join $folder $name.log]"
-            foreach line [lrange $faults 0 4] {
-                puts stderr "  $line"
-            }
-            exit 1
-        }
+        vwait simulation(ended)
     }
+}
+
+# a run has ended when its pipe closes; a failed run stops the others and the bench
+proc simulation_ended {name pipe} {
+    global folder simulation
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe}]
+    set index [lsearch -exact $simulation(running) $name]
+    set simulation(running) [lreplace $simulation(running) $index [expr {$index + 1}]]
+    set text [measure::read_text [file join $folder $name.log]]
+    set faults [regexp -all -inline -line {^.*(?:Error|error:|aborted|Timestep too small|failed!).*$} $text]
+    if {$status || [llength $faults]} {
+        puts stderr "$name: ngspice failed, see [file join $folder $name.log]"
+        foreach line [lrange $faults 0 4] {
+            puts stderr "  $line"
+        }
+        foreach {other channel} $simulation(running) {
+            catch {exec kill {*}[pid $channel]}
+        }
+        exit 1
+    }
+    set simulation(ended) $name
 }
 
 proc figures_of {name names} {
@@ -149,7 +151,7 @@ set common [expr {([dict get $hold common_a_v] + [dict get $hold common_b_v]) / 
 
 # mux and buffers about the channel's common mode, nominal and with mismatch
 set mux_body [string map [list ".param common=1.9 vref_dc=1.9" \
-    [format ".param common=%.6g vref_dc=%.6g" $common [dict get $hold vref_v]]] [flatten [file join $root benches model_mux.sp]]]
+    [format ".param common=%.6g vref_dc=%.6g" $common [dict get $hold vref_v]]] [measure::flatten [file join $root benches model_mux.sp] $root]]
 write_deck model_mux $mux_body
 set header [measure::read_text $env(SIGNOFF_HEADER)]
 set mismatch_decks {}
@@ -175,7 +177,7 @@ for {set seed 1} {$seed <= $mismatch_seeds} {incr seed} {
     write_deck mismatch_$seed $body [file join $folder mismatch_header_$seed.spice]
     lappend mismatch_decks mismatch_$seed
 }
-simulate [list model_mux {*}$mismatch_decks]
+simulate model_mux
 
 # a sweep of both halves, B's rows first, as a dict of xs and ys by half
 proc mux_halves {path count} {
@@ -219,23 +221,6 @@ foreach half {a b} {
     dict set parameters pedestal_${half}_v [dict get $hold out_[lindex [dict get $periods $half] 0]]
 }
 
-# half-to-half difference of the mux at 3 sigma
-set gain_diffs {}
-set offset_diffs {}
-for {set seed 1} {$seed <= $mismatch_seeds} {incr seed} {
-    set sweeps [mux_halves mux_$seed.txt 3]
-    foreach half {a b} {
-        lassign [dict get $sweeps $half] xs ys
-        lassign [measure::line_fit $xs $ys] slope intercept
-        set gain($half) $slope
-        set offset($half) [expr {$slope * $centre + $intercept}]
-    }
-    lappend gain_diffs [expr {2 * ($gain(a) - $gain(b)) / ($gain(a) + $gain(b))}]
-    lappend offset_diffs [expr {$offset(a) - $offset(b)}]
-}
-dict set parameters half_gain_diff_3sigma [lindex [measure::three_sigma $gain_diffs] 1]
-dict set parameters half_offset_diff_3sigma_v [lindex [measure::three_sigma $offset_diffs] 1]
-
 # the composed parameters against the channel's own output samples of the sweep
 set worst 0.0
 foreach half {a b} {
@@ -264,6 +249,35 @@ foreach half {a b} {
 }
 dict set parameters full_scale_charge_pc [tcl::mathfunc::min {*}$swings]
 
+# the transistors at the model's mid-scale charge
+set mid [expr {[dict get $parameters full_scale_charge_pc] / 2}]
+measure::write_text model_midscale.case "t0 130\nstop 405\npulse 6 [format %.4f $mid]\npulse 9 [format %.4f $mid]\n"
+if {[catch {exec tclsh pmt_pulse.tcl model_midscale.case} message]} {
+    fail "model_midscale.case: $message"
+}
+write_deck model_midscale [body_of model_midscale $code]
+
+# the mid-scale run is the long one, so the mismatch decks of the mux share the cores beside it
+simulate [list model_midscale {*}$mismatch_decks]
+lassign [figures_of model_midscale {s_a_pulse s_b_pulse}] transistor_a transistor_b
+
+# half-to-half difference of the mux at 3 sigma
+set gain_diffs {}
+set offset_diffs {}
+for {set seed 1} {$seed <= $mismatch_seeds} {incr seed} {
+    set sweeps [mux_halves mux_$seed.txt 3]
+    foreach half {a b} {
+        lassign [dict get $sweeps $half] xs ys
+        lassign [measure::line_fit $xs $ys] slope intercept
+        set gain($half) $slope
+        set offset($half) [expr {$slope * $centre + $intercept}]
+    }
+    lappend gain_diffs [expr {2 * ($gain(a) - $gain(b)) / ($gain(a) + $gain(b))}]
+    lappend offset_diffs [expr {$offset(a) - $offset(b)}]
+}
+dict set parameters half_gain_diff_3sigma [lindex [measure::three_sigma $gain_diffs] 1]
+dict set parameters half_offset_diff_3sigma_v [lindex [measure::three_sigma $offset_diffs] 1]
+
 # parameter files: the die with its halves 3 sigma apart, and the nominal one for the agreement
 set names {gain_a_v_per_pc gain_b_v_per_pc pedestal_a_v pedestal_b_v k2_a k3_a k2_b k3_b residue_a residue_b
     comp_m2_a comp_m3_a comp_m2_b comp_m3_b half_gain_diff_3sigma half_offset_diff_3sigma_v full_scale_charge_pc}
@@ -276,16 +290,6 @@ fit::write_params model_params_nominal.txt $names $nominal "$about\nhalves witho
 dict for {name value} $parameters {
     puts [format "%s = %.6g" $name $value]
 }
-
-# the transistors at the model's mid-scale charge
-set mid [expr {[dict get $parameters full_scale_charge_pc] / 2}]
-measure::write_text model_midscale.case "t0 130\nstop 405\npulse 6 [format %.4f $mid]\npulse 9 [format %.4f $mid]\n"
-if {[catch {exec tclsh pmt_pulse.tcl model_midscale.case} message]} {
-    fail "model_midscale.case: $message"
-}
-write_deck model_midscale [body_of model_midscale $code]
-simulate model_midscale
-lassign [figures_of model_midscale {s_a_pulse s_b_pulse}] transistor_a transistor_b
 
 # the model, once per parameter file
 proc run_model {params} {

@@ -1,7 +1,7 @@
 # Figures derived from the samples that a deck prints
 
 namespace eval measure {
-    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require trim_code three_sigma read_text write_text
+    namespace export read_figures line_fit max_deviation worst_magnitude settle_index require trim_code three_sigma read_text write_text flatten
 }
 
 # "name = value" lines of an ngspice log, as a dict
@@ -165,4 +165,19 @@ proc measure::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# a deck's lines with the project's own .include files read in, $ROOT replaced and the .end line dropped
+proc measure::flatten {path root} {
+    set text [string map [list {$ROOT} $root] [measure::read_text $path]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.include\s+"?([^"\s]+)"?} $line -> name] && [string match $root/* $name]} {
+            lappend lines "* from [string range $name [string length $root/] end]"
+            lappend lines {*}[measure::flatten $name $root]
+        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
 }

@@ -18,24 +18,6 @@ if {$bench eq "" || ![file readable [file join $root benches $bench.sp]]} {
     exit 2
 }
 
-# the deck with the project's own .include files read in and $ROOT replaced
-proc flatten {path} {
-    global root
-    set channel [open $path r]
-    set text [string map [list {$ROOT} $root] [read $channel]]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\.include\s+"?([^"\s]+)"?} $line -> name] && [string match $root/* $name]} {
-            lappend lines "* from [string range $name [string length $root/] end]"
-            lappend lines {*}[flatten $name]
-        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # one ngspice run of a deck body at this corner; returns the log's text, fails on any error
 proc simulate {name body} {
     global folder env root
@@ -76,7 +58,7 @@ cd $folder
 # drop the decks' own default of dvdd, which the corner sets
 proc body_of {bench} {
     global root
-    return [string map [list ".param dvdd=1.2 " ".param "] [flatten [file join $root benches $bench.sp]]]
+    return [string map [list ".param dvdd=1.2 " ".param "] [measure::flatten [file join $root benches $bench.sp] $root]]
 }
 
 # trim search at code 3

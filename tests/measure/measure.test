@@ -176,4 +176,24 @@ test trim-garbled {a negative or garbled gain is refused} -body {
     measure::trim_code -0.1 0.1
 } -returnCodes error -match glob -result {*not a positive gain*}
 
+# deck flattening
+test flatten-includes {a project include is read in and $ROOT replaced, the .end line dropped} -body {
+    set root [file join $scratch_root flat]
+    file mkdir [file join $root lib]
+    measure::write_text [file join $root lib part.sp] "* part\nR1 a b \$ROOT/x\n"
+    measure::write_text [file join $root deck.sp] "* deck\n.include \"\$ROOT/lib/part.sp\"\n.include /elsewhere/models.lib\n.end\n"
+    measure::flatten [file join $root deck.sp] $root
+} -result [list {* deck} {* from lib/part.sp} {* part} "R1 a b [file join $scratch_root flat]/x" {} {.include /elsewhere/models.lib} {}] -cleanup {
+    file delete -force $root
+}
+
+test flatten-missing {a missing include fails} -body {
+    set root [file join $scratch_root flat2]
+    file mkdir $root
+    measure::write_text [file join $root deck.sp] "* deck\n.include \$ROOT/none.sp\n"
+    measure::flatten [file join $root deck.sp] $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*none.sp*}
+
 cleanupTests

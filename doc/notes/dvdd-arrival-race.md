@@ -23,13 +23,38 @@ the buffered RST_A followed DVDD and the sequencer's outputs at the bridge sat a
 on the time step as well as on the start-up file. Whether the circuit has a real race there or the simulator
 takes a step that throws the latch is still open.
 
+## Second look: the same race at every corner
+In the local `.ci/run` on 4766fbe every one of the six power_order runs (tt, slow_cold and fast_hot, each at -40 C
+and 105 C) peaked in the same device, the track-and-hold A ota's first input npn, between 1.374 and 1.377 us
+(1.503 to 1.696 V). The tt, -40 C run was repeated with `signoff sim signoff/survey_pulse.toml power_order
+--corner tt --at temp=-40 --at vdd=3.6` on 679e023 and gave the same 1.650 V. Its deck, rerun in its own folder
+with signoff's start-up file and only a `wrdata` of vectors that the deck already saves added after the
+transient, gave 1.650 V again, and the waveforms show the chain:
+
+| time | what happens |
+|---|---|
+| 1.151 us | reset A (`ra`) falls while RST_N is low and DVDD is at about 0.9 V on its ramp |
+| 1.357 us | the first track of half A after release ends and the flip closes |
+| 1.365 to 1.377 us | the track-and-hold A ota's input emitters fall from 1.39 V to 0.16 V while its first collector is still at 1.9 V, so Vce reaches 1.650 V |
+
+Reset A then stays open until the sequencer's own first reset, so integrator A has integrated the gm's pedestal
+for about 200 ns and hands the track-and-hold a sample far from its common mode. The same deck with one more
+`save` line before the transient (integrator and track-and-hold A nodes) did not flip: reset A first fell at
+1.331 us, on time, and the run peaked at 1.160 V. A deck of the logic, both phase drivers and the trim shifters
+alone, cut from the same run with the same supplies, clock and RST_N, did not flip either. So the
+vce_max_power_order row and this race are one fault, the flip needs the analog part of the channel, and any
+probe that we add moves it.
+
 ## Next
-Run the full-length deck with the shifter's and the phase driver's output nodes saved, find which node moves
-first at 1.128 us, and then either mend the detector (a threshold above what the shifters need, with hysteresis,
-or a short delay after it trips) or show that a tighter time step removes the flip. Until then
-vce_max_power_order stays open.
+Probing moves the flip, so the next step changes the circuit instead of watching it: the phase driver holds its
+forced reset state until DVDD is fully up and RST_N has been seen low for a clock period, which closes the window
+whatever moves the latch, and the six power_order runs are repeated. Until then vce_max_power_order and this note
+stay open.
 
 ## Runs
+The second look, 2026-12-22 on 679e023: the signoff run above in build/signoff/lead/po_tt, its deck rerun with a
+`wrdata` added and once more with a `save` line added, and the reduced deck of the logic and drivers (scratch
+copies, not kept).
 `signoff sim signoff/survey_pulse.toml power_order --corner fast_hot` on a scratch copy of 763ff28 with xtrtol 3,
 2026-12-22, and that run's deck rerun in ngspice with a `wrdata` of the switch controls added, once with signoff's
 start-up file and once without its source-path line, then twice cut short with the shifter nodes saved (scratch

@@ -16,6 +16,10 @@ set model_folder [file normalize [expr {$argc > 0 ? [lindex $argv 0] : "model"}]
 # the output that counts as full scale (+1 V, the top of the specification's range), and the mux's mismatch samples
 set full_scale_output 1.0
 set mismatch_seeds 10
+# Mid-scale is taken at the nominal channel's: half of the 18.5 pC that takes the pedestal near -0.85 V to +1 V
+# at 0.1 V/pC. A fixed charge lets the mid-scale run go beside the sweep, and the trim keeps each corner's own
+# half of full scale within about 3% of it.
+set midscale_charge 9.25
 set parallel 3
 
 proc fail {message} {
@@ -133,7 +137,15 @@ foreach line [split [measure::read_text [file join $root tests cases model_hold.
     }
 }
 write_deck model_hold [body_of model_hold $code]
-simulate model_hold
+
+# the transistors at the mid-scale charge, for the model's agreement
+measure::write_text model_midscale.case "t0 130\nstop 405\npulse 6 $midscale_charge\npulse 9 $midscale_charge\n"
+if {[catch {exec tclsh pmt_pulse.tcl model_midscale.case} message]} {
+    fail "model_midscale.case: $message"
+}
+write_deck model_midscale [body_of model_midscale $code]
+simulate {model_hold model_midscale}
+lassign [figures_of model_midscale {s_a_pulse s_b_pulse}] transistor_a transistor_b
 set periods {a {6 8 10 12 14 16 18 20 22} b {7 9 11 13 15 17 19 21 23}}
 
 # A sample integrates its own charge and part of the tail of the other half's pulse in the period
@@ -177,7 +189,7 @@ for {set seed 1} {$seed <= $mismatch_seeds} {incr seed} {
     write_deck mismatch_$seed $body [file join $folder mismatch_header_$seed.spice]
     lappend mismatch_decks mismatch_$seed
 }
-simulate model_mux
+simulate [list model_mux {*}$mismatch_decks]
 
 # a sweep of both halves, B's rows first, as a dict of xs and ys by half
 proc mux_halves {path count} {
@@ -249,18 +261,6 @@ foreach half {a b} {
 }
 dict set parameters full_scale_charge_pc [tcl::mathfunc::min {*}$swings]
 
-# the transistors at the model's mid-scale charge
-set mid [expr {[dict get $parameters full_scale_charge_pc] / 2}]
-measure::write_text model_midscale.case "t0 130\nstop 405\npulse 6 [format %.4f $mid]\npulse 9 [format %.4f $mid]\n"
-if {[catch {exec tclsh pmt_pulse.tcl model_midscale.case} message]} {
-    fail "model_midscale.case: $message"
-}
-write_deck model_midscale [body_of model_midscale $code]
-
-# the mid-scale run is the long one, so the mismatch decks of the mux share the cores beside it
-simulate [list model_midscale {*}$mismatch_decks]
-lassign [figures_of model_midscale {s_a_pulse s_b_pulse}] transistor_a transistor_b
-
 # half-to-half difference of the mux at 3 sigma
 set gain_diffs {}
 set offset_diffs {}
@@ -293,12 +293,12 @@ dict for {name value} $parameters {
 
 # the model, once per parameter file
 proc run_model {params} {
-    global sources root folder
+    global sources root folder midscale_charge
     set vvp [file join $folder model.vvp]
     if {[catch {exec iverilog -g2012 -o $vvp {*}$sources [file join $root rtl sequencer.sv] 2>@1} message]} {
         fail "iverilog: $message"
     }
-    if {[catch {exec vvp -n $vvp +params=$params 2>@1} output]} {
+    if {[catch {exec vvp -n $vvp +params=$params +midscale_pc=$midscale_charge 2>@1} output]} {
         fail "model with $params: $output"
     }
     measure::write_text [file rootname $params].log $output
@@ -311,7 +311,7 @@ set inl [lindex [run_model model_params.txt] 0]
 lassign [run_model model_params_nominal.txt] - model_a model_b
 set diff [expr {100 * max(abs($model_a - $transistor_a), abs($model_b - $transistor_b)) / 2.0}]
 
-puts [format "midscale_charge_pc = %.5g" $mid]
+puts [format "midscale_charge_pc = %.5g" $midscale_charge]
 puts [format "midscale_a_v = %.6g" $transistor_a]
 puts [format "midscale_b_v = %.6g" $transistor_b]
 puts [format "model_midscale_a_v = %.6g" $model_a]

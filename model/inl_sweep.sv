@@ -40,20 +40,22 @@ module inl_sweep;
         samples.push_back(out_v);
     endtask
 
-    real scale, pedestal_a, pedestal_b;
+    real scale, midscale, pedestal_a, pedestal_b;
     int idle_a, idle_b, mid_a, sweep_start;
 
     initial begin
         wait (channel.loaded);
         scale = channel.full_scale_charge_pc;
+        if (!$value$plusargs("midscale_pc=%f", midscale))
+            midscale = scale / 2.0;
 
-        // idle, mid-scale on each half, idle, then the sweep of both halves
+        // idle, mid-scale on each half (half of full scale unless +midscale_pc= gives the charge), idle, then the sweep of both halves
         repeat (8) charges.push_back(0.0);
         idle_a = charges.size() - 2;
         idle_b = charges.size() - 1;
         mid_a = charges.size();
-        charges.push_back(scale / 2.0);
-        charges.push_back(scale / 2.0);
+        charges.push_back(midscale);
+        charges.push_back(midscale);
         repeat (8) charges.push_back(0.0);
         sweep_start = charges.size();
         // the charge of a photomultiplier pulse is never negative: 0 to full scale

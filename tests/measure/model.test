@@ -10,9 +10,9 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set sweep [file join [temporaryDirectory] inl_sweep.vvp]
 exec iverilog -g2012 -o $sweep {*}[glob [file join $root model *.sv]] [file join $root rtl sequencer.sv]
 
-proc sweep {params} {
+proc sweep {params args} {
     global root sweep
-    set output [exec vvp -n $sweep +params=[file join $root tests model $params] 2>@1]
+    set output [exec vvp -n $sweep +params=[file join $root tests model $params] {*}$args 2>@1]
     set found [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -89,6 +89,10 @@ proc reference {params} {
 
 test model-linear {linear halves: no INL, mid-scale at the pedestal plus 0.5 V} -body {
     check [sweep linear.params] 0.0 -0.35 -0.35
+} -result {1 1 1}
+
+test model-midscale-charge {a given mid-scale charge replaces half of full scale} -body {
+    check [sweep linear.params +midscale_pc=2.5] 0.0 -0.60 -0.60
 } -result {1 1 1}
 
 test model-pedestal {each half's own pedestal is removed, and the die offset goes half to each side} -body {

@@ -52,7 +52,7 @@ model/inl_sweep.sv runs the sequencer (rtl/sequencer.sv) with the model. It is t
     vvp build/model/inl_sweep.vvp +params=FILE
 
 builds and runs it (`make model` builds it too). After release it gives each half four idle periods, one sample
-at half of full_scale_charge_pc, four more idle periods, and then a rising sweep of 41 charges from 0 to
+at the mid-scale charge, four more idle periods, and then a rising sweep of 41 charges from 0 to
 full_scale_charge_pc, since a photomultiplier pulse only has one sign. The halves
 take turns, so each one sees the sweep in order and carries its own residue from the point below. The gm current
 is a 10 ns pulse in the middle of each window, and every sample is read 22.5 ns after the rising edge of the
@@ -61,7 +61,12 @@ period in which its half is selected.
 | figure | meaning |
 |---|---|
 | inl_pct | largest deviation of the 82 sweep samples from one least-squares line in charge, each half less its own measured pedestal, in % of 2 V |
-| midscale_a_v, midscale_b_v | held sample of each half at half of full_scale_charge_pc, after idle periods, so with no residue |
+| midscale_a_v, midscale_b_v | held sample of each half at the mid-scale charge, after idle periods, so with no residue |
+
+The mid-scale charge is half of full_scale_charge_pc unless `+midscale_pc=` gives it. The model bench gives
+9.25 pC, half of the nominal channel's full-scale charge, so that its transistor run at that charge can go
+beside the charge sweep instead of after the fit. The trim keeps each corner's own half of full scale within
+about 3 % of it.
 
 The pedestal that the sweep removes is the half's last idle sample, so a pedestal difference or the die's offset
 difference never shows in inl_pct, while a gain difference does. For example, a 2 % gain difference between

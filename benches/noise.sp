@@ -35,6 +35,17 @@ xbufn avdd 0 muxn outn ib_bufn outn buffer
 cloadp outp 0 5p
 cloadn outn 0 5p
 
+* integrator ota in the second step of its reset: shorted, C_F from each output to the joined output plates
+xota_int avdd 0 vin_n vin_p vin_p vin_n vref ib_inta vin_p vin_n ota
+cfp vin_p fj 4p
+cfn vin_n fj 4p
+rfj fj vref 1g
+
+* track-and-hold ota in auto-zero: shorted, C_H from each output to the integrator's output, an AC ground
+xota_th avdd 0 vth_n vth_p vth_p vth_n vref ib_tha vth_p vth_n ota
+chp vth_p vref 1p
+chn vth_n vref 1p
+
 .control
 set num_threads=1
 op
@@ -49,5 +60,13 @@ print gm_density_a2hz
 noise v(outp,outn) vha dec 20 1e3 3e9
 let chain_vrms = onoise_total
 print chain_vrms
+
+* otas in unity feedback: what the opening of the reset and of the auto-zero freezes on C_F and C_H
+noise v(vin_p,vin_n) vin dec 20 1e3 1e10
+let ota_int_vrms = onoise_total
+print ota_int_vrms
+noise v(vth_p,vth_n) vin dec 20 1e3 1e10
+let ota_th_vrms = onoise_total
+print ota_th_vrms
 .endc
 .end

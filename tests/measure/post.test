@@ -100,20 +100,22 @@ test function-no-log {a missing log fails} -body {
     }
 } -returnCodes error -match glob -result {*no log*}
 
-test noise-known {a 10 pA/rtHz gm, 4 and 1 pF at 300 K and a 0.1 mV chain add up as expected} -body {
+test noise-known {a 10 pA/rtHz gm, 4 and 1 pF at 300 K, 30 and 40 uV of ota and a 0.1 mV chain add up as expected} -body {
     set ::env(SIGNOFF_TEMP) 26.85
     try {
-        set found [run_post noise.tcl "gm_density_a2hz = 1e-22\nchain_vrms = 1e-4\n"]
+        set found [run_post noise.tcl "gm_density_a2hz = 1e-22\nchain_vrms = 1e-4\nota_int_vrms = 3e-5\nota_th_vrms = 4e-5\n"]
     } finally {
         unset ::env(SIGNOFF_TEMP)
     }
     # gm: 2 sqrt(1e-22 * 25e-9 / 2) / 4e-12 = 0.559 mV; kT/C: 2 sqrt(2kT/4p) and 2 sqrt(2kT/1p) = 0.0910 and 0.182 mV
+    # frozen: 2 sqrt(30^2 + 40^2) uV = 0.100 mV; in hold: 2 x 40 uV = 0.080 mV
     list [format %.3f [dict get $found noise_gm_mv]] [format %.3f [dict get $found noise_ktc_mv]] \
+         [format %.3f [dict get $found noise_frozen_mv]] [format %.3f [dict get $found noise_hold_ota_mv]] \
          [format %.3f [dict get $found out_noise_mv]]
-} -result {0.559 0.203 0.603}
+} -result {0.559 0.203 0.100 0.080 0.617}
 
 test noise-no-temperature {the estimate needs the corner's temperature} -body {
-    run_post noise.tcl "gm_density_a2hz = 1e-22\nchain_vrms = 1e-4\n"
+    run_post noise.tcl "gm_density_a2hz = 1e-22\nchain_vrms = 1e-4\nota_int_vrms = 3e-5\nota_th_vrms = 4e-5\n"
 } -returnCodes error -match glob -result {*SIGNOFF_TEMP*}
 
 # stress logs: 18 Vce groups, idle samples that settle from period first_settled on
@@ -184,10 +186,19 @@ test noise-missing {a log without the chain noise fails} -body {
     }
 } -returnCodes error -match glob -result {*chain_vrms is missing*}
 
+test noise-missing-ota {a log without the track-and-hold ota's noise fails} -body {
+    set ::env(SIGNOFF_TEMP) 27
+    try {
+        run_post noise.tcl "gm_density_a2hz = 1e-22\nchain_vrms = 1e-4\nota_int_vrms = 3e-5\n"
+    } finally {
+        unset ::env(SIGNOFF_TEMP)
+    }
+} -returnCodes error -match glob -result {*ota_th_vrms is missing*}
+
 test noise-garbled {a garbled density fails} -body {
     set ::env(SIGNOFF_TEMP) 27
     try {
-        run_post noise.tcl "gm_density_a2hz = 1e-2x\nchain_vrms = 1e-4\n"
+        run_post noise.tcl "gm_density_a2hz = 1e-2x\nchain_vrms = 1e-4\nota_int_vrms = 3e-5\nota_th_vrms = 4e-5\n"
     } finally {
         unset ::env(SIGNOFF_TEMP)
     }

@@ -75,10 +75,30 @@ demo: all
 	signoff sim signoff/survey_pulse.toml demo --corner tt --out build/signoff/demo
 	tclsh benches/plot_demo.tcl build/signoff/demo build/demo_samples.png
 
-# the committed plots of doc/, each from its own run
-.PHONY: plots
-plots: demo comp-sweep
-	cp build/demo_samples.png doc/demo_samples.png
+# the committed plots of doc/, each from its own run at tt, two runs at a time
+PLOT_RUNS := plot-demo comp-sweep layout-plot plot-model plot-residue
+
+.PHONY: plots plot-runs $(PLOT_RUNS)
+
+plots: all
+	@$(MAKE) --no-print-directory -j 2 plot-runs
+	tclsh benches/plot_datasheet.tcl transfer build/plots/model doc/held_transfer.png
+	tclsh benches/plot_datasheet.tcl inl build/plots/model doc/model_inl.png
+	tclsh benches/plot_datasheet.tcl residue build/plots/residue doc/residue_after_full_scale.png
+
+plot-runs: $(PLOT_RUNS)
+
+plot-demo: all
+	signoff sim signoff/survey_pulse.toml demo --corner tt --out build/plots/demo
+	tclsh benches/plot_demo.tcl build/plots/demo doc/demo_samples.png
+
+plot-model: all
+	@mkdir -p build/plots
+	signoff sim signoff/survey_pulse.toml model --corner tt --out build/plots/model > build/plots/model.log
+
+plot-residue: all
+	@mkdir -p build/plots
+	signoff sim signoff/survey_pulse.toml plot_residue --corner tt --out build/plots/residue > build/plots/residue.log
 
 clean:
 	rm -rf build

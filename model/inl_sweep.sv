@@ -104,6 +104,8 @@ module inl_sweep;
         worst = 0.0;
         foreach (x[i]) begin
             deviation = y[i] - (slope * x[i] + intercept);
+            if ($test$plusargs("curve"))
+                $display("curve %s %.6f %.6f", (sweep_start + i) % 2 == 0 ? "a" : "b", x[i], 100.0 * deviation / FULL_SCALE_V);
             if (deviation < 0.0)
                 deviation = -deviation;
             if (deviation > worst)

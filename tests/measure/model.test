@@ -136,6 +136,42 @@ test model-residue {each half carries a fraction of its own previous sample} -bo
     list [check [sweep residue.params] $inl -0.35 -0.35] [expr {$inl > 0.001 && $inl < 0.05}]
 } -result {{1 1 1} 1}
 
+# +curve prints every sweep point with its half and signed deviation; the plain run prints none
+proc curve {params} {
+    global root sweep
+    set points [dict create a {} b {}]
+    foreach line [split [exec vvp -n $sweep +params=[file join $root tests model $params] +curve 2>@1] \n] {
+        if {[regexp {^curve ([ab]) (\S+) (\S+)$} $line -> half charge deviation]} {
+            dict lappend points $half [list $charge $deviation]
+        }
+    }
+    return $points
+}
+
+test model-curve-gain-difference {the curve keeps each half's sign: A above the common line, B below} -body {
+    set points [curve gain_diff.params]
+    set ends {}
+    foreach half {a b} {
+        lassign [lindex [dict get $points $half] end] charge deviation
+        lappend ends [llength [dict get $points $half]] [near $charge 10.0 1e-6] [near $deviation [dict get {a 0.5 b -0.5} $half] 1e-6]
+    }
+    set ends
+} -result {41 1 1 41 1 1}
+
+test model-curve-worst {the largest deviation of the curve is inl_pct} -body {
+    set worst 0.0
+    dict for {half rows} [curve square_b.params] {
+        foreach row $rows {
+            set worst [expr {max($worst, abs([lindex $row 1]))}]
+        }
+    }
+    near $worst [dict get [sweep square_b.params] inl_pct] 2e-6
+} -result 1
+
+test model-curve-off {without +curve the sweep prints no curve} -body {
+    regexp -line {^curve } [exec vvp -n $sweep +params=[file join $root tests model linear.params] 2>@1]
+} -result 0
+
 # broken parameter files
 foreach {name file message} {
     missing-file   absent.params          {*cannot open*}

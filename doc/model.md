@@ -63,6 +63,10 @@ period in which its half is selected.
 | inl_pct | largest deviation of the 82 sweep samples from one least-squares line in charge, each half less its own measured pedestal, in % of 2 V |
 | midscale_a_v, midscale_b_v | held sample of each half at half of full_scale_charge_pc, after idle periods, so with no residue |
 
+With `+curve` the sweep also prints each of its 82 points as `curve HALF CHARGE DEVIATION`, the charge in pC and
+the signed deviation from the common line in % of 2 V, which the datasheet's INL plot draws. The other lines stay
+as they are, and the model bench runs without it.
+
 The pedestal that the sweep removes is the half's last idle sample, so a pedestal difference or the die's offset
 difference never shows in inl_pct, while a gain difference does. For example, a 2 % gain difference between
 otherwise ideal halves leaves 10 mV at each end of the common line, and inl_pct is 0.5.

@@ -33,8 +33,14 @@ if {$kind eq "inl"} {
     append command ", vvp inl_sweep +curve"
 }
 set date [clock format [file mtime [log_of command.log]] -format %Y-%m-%d]
-if {[catch {exec git -C $root describe --always --dirty} commit]} {
-    fail "git describe: $commit"
+# make plots rewrites the other plots of doc/ first, which does not count as a change of the tree
+if {[catch {
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain -- . {:(exclude)doc/*.png}] ne ""} {
+        append commit "-dirty"
+    }
+} message]} {
+    fail "git: $message"
 }
 set footer "$command, $date, commit $commit"
 

@@ -108,8 +108,11 @@ Two commands do all the work on a fresh machine, from the project's root:
 | `make demo` | builds the netlists, the drawn mux core and the sequencer, runs the whole channel at the typical corner on a pulse train, prints the held samples and writes `build/demo_samples.png` |
 | `make test` | builds everything from source, runs the measurement-code tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what the checks use and calls `make test`. `make plots` regenerates the committed plots of
-doc/ (the demo samples and the compensation sweep; `make layout-plot` draws the layout plot). Other targets run
+`.ci/run` installs what the checks use and calls `make test`. `make plots` regenerates every committed plot of
+doc/, each from its own run at tt and two runs at a time: the demo samples, the held-sample transfer curve and the
+model's INL curve from the model bench, the samples after a full-scale pulse from the plot_residue bench, the
+compensation sweep and the layout of the mux core. It took 14.5 minutes of wall time and 28 CPU minutes on
+2026-12-22, and needs gnuplot. Other targets run
 the design benches outside CI: `make mux-headroom`, `make mux-startup`, `make mux-offset`, `make comp-sweep` and
 `make crossings`. `make demo` simulates 530 ns (about 21 periods) and took 258 CPU seconds, about four and a half
 minutes, on 2026-12-22 with the decks at xtrtol 3 (the plot step failed in that run only because gnuplot was not

@@ -105,11 +105,25 @@ the model and flow work, 2026-12-22.
 
 ## Plots
 
-![held samples on a pulse train at tt, demo bench of 2026-12-22 (make plots); the spikes between samples are the steps at each change of half](demo_samples.png)
+`make plots` draws every plot below from its own run at tt, with the schematic of every block and the extracted
+mux core, and writes the run's command, date and commit into the footer of the transfer, INL and residue plots.
+The plots here are from `make plots` on commit 6161379, on 2026-12-22.
 
-![error of mux and buffers against input, four compensation settings of each pair, tt, make comp-sweep of 2026-12-22](mux_compensation.png)
+![held output of each half against the charge it integrated (its own pulse and the fitted 0.149 of the pulse before it), model bench, signoff sim signoff/survey_pulse.toml model --corner tt, 2026-12-22, commit 6161379](held_transfer.png)
 
-![layout of the mux core: npn arrays in common centroid, interleaved dummy rows, R_E segments and compensation](mux_core_layout.png)
+![INL of the interleaved model at tt with its halves 3 sigma apart, the deviation of each point from the common line, inl_sweep +curve on the parameters of the model bench run above](model_inl.png)
+
+![held samples after a 17 pC pulse confined to its period, less the idle pedestal of their half, plot_residue bench, signoff sim signoff/survey_pulse.toml plot_residue --corner tt, 2026-12-22, commit 6161379](residue_after_full_scale.png)
+
+The reset residue shows in the half's own next sample (0.37 % FS in both halves in this run). The other half's
+sample in the period right after the pulse sits about 0.15 % FS below its pedestal, and from the third period on
+every sample is within 0.02 % FS of its pedestal.
+
+![held samples on a pulse train, demo bench, signoff sim signoff/survey_pulse.toml demo --corner tt, 2026-12-22, commit 6161379 (the spikes between samples are the steps at each change of half)](demo_samples.png)
+
+![error of mux and buffers against input for four compensation settings of each pair, tt, make comp-sweep, 2026-12-22, commit 6161379](mux_compensation.png)
+
+![layout of the mux core with npn arrays in common centroid, interleaved dummy rows, R_E segments and compensation, make layout-plot, 2026-12-22, commit 6161379](mux_core_layout.png)
 
 ## Open items
 

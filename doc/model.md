@@ -68,6 +68,10 @@ The mid-scale charge is half of full_scale_charge_pc unless `+midscale_pc=` give
 beside the charge sweep instead of after the fit. The trim keeps each corner's own half of full scale within
 about 3 % of it.
 
+With `+curve` the sweep also prints each of its 82 points as `curve HALF CHARGE DEVIATION`, the charge in pC and
+the signed deviation from the common line in % of 2 V, which the datasheet's INL plot draws. The other lines stay
+as they are, and the model bench runs without it.
+
 The pedestal that the sweep removes is the half's last idle sample, so a pedestal difference or the die's offset
 difference never shows in inl_pct, while a gain difference does. For example, a 2 % gain difference between
 otherwise ideal halves leaves 10 mV at each end of the common line, and inl_pct is 0.5.

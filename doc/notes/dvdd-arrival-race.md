@@ -1,61 +1,85 @@
 # Integrator A leaves reset while DVDD is still ramping
 
 ## Seen
-The power_order bench at fast_hot, 3.6 V, -40 C (xtrtol 3, scratch copy of 763ff28, 2026-12-22) printed
-vce_max_v = 1.639 V, in the track-and-hold A ota's first input npn at 1.377 us. The switch controls that the
-bench saves show what happens: reset A (`ra`) falls at 1.128 us, while DVDD is at about 0.85 V on its way up (it ramps
-from 1.0 to 1.2 us) and RST_N is still low, which it stays until 1.302 us. Integrator A then takes the gm's
-pedestal current for about 230 ns with nothing to clear it, and integrator A's and the track-and-hold A ota's
-inputs are driven far from their common mode (1.48 V and 1.64 V). In the normal run that follows, reset A opens
-and closes on time.
-
-The same deck, rerun in ngspice with a start-up file that differs only in its source path, kept reset A closed
-until release (first fall at 1.331 us) and gave 0.93 V in the same device and 1.22 V at most. An outcome that
-flips on such a detail points to a latch deciding with almost no drive.
-
-## Cause
-Not found yet. The first suspect is the phase driver's DVDD detector, which lets go of the forced reset state once
-its hv nmos, with DVDD on its gate, beats the 3 uA pull-up (about 0.75 V of DVDD at ss and -40 C). Two reruns of
-the same deck cut short at 1.36 us and 1.21 us, with the detector and reset shifter nodes saved, did not flip:
-the detector let go at 1.105 us (DVDD 0.70 V), the shifter stayed at its rails (rst_hi_n at 0 V, rst_hi at 3.6 V),
-the buffered RST_A followed DVDD and the sequencer's outputs at the bridge sat at their levels from the start
-(rst_a and steer_a at 1.32 V, hold_a at 0 V). A shorter run has a smaller largest time step, so the flip depends
-on the time step as well as on the start-up file. Whether the circuit has a real race there or the simulator
-takes a step that throws the latch is still open.
-
-## Second look: the same race at every corner
-In the local `.ci/run` on 4766fbe every one of the six power_order runs (tt, slow_cold and fast_hot, each at -40 C
-and 105 C) peaked in the same device, the track-and-hold A ota's first input npn, between 1.374 and 1.377 us
-(1.503 to 1.696 V). The tt, -40 C run was repeated with `signoff sim signoff/survey_pulse.toml power_order
---corner tt --at temp=-40 --at vdd=3.6` on 679e023 and gave the same 1.650 V. Its deck, rerun in its own folder
-with signoff's start-up file and only a `wrdata` of vectors that the deck already saves added after the
-transient, gave 1.650 V again, and the waveforms show the chain:
+The power_order bench misses vce_max_power_order at all six of its conditions. Every run peaks in the
+track-and-hold A ota's first input npn at about 1.375 us. The switch controls that the bench saves show the chain:
 
 | time | what happens |
 |---|---|
-| 1.151 us | reset A (`ra`) falls while RST_N is low and DVDD is at about 0.9 V on its ramp |
-| 1.357 us | the first track of half A after release ends and the flip closes |
-| 1.365 to 1.377 us | the track-and-hold A ota's input emitters fall from 1.39 V to 0.16 V while its first collector is still at 1.9 V, so Vce reaches 1.650 V |
+| 1.13 to 1.15 us | reset A (`ra`) falls while RST_N is low and DVDD is at 0.8 to 0.9 V on its ramp |
+| 1.15 to 1.36 us | integrator A takes the gm's pedestal current with nothing to clear it |
+| 1.365 to 1.377 us | the track-and-hold A ota's input emitters fall from 1.39 V to 0.16 V while its first collector is still at 1.9 V, so Vce reaches 1.65 V |
 
-Reset A then stays open until the sequencer's own first reset, so integrator A has integrated the gm's pedestal
-for about 200 ns and hands the track-and-hold a sample far from its common mode. The same deck with one more
-`save` line before the transient (integrator and track-and-hold A nodes) did not flip: reset A first fell at
-1.331 us, on time, and the run peaked at 1.160 V. A deck of the logic, both phase drivers and the trim shifters
-alone, cut from the same run with the same supplies, clock and RST_N, did not flip either. So the
-vce_max_power_order row and this race are one fault, the flip needs the analog part of the channel, and any
-probe that we add moves it.
+The fall of `ra` is a smooth transition of about 0.5 ns. In a run that passes, reset A first opens at 1.331 us,
+after release, and the peak is 1.16 V (tt, -40 C). Whether a run fails moved with details that should not matter:
+one more `save` line in the deck, a start-up file with a different source path, or a shorter run.
 
-## Next
-Probing moves the flip, so the next step changes the circuit instead of watching it: the phase driver holds its
-forced reset state until DVDD is fully up and RST_N has been seen low for a clock period, which closes the window
-whatever moves the latch, and the six power_order runs are repeated. Until then vce_max_power_order and this note
-stay open.
+## Cause
+The phase driver is not upset. It follows its RST input, and in the failing runs the co-simulated sequencer never
+delivers its reset level on `rst_a` and `rst_b`.
+
+While RST_N is low the RTL gives `steer_a = 1` and `rst_a = rst_b = 1`. A small deck of the co-simulated sequencer
+alone, with RST_N and CLK held low, shows all three at 1 after the d_cosim delay of 0.1 ns. In the whole-channel
+decks ngspice's event history (`eprvcd` after the transient) shows two outcomes:
+
+| run | `steer_a` | `rst_a`, `rst_b` | reset A first opens | vce_max_v |
+|---|---|---|---|---|
+| fails | 1 at 0.1 ns | stay 0 until the sequencer's first reset after release (1.368 and 1.343 us) | 1.14 to 1.15 us | 1.61 to 1.65 V |
+| passes | 1 at 0.1 ns | 1 at 0.1 ns | 1.331 us | 0.98 to 1.22 V |
+
+With RST_A at 0, the phase driver's input inverter on DVDD drives `rst_in_n` up with DVDD, and once `absent` has
+let go, the 6 um clear nmos overpowers the 0.5 um latch pmos at 0.8 to 0.9 V of DVDD (tt). That is the smooth flip
+of reset A. RST_B is at 0 as well, so reset B opens too, but the gm is steered into A, so integrator B gets no
+pedestal.
+
+The lost outputs are those that the co-simulation reports in its first step at time zero. The d_cosim code model
+has no support for abandoning a time step, and which of those first reports reach the output bridge depends on how
+the first analog steps go. That explains why the outcome moves with a probe or the start-up file. We did not trace
+the loss inside ngspice. Setting `irreversible=1` on the d_cosim model changed nothing.
+
+## What this means for the phase driver
+The cell is left unchanged. A stronger latch hold, a detector threshold nearer the full DVDD, or a forced state
+held a little longer would only delay the opening, because the wrong command lasts until RST_N is released. The
+power_order state check at 0.5 and 0.95 us cannot see the fault either, because `absent` forces the phase driver
+outputs at those times whatever the sequencer says.
+
+## Fix in the sequencer model
+The cure we tried gives the sequencer its reset as an edge after time zero. A scratch copy of each of the six
+decks, with the co-simulation's reset input taken as the OR of RST_N and a 1 ns pulse (an analog pulse through an
+`adc_bridge` and a `d_or` in front of `acore`), starts unreset for 1 ns and is reset by the falling edge at 1 ns.
+All three outputs then arrived at 2.1 ns in every run, and reset A first opened after release.
+
+This is a change to the sequencer's model in the logic deck and is left to its owner. A check of RST_A, RST_B,
+STEER_A and HOLD_A at 1.25 us (DVDD up, RST_N low) in the power_order bench would turn any future loss of this kind
+into a state error instead of a Vce figure.
 
 ## Runs
-The second look, 2026-12-22 on 679e023: the signoff run above in build/signoff/lead/po_tt, its deck rerun with a
-`wrdata` added and once more with a `save` line added, and the reduced deck of the logic and drivers (scratch
-copies, not kept).
-`signoff sim signoff/survey_pulse.toml power_order --corner fast_hot` on a scratch copy of 763ff28 with xtrtol 3,
-2026-12-22, and that run's deck rerun in ngspice with a `wrdata` of the switch controls added, once with signoff's
-start-up file and once without its source-path line, then twice cut short with the shifter nodes saved (scratch
-copies, not kept).
+All on 8e3c1fb, 2026-12-22, at 3.6 V. The signoff figures come from, for each corner C,
+
+    signoff sim signoff/survey_pulse.toml power_order --corner C --at temp=-40,105 --at vdd=3.6 -j 2
+
+Each of those decks was then rerun
+in its own folder with ngspice and signoff's start-up file, with `eprvcd` of the sequencer's event nodes and a
+`wrdata` of vectors the deck already saves added after the transient. A second copy also had the 1 ns reset pulse
+in front of the co-simulation.
+
+| corner, temperature | signoff vce_max_v | rerun: vce_max_v, `rst_a` delivered, reset A first opens | with reset pulse: vce_max_v, reset A first opens |
+|---|---|---|---|
+| tt, -40 C | 1.650 V | 1.650 V, no, 1.151 us | 1.160 V, 1.331 us |
+| tt, 105 C | 1.614 V | 1.614 V, no, 1.139 us | 1.010 V, 1.332 us |
+| slow_cold, -40 C | 1.539 V | 1.111 V, yes, 1.332 us | 1.111 V, 1.332 us |
+| slow_cold, 105 C | 1.503 V | 0.989 V, yes, 1.332 us | 0.989 V, 1.332 us |
+| fast_hot, -40 C | 1.639 V | 1.217 V, yes, 1.331 us | 1.218 V, 1.331 us |
+| fast_hot, 105 C | 1.696 V | 0.980 V, yes, 1.331 us | 0.980 V, 1.331 us |
+
+Every rerun in which `rst_a` and `rst_b` were lost failed, and every rerun in which they arrived passed. The tt,
+-40 C deck with one more `save` line (integrator and track-and-hold A nodes) delivered them and gave 1.160 V. With
+`irreversible=1` on the d_cosim model, the two tt decks gave 1.650 V (-40 C) and 1.614 V (105 C) again, with the
+same outputs lost. The reset pulse was tried only in decks that also write the event history, and the signoff runs
+have not been repeated with it, because the logic deck is not part of this change.
+
+The small deck of the sequencer alone ran 5 ns at 27 C with the same `sequencer.vvp` and bridges. The waveform
+figures under Seen come from the tt, -40 C run on 679e023, 2026-12-22, with a `wrdata` of the saved switch controls
+added to its deck:
+
+    signoff sim signoff/survey_pulse.toml power_order --corner tt --at temp=-40 --at vdd=3.6

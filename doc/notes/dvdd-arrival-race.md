@@ -58,10 +58,9 @@ All on 8e3c1fb, 2026-12-22, at 3.6 V. The signoff figures come from, for each co
 
     signoff sim signoff/survey_pulse.toml power_order --corner C --at temp=-40,105 --at vdd=3.6 -j 2
 
-Each of those decks was then rerun
-in its own folder with ngspice and signoff's start-up file, with `eprvcd` of the sequencer's event nodes and a
-`wrdata` of vectors the deck already saves added after the transient. A second copy also had the 1 ns reset pulse
-in front of the co-simulation.
+Each of those decks was then rerun in its own folder with ngspice and signoff's start-up file, with `eprvcd` of the
+sequencer's event nodes and a `wrdata` of vectors the deck already saves added after the transient. A second copy
+also had the 1 ns reset pulse in front of the co-simulation.
 
 | corner, temperature | signoff vce_max_v | rerun: vce_max_v, `rst_a` delivered, reset A first opens | with reset pulse: vce_max_v, reset A first opens |
 |---|---|---|---|

@@ -74,8 +74,8 @@ also had the 1 ns reset pulse in front of the co-simulation.
 Every rerun in which `rst_a` and `rst_b` were lost failed, and every rerun in which they arrived passed. The tt,
 -40 C deck with one more `save` line (integrator and track-and-hold A nodes) delivered them and gave 1.160 V. With
 `irreversible=1` on the d_cosim model, the two tt decks gave 1.650 V (-40 C) and 1.614 V (105 C) again, with the
-same outputs lost. The reset pulse was tried only in decks that also write the event history, and the signoff runs
-have not been repeated with it, because the logic deck is not part of this change.
+same outputs lost. The two tt decks with the reset pulse and without the event history gave the same 1.160 V and
+1.010 V. The signoff runs have not been repeated with the pulse, because the logic deck is not part of this change.
 
 The small deck of the sequencer alone ran 5 ns at 27 C with the same `sequencer.vvp` and bridges. The waveform
 figures under Seen come from the tt, -40 C run on 679e023, 2026-12-22, with a `wrdata` of the saved switch controls

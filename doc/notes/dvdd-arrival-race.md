@@ -44,16 +44,28 @@ power_order state check at 0.5 and 0.95 us cannot see the fault either, because 
 outputs at those times whatever the sequencer says.
 
 ## Fix in the sequencer model
-The cure we tried gives the sequencer its reset as an edge after time zero. A scratch copy of each of the six
-decks, with the co-simulation's reset input taken as the OR of RST_N and a 1 ns pulse (an analog pulse through an
-`adc_bridge` and a `d_or` in front of `acore`), starts unreset for 1 ns and is reset by the falling edge at 1 ns.
-All three outputs then arrived at 2.1 ns in every run, and reset A first opened after release.
+The sequencer gets its reset as an edge after time zero. A first try in scratch copies of the six decks took the
+co-simulation's reset input as the OR of RST_N and a 1 ns pulse. Every output then arrived at 2.1 ns, and reset A
+first opened after release. Built into spice/logic.sp, the same pulse stopped the function bench at tt with
+"time reversal in Icarus Shim VPI", because its edge fell inside the 20 ns supply ramp of the bench channel, where
+ngspice rejects steps and d_cosim cannot go back. The logic deck now gives the sequencer's RST_N a 10 ps high glitch
+at 40 ns instead, between CLK edges and after the bench supplies are up, so the asynchronous reset reports every
+output again. A glitch that short is never sampled by the synchronizer.
 
-This is a change to the sequencer's model in the logic deck and is left to its owner. A check of RST_A, RST_B,
-STEER_A and HOLD_A at 1.25 us (DVDD up, RST_N low) in the power_order bench would turn any future loss of this kind
-into a state error instead of a Vce figure.
+| corner | vce_max_v at -40 C | vce_max_v at 105 C | state errors (DVDD absent, clock stopped) |
+|---|---|---|---|
+| tt | 1.161 V | 1.011 V | 0, 0 |
+| slow_cold | 1.111 V | 0.989 V | 0, 0 |
+| fast_hot | 1.218 V | 0.980 V | 0, 0 |
+
+The function bench at tt gave gain_err_pct 2.612 % and 13.92 mA with the glitch, against 2.611 % and 13.92 mA in
+the local .ci/run on 4766fbe.
 
 ## Runs
+The fix, 2026-12-22, on 89bfc70: `signoff sim signoff/survey_pulse.toml power_order --corner C --at temp=-40,105
+--at vdd=3.6 -j 2` for C in tt, slow_cold and fast_hot, and `signoff sim signoff/survey_pulse.toml function --corner tt`.
+The first pulse at 1 ns in the logic deck: the same function run, which stopped.
+
 All on 8e3c1fb, 2026-12-22, at 3.6 V. The signoff figures come from, for each corner C,
 
     signoff sim signoff/survey_pulse.toml power_order --corner C --at temp=-40,105 --at vdd=3.6 -j 2

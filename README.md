@@ -68,9 +68,9 @@ The project's own rows:
 Runs at xtrtol 4 stopped now and then with "timestep too small" on an npn whose current nears zero, which left
 the gain rows at slow_cold and fast_hot, two stress runs and one power_order run without a figure. At xtrtol 3
 every one of those runs went through (the note on whole-channel runs that stop with "timestep too small"). The
-power_order bench still misses its row: in the fast_hot run at -40 C reset A opens while DVDD is still ramping
-and RST_N is low, and integrator A and the track-and-hold A ota are then driven off their common mode (the note
-on integrator A leaving reset while DVDD ramps; its cause is not found). The stability figures at fast_hot, where the first channel had no operating point, come
+power_order bench missed its row until the logic deck gave the co-simulated sequencer a short reset glitch at
+40 ns: ngspice could drop the sequencer's first reset outputs, reported at time zero, and reset A then opened
+as soon as DVDD came up, with RST_N still low (the note on integrator A leaving reset while DVDD ramps). The stability figures at fast_hot, where the first channel had no operating point, come
 from operating points started from a supply-ramped transient. The block benches also ran at the crossings of the
 specification's ranges (doc/crossings.md): every block met its limits there.
 
@@ -98,6 +98,12 @@ machine. That run sets CI's wall time. CI took 4736 s (79 minutes) for 763ff28 o
 `.ci/run` named above took 71 minutes of wall time and 411 CPU minutes of user time (`/usr/bin/time -v`), 50
 minutes of it in the channel's spec group and 20 in its faults, against the ceiling of 60 minutes and the aim of
 200 CPU minutes (signoff/pending, ci_time).
+
+`signoff run signoff/mux_core.toml --release` ended SIGNOFF PASS in 46 s on 2026-12-22 (main after 679e023):
+the drawn core passes DRC, LVS, its extracted row and its layout fault with nothing open. The channel's release
+run, `signoff run signoff/survey_pulse.toml --release`, was not made. A release allows nothing open, and
+signoff/pending still holds rows that are open work rather than rows that three recorded attempts show out of
+reach, so that run would fail on them.
 
 ## Using it
 

@@ -18,5 +18,11 @@ The shares add to far more than the total and the ota alone takes almost all of 
 ## Fix
 The offset, function, residue, trim-search and linearity benches now read from period 6 on, after the start-up that the stress bench measures (0.21 us from the supply at tt), and the offset is half B's period 7 against the mean of half A's periods 6 and 8, so a linear drift cancels. The 30-sample figures at tt and slow_cold are in the README's results table. The breakdown of every block with 30 samples on the new reading has not been run.
 
+## Later finding
+The shares above rest on the kit keeping every other device's random draw when one block is held nominal. That
+does not hold: in the runs of the note on the output buffer's input range, a mux deck with only its capacitors held
+nominal, which play no part in a DC sweep, gave a different gain difference for every seed. So the shares in the
+table are not paired differences, and only the totals of each run stand.
+
 ## Runs
 The breakdown above, 2026-12-22, on the commit that merged the new ota; a scratch copy of the offset deck that printed 28 idle periods of the nominal channel at tt (not kept).

@@ -13,16 +13,7 @@ abridge_in [RST_N CLK] [rst_n_d clk_d] bridge_in
 * d_cosim maps the first node of a list to the top bit of the vector, so both
 * lists run from the top bit down. The 100 ps output delay stands in for the
 * clock-to-output time of the flops.
-* ngspice can drop what the co-simulation reports in its first step at time zero, which left rst_a and rst_b
-* unreset until release in some runs. A 10 ps high glitch on the sequencer's RST_N at 40 ns, between CLK edges
-* and once the bench supplies are up, makes its asynchronous reset report every output again. An earlier edge,
-* during the supply ramp, stopped the co-simulation with a time reversal.
-vpor por VSS pwl(0 0 40n 0 40.001n 1 40.01n 1 40.011n 0)
-abridge_por [por] [por_d] bridge_por
-.model bridge_por adc_bridge in_low=0.5 in_high=0.5
-apor [rst_n_d por_d] rst_n_core por_or
-.model por_or d_or rise_delay=1p fall_delay=1p
-acore [rst_n_core clk_d] [half_d hold_b_d rst_b_d steer_b_d hold_a_d rst_a_d steer_a_d] core
+acore [rst_n_d clk_d] [half_d hold_b_d rst_b_d steer_b_d hold_a_d rst_a_d steer_a_d] core
 .model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 + delay=100p
 

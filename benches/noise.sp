@@ -45,6 +45,8 @@ rfj fj vref 1g
 xota_th avdd 0 vth_n vth_p vth_p vth_n vref ib_tha vth_p vth_n ota
 chp vth_p vref 1p
 chn vth_n vref 1p
+* the shorted otas find no operating point at slow_cold without a starting guess
+.nodeset v(vin_p)=1.8 v(vin_n)=1.8 v(vth_p)=1.8 v(vth_n)=1.8
 
 .control
 set num_threads=1

@@ -193,9 +193,10 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
      - ota bench across an input common mode of 0 to 2.6 V: 1.14, 1.11 and 1.16 V at tt, slow_cold and fast_hot.
        Stress bench: every ota group at most 1.25 V where the runs finished. The power_order bench showed the
        track-and-hold A ota's input npn at 1.50 to 1.65 V after DVDD came up, because the co-simulated
-       sequencer's first reset outputs were lost (note on integrator A leaving reset while DVDD ramps); with the
-       logic deck's reset glitch it gives 0.98 to 1.22 V over the six runs (signoff sim of power_order at
-       tt, slow_cold and fast_hot, -40 and 105 C, 2026-12-22, on 89bfc70).
+       sequencer's first reset outputs were lost (note on integrator A leaving reset while DVDD ramps); a reset
+       glitch in the logic deck gave 0.98 to 1.22 V over the six runs (signoff sim of power_order at tt,
+       slow_cold and fast_hot, -40 and 105 C, 2026-12-22, on 89bfc70), but was taken out because it sent a
+       stress run into "timestep too small"; not covered.
    * - C2
      - The class-A ota output could not deliver the reset's 1.5 mA, which left charge after the reset.
      - Push-pull output (at least 3.3 mA each way into 300 ohm) and a two-step reset that clears C_F locally.
@@ -248,8 +249,9 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
      - The phase driver holds the reset state from AVDD alone; RST_N low whenever CLK stops is a rule of use.
      - power_order bench (project row vce_max_power_order): state errors 0 with DVDD absent and with the clock
        stopped; largest Vce 0.98 V in those windows. Covered for the forced state. The 1.65 V that the same bench showed
-       after DVDD came up was the sequencer's co-simulation losing its first reset outputs; with the logic
-       deck's reset glitch the six runs give 0.98 to 1.22 V and no state error (2026-12-22, on 89bfc70).
+       after DVDD came up was the sequencer's co-simulation losing its first reset outputs; a reset glitch
+       in the logic deck gave 0.98 to 1.22 V and no state error in the six runs (2026-12-22, on 89bfc70) but was
+       taken out again, so vce_max_power_order is open.
    * - C11
      - Documents credited figures to the wrong runs and credited runs to a person rather than to a kept deck.
      - Every figure names its run and date; notes say which decks are kept.

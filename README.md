@@ -68,9 +68,10 @@ The project's own rows:
 Runs at xtrtol 4 stopped now and then with "timestep too small" on an npn whose current nears zero, which left
 the gain rows at slow_cold and fast_hot, two stress runs and one power_order run without a figure. At xtrtol 3
 every one of those runs went through (the note on whole-channel runs that stop with "timestep too small"). The
-power_order bench missed its row until the logic deck gave the co-simulated sequencer a short reset glitch at
-40 ns: ngspice could drop the sequencer's first reset outputs, reported at time zero, and reset A then opened
-as soon as DVDD came up, with RST_N still low (the note on integrator A leaving reset while DVDD ramps). The stability figures at fast_hot, where the first channel had no operating point, come
+power_order bench misses its row. ngspice can drop the co-simulated sequencer's first reset outputs, reported
+at time zero, and reset A then opens as soon as DVDD comes up, with RST_N still low (the note on integrator A
+leaving reset while DVDD ramps). A reset glitch in the logic deck met the row in all six runs but sent a stress
+run into "timestep too small", so it was taken out again. The stability figures at fast_hot, where the first channel had no operating point, come
 from operating points started from a supply-ramped transient. The block benches also ran at the crossings of the
 specification's ranges (doc/crossings.md): every block met its limits there.
 

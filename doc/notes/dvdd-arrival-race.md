@@ -43,7 +43,7 @@ held a little longer would only delay the opening, because the wrong command las
 power_order state check at 0.5 and 0.95 us cannot see the fault either, because `absent` forces the phase driver
 outputs at those times whatever the sequencer says.
 
-## Fix in the sequencer model
+## Fix in the sequencer model, tried and taken out
 The sequencer gets its reset as an edge after time zero. A first try in scratch copies of the six decks took the
 co-simulation's reset input as the OR of RST_N and a 1 ns pulse. Every output then arrived at 2.1 ns, and reset A
 first opened after release. Built into spice/logic.sp, the same pulse stopped the function bench at tt with
@@ -60,6 +60,13 @@ output again. A glitch that short is never sampled by the synchronizer.
 
 The function bench at tt gave gain_err_pct 2.612 % and 13.92 mA with the glitch, against 2.611 % and 13.92 mA in
 the local .ci/run on 4766fbe.
+
+In the local `.ci/run` on a clean clone of baca4dd (2026-12-22) the glitch held power_order, but the stress run at
+fast_hot, -40 C and 3.6 V stopped with "timestep too small" at 0.74 us on the track-and-hold B ota's first npn,
+which the same run without the glitch had passed. The glitch changes the time steps of every whole-channel bench,
+and that npn near zero current is the one the note on whole-channel runs that stop with "timestep too small"
+describes. The glitch was taken out again (f554abe), and vce_max_power_order stays open until a mend leaves the
+other benches' time steps alone, or that npn stops being fragile.
 
 ## Runs
 The fix, 2026-12-22, on 89bfc70: `signoff sim signoff/survey_pulse.toml power_order --corner C --at temp=-40,105

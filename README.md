@@ -25,6 +25,10 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 
 The table gives every row of the specification with its figures from one run: `.ci/run` on a clean clone of
 4766fbe with an empty HOME, on 2026-12-22, on this machine's 8 cores (71 minutes of wall time, 411 CPU minutes).
+The later `.ci/run` on a clean clone of c3b0214 (2026-12-23, 66 minutes of wall time, 399 CPU minutes, SIGNOFF
+OPEN with exit 0) gave the same figures except model_agreement (0.109, 0.285 and 0.074 % FS, after the model
+bench's mid-scale run moved to a fixed 9.25 pC) and the noise estimate (1.433, 1.339 and 1.495 mV rms, now with
+the otas' frozen noise).
 Every figure of the tables below comes from its `build/signoff/survey_pulse/spec/values.csv`, and gm_match from
 that of the mux core's configuration in the same run. That run ended SIGNOFF FAIL on one item only: signoff
 counted the planted fault compensation_branch as able to catch nothing, because inl already misses at fast_hot

@@ -34,8 +34,8 @@ pedestal.
 
 The lost outputs are those that the co-simulation reports in its first step at time zero. The d_cosim code model
 has no support for abandoning a time step, and which of those first reports reach the output bridge depends on how
-the first analog steps go. That explains why the outcome moves with a probe or the start-up file. We did not trace
-the loss inside ngspice. Setting `irreversible=1` on the d_cosim model changed nothing.
+the first analog steps go. That explains why the outcome moves with a probe or the start-up file. The loss inside
+ngspice was not traced. Setting `irreversible=1` on the d_cosim model changed nothing.
 
 ## What this means for the phase driver
 The cell is left unchanged. A stronger latch hold, a detector threshold nearer the full DVDD, or a forced state

@@ -8,8 +8,8 @@ output by up to 42 mV (sweep_check_mv in the model bench at tt, commit 8d465bb),
 out a third apart.
 
 When the share is fitted with the polynomial, it comes out at 0.149 for both halves at tt instead of 0.176, and the
-held samples lie within 0.14 mV rms of the fit (commit 34593c3). We did not trace where the rest of the tail
-goes. The most likely path is the make-before-break steering and the gm's delay, which hand part of the current at
+held samples lie within 0.14 mV rms of the fit (commit 34593c3). Where the rest of the tail goes was not
+traced. The most likely path is the make-before-break steering and the gm's delay, which hand part of the current at
 the period's end to the half that integrates next, so it is counted in the own pulse's gain.
 
 A first sweep with pulses confined to their own periods needed no tail term, but its gain was 0.6% (tt) and 1.4%

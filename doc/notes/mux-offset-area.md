@@ -1,8 +1,8 @@
 # Mux pairs and R_E too small for the offset
 
 ## Seen
-The whole channel's half-to-half offset was 28 mV at 3 sigma against the specification's 15 mV. We ran
-benches/mux_offset.sp, the deck of `make mux-offset`: mux and both buffers alone, both halves' inputs at the
+The whole channel's half-to-half offset was 28 mV at 3 sigma against the specification's 15 mV. The deck of
+`make mux-offset`, benches/mux_offset.sp, was run with mux and both buffers alone, both halves' inputs at the
 held common mode of 1.9 V through 50 ohm, half A selected and then half B, 30 fixed-seed samples at tt, 3.3 V,
 27 C. The first-cut mux alone gave 13.6 mV at 3 sigma. Three scratch runs of the same deck, each with one kind
 of mismatch turned off (not kept), show where it comes from:

@@ -4,7 +4,7 @@ In `make mux-headroom MUX_PROCESS=tt MUX_PASSIVE=typ MUX_VDD=3.3 MUX_TEMP=27` th
 
 Under overload one tail is almost fully switched, so the output on that side goes to about 1.4 V + R_L x 0.35 mA, near 2.1 V, whatever the bias. The pmos cascode then runs in triode and lifts its fold node, which is also the collector of the npn with the lowest base. The fold node under overload is the output plus the triode drop of the cascode, so the fold-node bias does not set it.
 
-## What we tried
+## What was tried
 
 An hv nmos cascode between the collectors and the fold nodes, with its gate referred to VREF, would hold the collectors whatever the output does. It does not fit. With its source near 1.85 V the body effect puts its gate-source voltage at 1.2 V to 1.3 V for 0.36 mA (40 um wide), so the gate must sit at 3.04 V at tt and 3.12 V at ss and -40 C, above a 3.0 V supply. Clamps on the fold node or the output were also ruled out, because a MOS knee is too soft to stay off at full scale and still hold the node 0.1 V higher.
 

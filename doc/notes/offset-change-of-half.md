@@ -49,8 +49,8 @@ the outgoing half has let go, and then long enough for its own virtual ground to
 offset.
 
 ## Fix, tried and not yet in the product
-The order below was built into the phase driver on its own branch (commit 8c4cada) and measured there. It is not
-merged yet: it changes the phase order of the plan and opens a dead time at each change of half, so it first gets
+The order below was built into the phase driver on its own branch and measured there. That branch was not kept,
+so its figures below cannot be reproduced from the repository. It is not merged: it changes the phase order of the plan and opens a dead time at each change of half, so it first gets
 the review that a change of architecture gets, and the whole-channel benches at every corner.
 
 The tried phase driver sets this order at every change of half:
@@ -81,7 +81,7 @@ datasheet must be read again.
 ## Runs
 Scratch copies of the project with the ota instances replaced by forced-offset or nominal variants (not kept),
 signoff sim of the offset deck with the extra readings at tt, nominal and with ten samples, 2026-12-22, on
-679e023 and on the phase driver of 8c4cada. The orders were tried as netlist variants of the phase driver in
+679e023 and on the phase driver of the branch that was not kept. The orders were tried as netlist variants of the phase driver in
 the same copies, with the phases bench at tt, slow_cold and fast_hot.
 
 Before and after at tt (the before run is the scratch copy of the offset deck with the extra readings, whose
@@ -105,7 +105,7 @@ power_order and the residue at slow_cold and fast_hot have not been run with the
 
 ## Still open at slow_cold
 At slow_cold the offset bench gives 21.7 mV at 3 sigma from ten samples (`signoff sim
-signoff/survey_pulse.toml offset --corner slow_cold --samples 10 -j 2`, 2026-12-22, on 8c4cada), against 41.3 mV
+signoff/survey_pulse.toml offset --corner slow_cold --samples 10 -j 2`, 2026-12-22, on the branch that was not kept), against 41.3 mV
 from 30 samples before, so the row is still missed there (samples 1 to 10: 17.30, -6.21, -1.38, -1.26,
 -2.92, -1.41, 0.44, -6.72, -9.61, 4.39 mV). The nominal deck with 5 mV on integrator A's ota gives a transfer
 of 0.87 at slow_cold against 0.27 at tt, and nearly all of it is in A's own held sample (+2.1 mV). It did not

@@ -272,3 +272,69 @@ figure it printed on 2026-12-22; covered stands only where that run shows the fi
      - At default tolerances held samples after a pulse sat up to 2.4 mV from a reltol=1e-4 reference.
      - Not rerun on the current circuit; xtrtol=4 moved samples by less than 1 mV against trtol 1.
      - Not covered; listed as numerical_reference.
+
+Review of the amended reference and bias
+----------------------------------------
+
+A reference that does not follow the rppd sheet, tails that track V_T over R and a gm that does not load its
+virtual ground change the architecture, so before they were built the amendment was read by a reviewer who had
+no part in it and was given only the specification, the plan with its amendments and a text of the planned
+reference (a pnpMPA PTAT loop and a CTAT loop summed into 9.5 kohm, PTAT copies for the gm and mux tails, gm
+sense through followers and cascoded returns, mux fold sources split into a VREF part and a PTAT part). The
+reviewer was asked for concrete failing cases, five at most, and worked them from single-device runs of the
+kit's models (decks not kept in the project) and from hand calculation. The same reading found VREF between
+1.893 and 1.904 V from -40 to 105 C at every hbt and resistor corner for the planned ratio of the two currents,
+with the pnpMPA model alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R-A1
+     - At ss, -40 C and 3.0 V Q1's V_EB is 0.885 V, and an hv nmos follower that carries 10 uA from there
+       needs its gate at 1.80 to 1.99 V (W/L from 100/0.6 to 10/2). A one-stage ota with a pmos input pair at
+       0.885 V has its tail node at 1.81 V and cannot drive its output above it, so the CTAT current and VREF
+       collapse.
+     - blocking
+     - Each reference ota gets an output stage that reaches about AVDD - 0.4 V, with the stability of both
+       loops shown.
+     - bias bench at slow_cold and at the crossings (vref row).
+   * - R-A2
+     - With a PTAT tail the off side's load node of a fully switched mux pair sits at R_L (VREF / R_REF +
+       I_T / 2), about 1.4 V plus 0.752 V x T / 300 K. At 105 C that is 2.34 V, above the 2.2 V fold node, so
+       the fold node rises to about 2.45 V, and after a 2 x full-scale pulse (1.01 V differential at the mux
+       input) an off npn reaches about 1.57 V of Vce at ff, 105 C, 3.6 V and bcs.
+     - blocking
+     - A catch at each load node, or a bound on the mux input, and the deselected pair and dummies rechecked.
+     - make mux-headroom at 3.6 V, -40 and 105 C; stress bench (vce_max) at every corner.
+   * - R-A3
+     - The pedestal current was not named. Taken from the PTAT current it moves from -0.85 V at 27 C to -1.07 V
+       at 105 C and -0.66 V at -40 C, so a full-scale sample lands at +1.05 V at -40 C. Taken from IBIAS it
+       follows the sheet after trim, -0.94 V at wcs and -0.77 V at bcs.
+     - serious
+     - The pedestal source takes a zero-temperature-coefficient current that scales as 1/R of rppd (a copy of
+       VREF's own branch), so the pedestal scales as 1/(R C_F) like the gain.
+     - gain_temp bench (pedestal and gain at -40 and 105 C with the code picked at 27 C); pedestal_range.
+   * - R-A4
+     - VREF moves 11.3 mV per mV of the PTAT ota's offset. A 20/2 pmos pair with a 10/2 mirror has about 1.9 mV
+       of offset at 1 sigma, so VREF spreads 63 mV at 3 sigma (3.3 %) and the tails about 10 %. The kit's
+       pnpMPA has no mismatch model, so a Q1/Q2 area error never shows in simulation.
+     - serious
+     - Ota input and mirror devices of at least about 150 um2 each, and an allowance for the pnp area mismatch
+       written into the reference's note.
+     - a 30-sample mismatch run of the bias bench at tt and slow_cold.
+   * - R-A5
+     - The change of half of the amendment has four gaps of at least 100 ps plus 0.5 ns, so the incoming half
+       opens 0.9 ns or more after the outgoing sample, at 2.7 ns after CLK at tt, while the pulse starts at
+       2.0 ns. The first 0.7 ns of the pulse (1.1 % of its charge) is lost, and each 100 ps of skew between the
+       halves' reset-open edges gives 0.32 % of gain difference, 5.4 mV over the span.
+     - serious
+     - Start the change of half earlier, so that the incoming reset opens before the pulse at the slowest
+       corner, and budget the skew of that edge between the halves.
+     - Belongs to the change of half, which is not built yet: function bench with the pulse delay swept and a
+       phase-driver mismatch run, with the change of half.

@@ -181,3 +181,45 @@ proc measure::flatten {path root} {
     }
     return $lines
 }
+
+# pedestal difference in mV of half A, as the mean of its samples either side, against half B between them
+proc measure::pedestal_difference {a_before b a_after} {
+    foreach value [list $a_before $b $a_after] {
+        if {![string is double -strict $value]} {
+            error "pedestal_difference: '$value' is not a number"
+        }
+    }
+    return [expr {1000 * (($a_before + $a_after) / 2.0 - $b)}]
+}
+
+# deck lines with a copy of subcircuit integrator, named integrator_shifted, that puts a source of VOLTS in
+# series with its ota's first input, and with instance INSTANCE switched to that copy
+proc measure::shift_ota {lines instance volts} {
+    set first [lsearch -regexp $lines {^\.subckt integrator\s}]
+    set last [lsearch -regexp $lines {^\.ends integrator\s*$}]
+    if {$first < 0 || $last < $first} {
+        error "shift_ota: no subcircuit integrator"
+    }
+    set copy {}
+    set found 0
+    foreach line [lrange $lines $first $last] {
+        if {[regexp {^(Xota\s+\S+\s+\S+\s+)(\S+)(\s.*)$} $line -> head input tail]} {
+            lappend copy "Vshift ${input}_SHIFTED $input dc $volts" "$head${input}_SHIFTED$tail"
+            incr found
+        } else {
+            lappend copy $line
+        }
+    }
+    if {$found != 1} {
+        error "shift_ota: $found ota instances in integrator"
+    }
+    lset copy 0 [regsub {^\.subckt integrator\s} [lindex $copy 0] {.subckt integrator_shifted }]
+    lset copy end ".ends integrator_shifted"
+    set target [lsearch -regexp $lines "(?i)^$instance\\s.*\\sintegrator\\s*$"]
+    if {$target < 0} {
+        error "shift_ota: no instance $instance of integrator"
+    }
+    set result $lines
+    lset result $target [regsub {integrator\s*$} [lindex $lines $target] integrator_shifted]
+    return [linsert $result [expr {$last + 1}] {*}$copy]
+}

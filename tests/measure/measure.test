@@ -196,4 +196,47 @@ test flatten-missing {a missing include fails} -body {
     file delete -force $root
 } -returnCodes error -match glob -result {*none.sp*}
 
+# pedestal difference and the shifted ota
+test pedestal-difference-known {A at -0.90 and -0.92 V around B at -0.93 V differ by +20 mV} -body {
+    format %.3f [measure::pedestal_difference -0.90 -0.93 -0.92]
+} -result 20.000
+
+test pedestal-difference-sign {B above A gives a negative difference, not its magnitude} -body {
+    format %.3f [measure::pedestal_difference -0.93 -0.90 -0.93]
+} -result -30.000
+
+test pedestal-difference-garbled {a garbled sample is refused} -body {
+    measure::pedestal_difference -0.9 nan? -0.9
+} -returnCodes error -match glob -result {*not a number*}
+
+set integrator_deck {
+    {.subckt survey_pulse A B}
+    {xinta AVDD VSS GP GN IAP IAN VREF IB_INTA SA SA_N integrator}
+    {xintb AVDD VSS GP GN IBP IBN VREF IB_INTB SB SB_N integrator}
+    {.ends}
+    {.subckt integrator AVDD VSS GP GN OUTP OUTN VREF IB STEER STEER_N}
+    {+ T0 T0_N}
+    {Xnetwork AVDD VSS GP GN VGP VGN OUTP OUTN integrator_network}
+    {Xota AVDD VSS VGN VGP OUTP OUTN VREF IB OUTP OUTN ota}
+    {.ends integrator}
+}
+
+test shift-ota-one-half {only the named half takes the shifted copy, whose ota sees the source} -body {
+    set lines [measure::shift_ota $integrator_deck xinta 0.005]
+    list [lindex $lines 1] [lindex $lines 2] [lsearch -inline -all $lines {*SHIFTED*}] [lindex $lines end]
+} -result {{xinta AVDD VSS GP GN IAP IAN VREF IB_INTA SA SA_N integrator_shifted} {xintb AVDD VSS GP GN IBP IBN VREF IB_INTB SB SB_N integrator} {{Vshift VGN_SHIFTED VGN dc 0.005} {Xota AVDD VSS VGN_SHIFTED VGP OUTP OUTN VREF IB OUTP OUTN ota}} {.ends integrator_shifted}}
+
+test shift-ota-keeps-original {the original integrator is left as it was} -body {
+    set lines [measure::shift_ota $integrator_deck xintb 0.005]
+    lrange $lines 4 8
+} -result [lrange $integrator_deck 4 8]
+
+test shift-ota-no-instance {an instance that is not there is refused} -body {
+    measure::shift_ota $integrator_deck xintc 0.005
+} -returnCodes error -match glob -result {*no instance xintc*}
+
+test shift-ota-no-subcircuit {a deck without the integrator is refused} -body {
+    measure::shift_ota [lrange $integrator_deck 0 3] xinta 0.005
+} -returnCodes error -match glob -result {*no subcircuit integrator*}
+
 cleanupTests

@@ -303,7 +303,7 @@ with the pnpMPA model alone.
      - blocking
      - Each reference ota gets an output stage that reaches about AVDD - 0.4 V, with the stability of both
        loops shown.
-     - bias bench at slow_cold and at the crossings (vref row).
+     - the variant's bias bench at slow_cold and at the crossings (note on the bandgap bias variant).
    * - R-A2
      - With a PTAT tail the off side's load node of a fully switched mux pair sits at R_L (VREF / R_REF +
        I_T / 2), about 1.4 V plus 0.752 V x T / 300 K. At 105 C that is 2.34 V, above the 2.2 V fold node, so
@@ -311,7 +311,9 @@ with the pnpMPA model alone.
        input) an off npn reaches about 1.57 V of Vce at ff, 105 C, 3.6 V and bcs.
      - blocking
      - A catch at each load node, or a bound on the mux input, and the deselected pair and dummies rechecked.
-     - make mux-headroom at 3.6 V, -40 and 105 C; stress bench (vce_max) at every corner.
+     - the variant's make mux-headroom (1.427 V at ss, -40 C and 1.150 V at ff, 105 C, 3.6 V) and a slow sweep of
+       the mux input at ff, 105 C, 3.6 V (1.377 V worst); stress bench at every corner, not yet through on the
+       variant.
    * - R-A3
      - The pedestal current was not named. Taken from the PTAT current it moves from -0.85 V at 27 C to -1.07 V
        at 105 C and -0.66 V at -40 C, so a full-scale sample lands at +1.05 V at -40 C. Taken from IBIAS it
@@ -319,7 +321,7 @@ with the pnpMPA model alone.
      - serious
      - The pedestal source takes a zero-temperature-coefficient current that scales as 1/R of rppd (a copy of
        VREF's own branch), so the pedestal scales as 1/(R C_F) like the gain.
-     - gain_temp bench (pedestal and gain at -40 and 105 C with the code picked at 27 C); pedestal_range.
+     - gain_temp bench on the variant: pedestal -0.879, -0.867 and -0.845 V at -40, 27 and 105 C at tt.
    * - R-A4
      - VREF moves 11.3 mV per mV of the PTAT ota's offset. A 20/2 pmos pair with a 10/2 mirror has about 1.9 mV
        of offset at 1 sigma, so VREF spreads 63 mV at 3 sigma (3.3 %) and the tails about 10 %. The kit's
@@ -327,7 +329,8 @@ with the pnpMPA model alone.
      - serious
      - Ota input and mirror devices of at least about 150 um2 each, and an allowance for the pnp area mismatch
        written into the reference's note.
-     - a 30-sample mismatch run of the bias bench at tt and slow_cold.
+     - the variant's bias bench with 30 samples: 58 and 60 mV at 3 sigma at tt and slow_cold, against the 57 mV
+       window (the variant's note on the VREF mismatch spread).
    * - R-A5
      - The change of half of the amendment has four gaps of at least 100 ps plus 0.5 ns, so the incoming half
        opens 0.9 ns or more after the outgoing sample, at 2.7 ns after CLK at tt, while the pulse starts at
@@ -338,3 +341,74 @@ with the pnpMPA model alone.
        corner, and budget the skew of that edge between the halves.
      - Belongs to the change of half, which is not built yet: function bench with the pulse delay swept and a
        phase-driver mismatch run, with the change of half.
+
+Cases traced on the channel over corners
+----------------------------------------
+
+The third review of the plan (cases E1 to E16 of the project's design review of the channel over corners) traced
+the open rows of the channel after the corners, the drawn core and the model in simulation. The table gives each
+case's fix as far as it is built and the test or run that shows it. Cases whose fix is not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - E1
+     - 5 mV in series with one integrator ota moved the halves' difference by 1.37 times that at tt, through the
+       make-before-break join of the virtual grounds and the gm's loading of GP and GN.
+     - Built in the bandgap bias variant, kept as a patch and not merged: the gm senses its common mode through
+       followers and its return sources are cascoded (31.5 Mohm at tt, 22.5 Mohm at slow_cold). The change of
+       half that never joins the virtual grounds is not built.
+     - offset_transfer bench (stretch row, tt and slow_cold): 1.369 at tt on main; 0.994 and 0.760 with the
+       variant's gm. offset_diff stays open.
+   * - E2
+     - The C_F join was closed during the clear, and the clear tgate was weak at slow_cold.
+     - Not built.
+     - residue rows, open.
+   * - E3
+     - The phase driver trusted the sequencer once DVDD passed about 0.75 V.
+     - Not built.
+     - vce_max_power_order, open.
+   * - E4
+     - VREF followed the rppd sheet (1.911, 2.061 and 1.760 V) and moved every headroom budget.
+     - Built in the bandgap bias variant, kept as a patch and not merged: VREF is R4 times a sum of a PTAT and a
+       CTAT current on pnpMPA diodes, the mux fold sources carry a VREF part and a PTAT half tail, and the buffer
+       has its wider input range. The variant gives VREF 1.900 to 1.910 V at every corner and inl 0.223 % FS at
+       fast_hot, but loses inl at slow_cold and two runs to solver stops.
+     - the variant's bias bench and model bench (note on the bandgap bias variant); on main, open.
+   * - E5
+     - Stability benches used an ideal 1.9 V VREF, and the gm loop's operating point was found by chance.
+     - Built in the bandgap bias variant only: stab_integrator and stab_track_hold on the bias cell, the gm's
+       input-npn thermal nodes started from the ramp's end values. The numerical reference and the 5 mV stop at
+       slow_cold are not done.
+     - open on main (stab_gm_loop_op, numerical_reference).
+   * - E6 to E11
+     - The model's signs, mismatch, residue blindness, latency, single-point agreement and fit.
+     - Not built.
+     - inl and the model's rows, open.
+   * - E12
+     - The drawn core's row compares two identical copies.
+     - Not built.
+     - mux_core rows, open.
+   * - E13
+     - Documents cited commits outside the repository and said that a person ran or tried something.
+     - Figures from branches that were not kept are marked as not reproducible, the notes name what was not
+       traced instead of a person, and README no longer says that power-up works in either order. The rest of
+       the records' reading is not done.
+     - the records as of this commit; open.
+   * - E14, E15
+     - Datasheet sections for a chip team and measurement tests of the post scripts.
+     - Not built.
+     - open.
+   * - E16
+     - At one trim code the gain moved +7.1 % and -8.5 % from 27 C to -40 and 105 C, because the gm's tail was a
+       fixed current.
+     - Built in the bandgap bias variant, kept as a patch and not merged: the gm and mux tails are PTAT copies
+       over rppd, and the pedestal takes a zero-temperature-coefficient current that scales as 1/R. The worst
+       error at -40 and 105 C with the code from 27 C is 4.24, 6.58 and 2.59 % at tt, slow_cold and fast_hot
+       there, against 9.68 % at tt on main.
+     - gain_temp bench (a design bench on main, no row until the PTAT bias lands).

@@ -123,7 +123,12 @@ Two commands do all the work on a fresh machine, from the project's root:
 doc/, each from its own run at tt and two runs at a time: the demo samples, the held-sample transfer curve and the
 model's INL curve from the model bench, the samples after a full-scale pulse from the plot_residue bench, the
 compensation sweep and the layout of the mux core. It took 14.5 minutes of wall time and 28 CPU minutes on
-2026-12-22, and needs gnuplot. Other targets run
+2026-12-22, and needs gnuplot. Two command benches of the configuration have no row that gates: `signoff sim signoff/survey_pulse.toml gain_temp`
+gives each half's gain at -40 and 105 C with the trim code that the search picks at 27 C (9.68 % worst error at
+tt on 2026-12-23), and offset_transfer gives the share of 5 mV in series with half A's ota that reaches the
+halves' difference (printed at tt and slow_cold as a stretch row; 1.369 at tt on 2026-12-23). A reference that
+does not follow the rppd sheet, with PTAT tails, is kept as a patch beside the note on the bandgap bias variant,
+with the reasons it is not merged. Other targets run
 the design benches outside CI: `make mux-headroom`, `make mux-startup`, `make mux-offset`, `make comp-sweep` and
 `make crossings`. `make demo` simulates 530 ns (about 21 periods) and took 258 CPU seconds, about four and a half
 minutes, on 2026-12-22 with the decks at xtrtol 3 (the plot step failed in that run only because gnuplot was not
@@ -153,10 +158,12 @@ compiles rtl/sequencer.sv and its wrapper with Icarus into build/rtl/sequencer.v
 benches/lib/channel.sp is a complete example of the bench around the IP: supplies, 20 uA into IBIAS, the clock
 and reset through 50 ohm, the static trim, the 50 ohm termination and the 5 pF loads.
 
-Power-up works in either supply order. While DVDD is absent the phase drivers hold the reset state from AVDD
+While DVDD is absent the phase drivers hold the reset state from AVDD
 alone: both integrators in reset, the gm steered into A, both track-and-holds tracking and no half selected.
 RST_N must be held low until both supplies are up and CLK runs, and must go low whenever CLK stops, because the
 sequencer otherwise keeps its last phases and an integrator would integrate the pedestal current until it clips.
+With AVDD first and DVDD late, the power_order bench still sees an npn13G2 above 1.5 V once DVDD comes up
+(vce_max_power_order in signoff/pending), so either supply order is not yet shown to be safe.
 After RST_N rises, half A integrates in the second CLK period. The first held sample after release is not
 valid, because the mux and buffers start from their reset state (no mux tail is on during reset), and the
 channel settles within about 0.2 us of the supply (stress bench, startup_us). Every whole-channel bench of the

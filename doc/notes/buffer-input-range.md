@@ -52,7 +52,8 @@ INL depends on each half's transfer from the pedestal to full scale. A slope ove
 is the most sensitive point of the curve, so it overstated the difference even without the buffer's knee.
 
 ## Fix, built on its own branch and not yet in the product
-The buffer and model bench changes below are on their own branch (head 9994b8a). They are not merged yet,
+The buffer and model bench changes below were made on their own branch, which was not kept, so the figures of this
+section and of the runs table below cannot be reproduced from the repository. They were not merged,
 because the buffer sits in every whole-channel bench and crosstalk, noise, offset, residue, function, stress and
 power_order have not been run with it.
 
@@ -90,20 +91,21 @@ mux core. The same compression shows in the transistor linearity bench at fast_h
 from its own line grew from 0.157 % to 0.17 % FS, still within its 0.3 %.
 
 ## Runs
-Every run was made on 2026-12-22 in the worktree of this change.
+Every run was made on 2026-12-22 in the worktree of this change. The buffer was rebuilt again on 2026-12-23 in the
+bandgap bias variant (note on the bandgap bias variant), whose patch is kept beside that note.
 
 | run | commit | figures |
 |---|---|---|
 | `signoff sim signoff/survey_pulse.toml model --corner fast_hot`, before the change | 679e023 | inl_pct 1.702, half_gain_diff_3sigma 2.50 % |
-| `signoff sim signoff/survey_pulse.toml stab_buffer --corner tt,slow_cold,fast_hot` | 1117dd8 | pm_deg 68.2 / 65.3 / 65.0 |
-| `signoff sim benches/crossings.toml stab_buffer --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives` | 1117dd8 | pm_deg 64.1 / 63.7 / 69.4 |
-| `signoff sim signoff/survey_pulse.toml model --corner tt` | 1117dd8 | inl_pct 0.313 with A the higher, half_gain_diff_3sigma 0.27 %, half_offset_diff_3sigma_v 5.0 mV |
-| `signoff sim signoff/survey_pulse.toml model --corner fast_hot` | c390b0a | inl_a_high_pct 0.507, inl_b_high_pct 0.568, inl_pct 0.568, half_gain_diff_3sigma 0.30 %, half_offset_diff_3sigma_v 5.5 mV |
-| `signoff sim signoff/survey_pulse.toml model --corner slow_cold` | 5dcde91 | inl_a_high_pct 0.397, inl_b_high_pct 0.312, inl_pct 0.397, half_gain_diff_3sigma 0.22 %, half_offset_diff_3sigma_v 4.3 mV |
-| `signoff sim signoff/survey_pulse.toml model --corner fast_hot` | 5dcde91 | the same figures as on c390b0a to every printed digit, 3.4 minutes for the 30 decks |
-| `signoff sim signoff/survey_pulse.toml model --corner tt` | 5dcde91 | inl_a_high_pct 0.313, inl_b_high_pct 0.377, inl_pct 0.377, half_gain_diff_3sigma 0.27 % |
-| `signoff sim signoff/survey_pulse.toml linearity --corner fast_hot` | 1117dd8 | line_dev_a 0.167 %, line_dev_b 0.175 % (0.157 % and 0.158 % in the local .ci/run on 219ab1c), gain_a 0.0998 V/pC |
+| `signoff sim signoff/survey_pulse.toml stab_buffer --corner tt,slow_cold,fast_hot` | branch not kept | pm_deg 68.2 / 65.3 / 65.0 |
+| `signoff sim benches/crossings.toml stab_buffer --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives` | branch not kept | pm_deg 64.1 / 63.7 / 69.4 |
+| `signoff sim signoff/survey_pulse.toml model --corner tt` | branch not kept | inl_pct 0.313 with A the higher, half_gain_diff_3sigma 0.27 %, half_offset_diff_3sigma_v 5.0 mV |
+| `signoff sim signoff/survey_pulse.toml model --corner fast_hot` | branch not kept | inl_a_high_pct 0.507, inl_b_high_pct 0.568, inl_pct 0.568, half_gain_diff_3sigma 0.30 %, half_offset_diff_3sigma_v 5.5 mV |
+| `signoff sim signoff/survey_pulse.toml model --corner slow_cold` | branch not kept | inl_a_high_pct 0.397, inl_b_high_pct 0.312, inl_pct 0.397, half_gain_diff_3sigma 0.22 %, half_offset_diff_3sigma_v 4.3 mV |
+| `signoff sim signoff/survey_pulse.toml model --corner fast_hot` | branch not kept | the same figures as the earlier fast_hot run to every printed digit, 3.4 minutes for the 30 decks |
+| `signoff sim signoff/survey_pulse.toml model --corner tt` | branch not kept | inl_a_high_pct 0.313, inl_b_high_pct 0.377, inl_pct 0.377, half_gain_diff_3sigma 0.27 % |
+| `signoff sim signoff/survey_pulse.toml linearity --corner fast_hot` | branch not kept | line_dev_a 0.167 %, line_dev_b 0.175 % (0.157 % and 0.158 % in the local .ci/run on 219ab1c), gain_a 0.0998 V/pC |
 
-The runs on 1117dd8 and c390b0a started each mismatch half at the bottom of the range, those on 5dcde91 at zero
+The first runs on that branch started each mismatch half at the bottom of the range, the later ones at zero
 input. The sweeps of the decks before the change, the group runs and the
 buffer sweeps were scratch decks built from the runs' own decks, which are not kept.

@@ -6,25 +6,14 @@ source [file join $root benches lib measure.tcl]
 source [file join $root benches lib fit.tcl]
 source [file join $root benches lib decks.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts stderr "$name is not set: run this through signoff"
-        exit 2
-    }
-}
-set folder $env(SIGNOFF_DIR)
+open_run
 set parallel 2
 set program gain_temp
 set trim_temp 27
 set temps {cold -40 hot 105}
 set nominal 0.1
 
-set vvp [file join $root build rtl sequencer.vvp]
-if {![file readable $vvp]} {
-    fail "no $vvp: run make rtl"
-}
-file delete [file join $folder sequencer.vvp]
-file link -symbolic [file join $folder sequencer.vvp] $vvp
+link_sequencer
 cd $folder
 
 # trim search at 27 C

@@ -5,13 +5,7 @@ source [file join $root benches lib measure.tcl]
 source [file join $root benches lib fit.tcl]
 source [file join $root benches lib decks.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts stderr "$name is not set: run this through signoff"
-        exit 2
-    }
-}
-set folder $env(SIGNOFF_DIR)
+open_run
 set model_folder [file normalize [expr {$argc > 0 ? [lindex $argv 0] : "model"}]]
 
 # the output that counts as full scale (+1 V, the top of the specification's range), and the mux's mismatch samples
@@ -24,16 +18,11 @@ set midscale_charge 9.25
 set parallel 3
 set program model_fit
 
-set vvp [file join $root build rtl sequencer.vvp]
-if {![file readable $vvp]} {
-    fail "no $vvp: run make rtl"
-}
+link_sequencer
 set sources [lsort [glob -nocomplain -directory $model_folder *.sv]]
 if {![llength $sources]} {
     fail "no model sources in $model_folder"
 }
-file delete [file join $folder sequencer.vvp]
-file link -symbolic [file join $folder sequencer.vvp] $vvp
 file copy -force [file join $root tests cases pmt_pulse.tcl] $folder
 cd $folder
 

@@ -1,5 +1,5 @@
 # Deck runs shared by the command benches: a bench body at a trim code, a deck around signoff's header, runs
-# at most $parallel at once. The caller sets root, folder, parallel and program.
+# at most $parallel at once. The caller sets root, parallel and program, and open_run sets folder.
 
 proc fail {message} {
     global program
@@ -93,4 +93,27 @@ proc figures_of {name names} {
         }
     }
     return $values
+}
+
+# the run folder of a command bench; fails outside signoff
+proc open_run {} {
+    global env folder
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists env($name)]} {
+            puts stderr "$name is not set: run this through signoff"
+            exit 2
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+}
+
+# the co-simulated sequencer, linked into the run folder
+proc link_sequencer {} {
+    global root folder
+    set vvp [file join $root build rtl sequencer.vvp]
+    if {![file readable $vvp]} {
+        fail "no $vvp: run make rtl"
+    }
+    file delete [file join $folder sequencer.vvp]
+    file link -symbolic [file join $folder sequencer.vvp] $vvp
 }

@@ -9,7 +9,7 @@ xpmt inp inn pmt_stress
 .control
 set num_threads=1
 set xtrtol=3
-save v(outp) v(outn) v(xdut.vref)
+save v(outp) v(outn)
 .include "$ROOT/benches/lib/vce_save.sp"
 tran 1n 1355n
 let vod = v(outp) - v(outn)
@@ -31,12 +31,5 @@ while k < 40
   meas tran late_$&k find vod at=$&tread
   let k = k + 1
 end
-
-* start-up of the self-biased reference: the last time VREF crosses 99 % of its value at the end of the run
-meas tran vref_end_v find v(xdut.vref) at=1350n
-let vref_low = 0.99 * vref_end_v
-meas tran vref_up_s when v(xdut.vref)=$&vref_low cross=last
-let vref_startup_us = 1e6 * (vref_up_s - 190e-9)
-print vref_startup_us
 .endc
 .end

@@ -3,7 +3,7 @@
 * supplies and bias
 vavdd avdd 0 {vdd}
 ibias avdd ibias 20u
-xbias avdd 0 ibias vref ib_gm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ip_mux iz_gm bias
+xbias avdd 0 ibias vref ib_gm ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 
 * photomultiplier termination at rest
 vterm term 0 1.7

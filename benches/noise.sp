@@ -6,7 +6,7 @@
 * supplies and bias
 vavdd avdd 0 {vdd}
 ibias avdd ibias 20u
-xbias avdd 0 ibias vref ib_gm ib_inta ib_intb ib_tha ib_thb ib_mux ib_bufp ib_bufn ip_mux iz_gm bias
+xbias avdd 0 ibias vref ib_gm ib_inta ib_intb ib_tha ib_thb ib_mux ib_bufp ib_bufn bias
 
 * gm into two virtual grounds, held by sources at VREF; the senses turn the short-circuit currents into volts
 vterm term 0 1.7

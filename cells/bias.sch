@@ -18,8 +18,6 @@ C {opin.sym} -400 -60 0 0 {name=p9 lab=IB_THB}
 C {opin.sym} -400 -30 0 0 {name=p10 lab=IB_MUX}
 C {opin.sym} -400 0 0 0 {name=p11 lab=IB_BUFP}
 C {opin.sym} -400 30 0 0 {name=p12 lab=IB_BUFN}
-C {opin.sym} -400 60 0 0 {name=p13 lab=IP_MUX}
-C {opin.sym} -400 90 0 0 {name=p14 lab=IZ_GM}
 T {2 um channels keep the mirrors accurate with 2 V across the outputs} 0 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBIAS}
@@ -91,13 +89,3 @@ T {estimated wire load} 2000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 100 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 2000 70 0 1 {name=l53 lab=PD}
 C {lab_pin.sym} 2000 130 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2150 0 0 0 {name=MP9 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2170 -30 0 1 {name=l55 lab=AVDD}
-C {lab_pin.sym} 2170 30 0 1 {name=l56 lab=IP_MUX}
-C {lab_pin.sym} 2130 0 0 0 {name=l57 lab=PD}
-C {lab_pin.sym} 2170 0 0 1 {name=l58 lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 0 0 0 {name=MP10 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -30 0 1 {name=l59 lab=AVDD}
-C {lab_pin.sym} 2320 30 0 1 {name=l60 lab=IZ_GM}
-C {lab_pin.sym} 2280 0 0 0 {name=l61 lab=PD}
-C {lab_pin.sym} 2320 0 0 1 {name=l62 lab=AVDD}

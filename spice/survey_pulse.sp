@@ -3,7 +3,7 @@
 .subckt survey_pulse AVDD DVDD VSS INP INN IBIAS CLK RST_N GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 OUTP OUTN HALF
 
 * bias and transconductor
-xbias AVDD VSS IBIAS VREF IB_GM IB_INTA IB_INTB IB_THA IB_THB IB_MUX IB_BUFP IB_BUFN IP_MUX IZ_GM bias
+xbias AVDD VSS IBIAS VREF IB_GM IB_INTA IB_INTB IB_THA IB_THB IB_MUX IB_BUFP IB_BUFN bias
 xgm AVDD VSS INP INN GP GN VREF IB_GM GP GN gm
 
 * half A

@@ -63,6 +63,8 @@ like R_E and the gain now moves as 1/R over process. The gain's temperature coef
 - The noise bench found no operating point from zero volts with the new bias cell; from the end of a supply ramp
   it works at tt.
 - power_order at tt still gives 1.650 V, as on main.
+- The stress run's stop is not the variant's alone: with only the variant's two extra bias outputs on main, left
+  floating, the stress run at slow_cold, -40 C stopped at the same reset edge (note on the floating bias outputs).
 
 ## Next
 Find why half A's fit degrades at slow_cold, and why the ota input npns stop the solver at the overload's reset

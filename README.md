@@ -29,6 +29,14 @@ The later `.ci/run` on a clean clone of c3b0214 (2026-12-23, 66 minutes of wall 
 OPEN with exit 0) gave the same figures except model_agreement (0.109, 0.285 and 0.074 % FS, after the model
 bench's mid-scale run moved to a fixed 9.25 pC) and the noise estimate (1.433, 1.339 and 1.495 mV rms, now with
 the otas' frozen noise).
+The latest local `.ci/run`, on a clean clone of dcfba99 with an empty HOME on 2026-12-23, was stopped after
+its spec group ended ERROR in 60 minutes: the model bench's first mux mismatch deck at slow_cold hung in its
+operating point until the bench's limit, and the stress run at slow_cold, -40 C, 3.6 V stopped with "timestep
+too small". Both came from two bias outputs that were left floating on main (note on the floating bias
+outputs), which were then taken out, so the circuits and the decks of every whole-channel row are again those of
+c6c8f4c. The met rows of that run that were read (function, gain, line_dev, crosstalk, startup and the
+stability rows) agreed with the table within 0.02 % and 0.05 deg, and it printed the new stretch row
+offset_transfer (1.369 at tt, 1.743 at slow_cold). No full local run of the final commit was made.
 Every figure of the tables below comes from its `build/signoff/survey_pulse/spec/values.csv`, and gm_match from
 that of the mux core's configuration in the same run. That run ended SIGNOFF FAIL on one item only: signoff
 counted the planted fault compensation_branch as able to catch nothing, because inl already misses at fast_hot

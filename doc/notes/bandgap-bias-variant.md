@@ -52,14 +52,18 @@ like R_E and the gain now moves as 1/R over process. The gain's temperature coef
 ## What is lost, and why it is not merged
 - inl at slow_cold is 0.832 % FS against 0.5 % (0.458 % on main). Half A's fit is poor there (k2 0.0012 against
   -0.00017 for half B, 0.42 mV rms off the fit against 0.16 mV), while the function bench at slow_cold settles
-  by 205 ns. The cause was not found.
+  by 205 ns. The cause was not found. With method=trap instead of gear the model bench at slow_cold gives 0.836 % FS and
+  0.351 % FS of agreement, so the loss does not come from the integration method.
 - The linearity run at slow_cold stopped at 1.91 us with "timestep too small" on the track-and-hold A ota's input
   npn. Before the gm's eight-unit diodes it ran through and missed line_dev_a (0.365 % FS), because half A's first
-  sample came 10 mV low while the gm's gate lines were still slewing.
+  sample came 10 mV low while the gm's gate lines were still slewing. With method=trap instead of gear the same run goes
+  through and meets both rows: line_dev_a 0.168 % FS, line_dev_b 0.152 % FS, gain 0.1004 V/pC for both halves.
 - The stress run at fast_hot, -40 C, 3.6 V stops with "timestep too small" on an ota input npn: at 831 ns on
   integrator A's at xtrtol 3 (just as reset A opens after the twice full-scale pulses), at 815 ns on track-and-hold
   A's at xtrtol 2. The same deck with method=trap at xtrtol 3 ran through, worst Vce 1.317 V (a copy of the
-  run's deck, not kept); method=trap was not tried on the other benches.
+  run's deck, not kept). method=trap on the whole configuration was tried only on the linearity and model
+  benches at slow_cold (`signoff sim` with `options = "method=trap rshunt=1e12"` in a copy of the configuration,
+  2026-12-23).
 - The noise bench found no operating point from zero volts with the new bias cell; from the end of a supply ramp
   it works at tt.
 - power_order at tt still gives 1.650 V, as on main.

@@ -33,8 +33,7 @@ simulate $runs
 set errors {}
 foreach {name temp} $temps {
     lassign [figures_of function_$name {s_a_pulse s_a_ped s_b_pulse s_b_ped q_mid_pc}] a_pulse a_ped b_pulse b_ped charge
-    set gain_a [expr {($a_pulse - $a_ped) / $charge}]
-    set gain_b [expr {($b_pulse - $b_ped) / $charge}]
+    lassign [measure::mid_gains $a_pulse $a_ped $b_pulse $b_ped $charge] gain_a gain_b
     puts [format "gain_a_%s_vpc = %.6g" $name $gain_a]
     puts [format "gain_b_%s_vpc = %.6g" $name $gain_b]
     puts [format "pedestal_a_%s_v = %.6g" $name $a_ped]

@@ -223,3 +223,16 @@ proc measure::shift_ota {lines instance volts} {
     lset result $target [regsub {integrator\s*$} [lindex $lines $target] integrator_shifted]
     return [linsert $result [expr {$last + 1}] {*}$copy]
 }
+
+# gain in V/pC of each half at mid-scale, from its pulse sample and its pedestal
+proc measure::mid_gains {a_pulse a_ped b_pulse b_ped charge} {
+    foreach value [list $a_pulse $a_ped $b_pulse $b_ped $charge] {
+        if {![string is double -strict $value]} {
+            error "mid_gains: '$value' is not a number"
+        }
+    }
+    if {$charge <= 0} {
+        error "mid_gains: charge $charge pC is not positive"
+    }
+    return [list [expr {($a_pulse - $a_ped) / $charge}] [expr {($b_pulse - $b_ped) / $charge}]]
+}

@@ -5,8 +5,7 @@ set figures [measure::read_figures [file join $env(SIGNOFF_DIR) run.log]]
 lassign [measure::require $figures {s_a_pulse s_a_ped s_b_pulse s_b_ped q_mid_pc}] a_pulse a_ped b_pulse b_ped charge
 
 set nominal 0.1
-set gain_a [expr {($a_pulse - $a_ped) / $charge}]
-set gain_b [expr {($b_pulse - $b_ped) / $charge}]
+lassign [measure::mid_gains $a_pulse $a_ped $b_pulse $b_ped $charge] gain_a gain_b
 set errors [list [expr {100 * ($gain_a / $nominal - 1)}] [expr {100 * ($gain_b / $nominal - 1)}]]
 
 puts [format "gain_a_mid_vpc = %.6g" $gain_a]

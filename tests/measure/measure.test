@@ -239,4 +239,21 @@ test shift-ota-no-subcircuit {a deck without the integrator is refused} -body {
     measure::shift_ota [lrange $integrator_deck 0 3] xinta 0.005
 } -returnCodes error -match glob -result {*no subcircuit integrator*}
 
+# mid-scale gains
+test mid-gains-known {0.85 V above the pedestal for 8.5 pC is 0.1 V/pC, each half its own} -body {
+    lmap gain [measure::mid_gains 0.0 -0.85 0.02 -0.85 8.5] {format %.4f $gain}
+} -result {0.1000 0.1024}
+
+test mid-gains-sign {a sample below its pedestal is a negative gain, not its magnitude} -body {
+    format %.3f [lindex [measure::mid_gains -0.9 -0.85 0.0 -0.85 8.5] 0]
+} -result -0.006
+
+test mid-gains-garbled {a garbled sample is refused} -body {
+    measure::mid_gains 0.0 x 0.0 -0.85 8.5
+} -returnCodes error -match glob -result {*not a number*}
+
+test mid-gains-no-charge {a charge of zero is refused} -body {
+    measure::mid_gains 0.0 -0.85 0.0 -0.85 0
+} -returnCodes error -match glob -result {*not positive*}
+
 cleanupTests

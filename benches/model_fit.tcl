@@ -26,10 +26,7 @@ if {![llength $sources]} {
 file copy -force [file join $root tests cases pmt_pulse.tcl] $folder
 cd $folder
 
-# trim search at code 3
-write_deck trim_search [body_of trim_search]
-simulate trim_search
-set code [measure::trim_code [figures_of trim_search gain_code3_vpc] 0.1]
+set code [search_trim corner]
 puts "trim_code = $code"
 
 # charge sweep of each half through the whole channel

@@ -95,10 +95,37 @@ proc figures_of {name names} {
     return $values
 }
 
+# The trim code nearest 0.1 V/pC from one pulse at code 3: at the run's own corner, or where a die is trimmed
+# once (27 C, AVDD 3.3 V, DVDD 1.2 V), after which the code stays over temperature and supply.
+proc search_trim {where} {
+    switch -- $where {
+        corner {
+            set after ""
+        }
+        die {
+            set after ".temp 27\n.param vdd=3.3\n.param dvdd=1.2"
+        }
+        default {
+            fail "trim search: '$where' is neither corner nor die"
+        }
+    }
+    write_deck trim_search [body_of trim_search] "" $after
+    simulate trim_search
+    return [measure::trim_code [figures_of trim_search gain_code3_vpc] 0.1]
+}
+
+# DVDD at the same point of its 1.08 to 1.32 V range as AVDD in its 3.0 to 3.6 V range
+proc paired_dvdd {vdd} {
+    if {![string is double -strict $vdd] || $vdd < 3.0 || $vdd > 3.6} {
+        fail "AVDD '$vdd' is outside 3.0 to 3.6 V"
+    }
+    return [expr {1.2 + 0.4 * ($vdd - 3.3)}]
+}
+
 # the run folder of a command bench; fails outside signoff
 proc open_run {} {
     global env folder
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             puts stderr "$name is not set: run this through signoff"
             exit 2

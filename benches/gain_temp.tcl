@@ -19,7 +19,7 @@ cd $folder
 # trim search at 27 C
 write_deck trim_search [body_of trim_search] "" ".temp $trim_temp"
 simulate trim_search
-set code [measure::trim_code [figures_of trim_search gain_code3_vpc] $nominal]
+set code [measure::trim_code [figures_of trim_search gain_vpc] $nominal]
 puts "trim_code = $code"
 
 # the function bench at both ends with that code

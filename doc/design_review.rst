@@ -22,7 +22,7 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
      - blocking
      - C_F of about 4 pF per side with the trim bank scaled to it, a pedestal current of about 70 uA and reset
        switches of at most 300 ohm.
-     - function bench, which prints the gain at trim code 3 (gain_code3_vpc) before the trim search.
+     - function bench, which prints the gain at trim code 3 (now gain_vpc of the trim search) before the trim search.
    * - R2
      - At 3.0 V, ss and -40 C an unfolded mux with a gain of two needs its hv nmos cascode gate at 3.25 V,
        above the supply.

@@ -95,8 +95,10 @@ proc figures_of {name names} {
     return $values
 }
 
-# The trim code nearest 0.1 V/pC from one pulse at code 3: at the run's own corner, or where a die is trimmed
+# The trim code nearest 0.1 V/pC, from one pulse at code 3 at the run's own corner, or where a die is trimmed
 # once (27 C, AVDD 3.3 V, DVDD 1.2 V), after which the code stays over temperature and supply.
+# C_F does not follow the code's ratio exactly over several steps (on ff at 27 C, code 3 pointed at 6 where 5 is
+# nearer), so the die's code is read again at the code that the first pulse gives, and taken from that reading.
 proc search_trim {where} {
     switch -- $where {
         corner {
@@ -111,7 +113,13 @@ proc search_trim {where} {
     }
     write_deck trim_search [body_of trim_search] "" $after
     simulate trim_search
-    return [measure::trim_code [figures_of trim_search gain_code3_vpc] 0.1]
+    set code [measure::trim_code [figures_of trim_search gain_vpc] 0.1]
+    if {$where eq "die" && $code != 3} {
+        write_deck trim_check [body_of trim_search $code] "" $after
+        simulate trim_check
+        set code [measure::trim_code [figures_of trim_check gain_vpc] 0.1 $code]
+    }
+    return $code
 }
 
 # DVDD at the same point of its 1.08 to 1.32 V range as AVDD in its 3.0 to 3.6 V range
@@ -125,7 +133,7 @@ proc paired_dvdd {vdd} {
 # the run folder of a command bench; fails outside signoff
 proc open_run {} {
     global env folder
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists env($name)]} {
             puts stderr "$name is not set: run this through signoff"
             exit 2

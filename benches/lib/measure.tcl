@@ -120,14 +120,18 @@ proc measure::settle_index {samples final band} {
     return $index
 }
 
-# trim code that brings a gain measured at code 3 nearest to nominal; C_F is 0.80 + 0.065 code of nominal
-proc measure::trim_code {gain_code3 nominal} {
-    foreach value [list $gain_code3 $nominal] {
+# trim code that brings a gain measured at a code (3 unless given) nearest to nominal; C_F is 0.80 + 0.065 code
+# of nominal
+proc measure::trim_code {gain nominal {measured 3}} {
+    foreach value [list $gain $nominal] {
         if {![string is double -strict $value] || $value <= 0} {
             error "trim_code: $value is not a positive gain"
         }
     }
-    set wanted [expr {(0.80 + 0.065 * 3) * $gain_code3 / $nominal}]
+    if {![string is integer -strict $measured] || $measured < 0 || $measured > 7} {
+        error "trim_code: $measured is not a code of the bank"
+    }
+    set wanted [expr {(0.80 + 0.065 * $measured) * $gain / $nominal}]
     set code [expr {int(floor(($wanted - 0.80) / 0.065 + 0.5))}]
     return [expr {max(0, min(7, $code))}]
 }

@@ -21,6 +21,10 @@ if {$bench eq "" || ![file readable [file join $root benches $bench.sp]] || $whe
     exit 2
 }
 
+if {![info exists env(SIGNOFF_VDD)]} {
+    puts stderr "SIGNOFF_VDD is not set: run this through signoff"
+    exit 2
+}
 link_sequencer
 cd $folder
 

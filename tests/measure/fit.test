@@ -215,16 +215,16 @@ test command-simulator-fails {a simulator that exits non-zero fails the command}
 
 test command-no-figures {a log without the figures fails the command} -constraints unix -body {
     lassign [run_with_ngspice "echo 'Circuit: empty'"] status output
-    list $status [string match *gain_code3_vpc* $output]
+    list $status [string match *gain_vpc* $output]
 } -result {1 1}
 
 test command-garbled-figure {a figure that is not a number fails the command} -constraints unix -body {
-    lassign [run_with_ngspice "echo 'gain_code3_vpc = 1.02e-01x'"] status output
+    lassign [run_with_ngspice "echo 'gain_vpc = 1.02e-01x'"] status output
     list $status [string match *not\ a\ number* $output]
 } -result {1 1}
 
 test command-simulator-error {an error line in an otherwise clean log fails the command} -constraints unix -body {
-    lassign [run_with_ngspice "echo 'gain_code3_vpc = 0.102'; echo 'doAnalyses: TRAN:  Timestep too small'"] status output
+    lassign [run_with_ngspice "echo 'gain_vpc = 0.102'; echo 'doAnalyses: TRAN:  Timestep too small'"] status output
     list $status [string match *ngspice\ failed* $output]
 } -result {1 1}
 

@@ -172,6 +172,18 @@ test trim-clamped {a gain far off is clamped to the bank} -body {
     list [measure::trim_code 0.2 0.1] [measure::trim_code 0.05 0.1]
 } -result {7 0}
 
+test trim-reading-at-code {a reading at code 6 moves by the ratio of that code: 2.9% low there gives code 5} -body {
+    list [measure::trim_code 0.09714 0.1 6] [measure::trim_code 0.1027 0.1 5] [measure::trim_code 0.1 0.1 0]
+} -result {5 5 0}
+
+test trim-reading-direction {2.9% high at code 6 needs more C_F, code 7} -body {
+    measure::trim_code 0.1029 0.1 6
+} -result 7
+
+test trim-bad-code {a code outside the bank is refused} -body {
+    measure::trim_code 0.1 0.1 8
+} -returnCodes error -match glob -result {*not a code of the bank*}
+
 test trim-garbled {a negative or garbled gain is refused} -body {
     measure::trim_code -0.1 0.1
 } -returnCodes error -match glob -result {*not a positive gain*}

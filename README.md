@@ -5,7 +5,9 @@ and X-ray inspection chips. It is a fully differential, interleaved gated integr
 transconductor turns the pulse on the 50 ohm termination into a current, which two switched integrators take in
 turn, one 25 ns period each. Each integrator is sampled by a bottom-plate track-and-hold at the end of its period
 and reset while its sample is held. A gain-of-two multiplexer picks the held half and a class-AB buffer drives the
-ADC driver, so the output carries one held sample every 25 ns at +-1 V full scale (0.1 V/pC nominal).
+ADC driver, so the output carries one held sample every 25 ns at +-1 V full scale. The nominal gain is 0.1 V/pC
+of the charge integrated in the sample's own period (85 % of a photomultiplier pulse, so about 0.085 V/pC of the
+whole pulse).
 
 ```
            +------+  steer A  +--------------+   +--------------+
@@ -48,10 +50,10 @@ is the record of each landing; rows that miss stand in `signoff/pending` with th
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical (gain error, worst half) | at most 10 % | 2.61 % | | | met (tt only) |
-| function | at most 10 % | 2.61 % | 5.90 % | 1.25 % | met |
+| function_typical (gain error against 0.1 V/pC of the charge in the sample's own period, worst half, at the code the die is given at 27 C and 3.3 V) | at most 10 % | 2.61 % | | | met (tt only) |
+| function (the same, at each corner) | at most 10 % | 2.61 % | 5.90 % | 1.25 % | met |
 | supply_current | at most 15 mA | 13.92 mA | | | met (tt only) |
-| gain_a / gain_b | 0.09 to 0.11 V/pC | 0.1027 / 0.1027 | 0.0967 / 0.0966 | 0.1009 / 0.1008 | met |
+| gain_a / gain_b (charge in the sample's own period, at the code searched at each corner itself) | 0.09 to 0.11 V/pC | 0.1027 / 0.1027 | 0.0967 / 0.0966 | 0.1009 / 0.1008 | met |
 | line_dev_a / line_dev_b | at most 0.3 % FS | 0.085 / 0.052 % | 0.104 / 0.079 % | 0.157 / 0.158 % | met |
 | residue_a / residue_b | at most 0.2 % FS | 0.350 / 0.371 % | 0.185 / 0.430 % | 0.220 / 0.171 % | missed, open |
 | crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0085 / 0.0101 % | 0.0110 / 0.0129 % | 0.0070 / 0.0083 % | met |
@@ -173,18 +175,29 @@ RST_N must be held low until both supplies are up and CLK runs, and must go low 
 sequencer otherwise keeps its last phases and an integrator would integrate the pedestal current until it clips.
 With AVDD first and DVDD late, the power_order bench still sees an npn13G2 above 1.5 V once DVDD comes up
 (vce_max_power_order in signoff/pending), so either supply order is not yet shown to be safe.
-After RST_N rises, half A integrates in the second CLK period. The first held sample after release is not
-valid, because the mux and buffers start from their reset state (no mux tail is on during reset), and the
-channel settles within about 0.2 us of the supply (stress bench, startup_us). Every whole-channel bench of the
-project reads from half A's period 6 on.
+After RST_N rises, half A integrates in the second CLK period. The mux and buffers start from their reset state
+(no mux tail is on during reset), so the held samples after release need time to settle, and a chip must read no
+sample before the channel has settled, not merely drop the first one. In the stress bench the supplies ramp over
+200 ns and RST_N is released 110 ns after they reach 95 %. The idle held samples are then within 0.2 % FS of their
+settled values (the mean of eight late idle samples of the same half) from 0.213 to 0.238 us after the supply
+reaches 95 %, depending on the corner (startup in the results table). That figure holds for those conditions only.
+With a 10 ns supply ramp at fast_hot or at slow_cold and RST_N released 100 ns after the supplies reach 95 %, held
+samples after the first are still more than 0.2 % FS from their settled values 0.2 us after the supply. Every
+whole-channel bench of the project reads from half A's period 6 on.
 
 At zero charge the held sample of each half (its pedestal) sits near -0.85 V at the trimmed gain, so the usable
 charge of a period runs from 0 to about 18 pC before the output reaches +1 V (0.1 V/pC). The pedestals of the two
 halves differ by the offset difference in the results table. Each change of half is seen at the output as a step
 from one held sample to the next, which settles within the 22.5 ns before the sampling point, so a downstream ADC
 must sample at 22.5 ns after the CLK rising edge that opens the select window and not during the step.
-GAIN_TRIM0..2 select C_F (0.80 + 0.065 x code of nominal); the benches pick the code nearest to 0.1 V/pC at each
-corner with a short trim search.
+GAIN_TRIM0..2 select C_F (0.80 + 0.065 x code of nominal). A chip sets the code once per die, at 27 C with AVDD at
+3.3 V and DVDD at 1.2 V. A pulse whose own period holds 8.5 pC goes into half A at code 3, and the ratio of C_F
+gives the code that brings that gain nearest to 0.1 V/pC of the charge in its own period. Because C_F does not
+follow that ratio exactly over several steps, the gain is read again at that code, and the code that the second
+reading gives is kept. The code then stays over the whole temperature and supply range. The function bench and its rows use this procedure (`trimmed.tcl function
+die`), and the crossings row function_supply_temperature holds the code at both ends of the supply and temperature
+ranges. The linearity, residue and model benches still search the code at their own corner, which a chip cannot do,
+so their gain figures are at that corner's own code.
 
 ## Ports
 
@@ -197,7 +210,7 @@ corner with a short trim search.
 | CLK | input | 40 MHz, DVDD levels | period clock |
 | RST_N | input | DVDD levels | holds both integrators in reset with the gm steered into A; half A takes the first period after release |
 | GAIN_TRIM0..2 | input | DVDD levels, static | integrator capacitor trim, 0.80 + 0.065 x code of nominal, code 3 nominal |
-| OUTP, OUTN | output | -1 V to +1 V differential around 1.25 V, 5 pF per side | held sample |
+| OUTP, OUTN | output | -1 V to +1 V differential, around 1.25 V common mode at tt (it moves with the corner), 5 pF per side | held sample |
 | HALF | output | DVDD levels | 1 while half B is on the output |
 
 ## Files

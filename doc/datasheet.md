@@ -2,7 +2,8 @@
 
 survey-pulse is a fully differential, interleaved gated integrator for photomultiplier readout on IHP SG13G2.
 It takes the photomultiplier current across a 50 ohm termination and delivers one held differential sample every
-25 ns, at 0.1 V/pC nominal and +-1 V full scale, into an ADC driver of 5 pF per side.
+25 ns at +-1 V full scale, into an ADC driver of 5 pF per side. The nominal gain is 0.1 V/pC of the charge
+integrated in the sample's own period (85 % of a photomultiplier pulse, so about 0.085 V/pC of the whole pulse).
 
 ## How it works
 
@@ -18,6 +19,9 @@ make-before-break, so the gm collectors are never left open. Each integrator is 
 npn input pair, whose collectors are held by hv nmos cascodes with their gate a fixed step above the tail, so the
 input npn Vce stays near 0.6 V whatever the input common mode does. Its output stage is push-pull (class AB) with
 Miller compensation. C_F is about 4 pF of MIM per side with a 3-bit trim bank (0.80 + 0.065 x code of nominal).
+The code is set once per die at 27 C, AVDD 3.3 V and DVDD 1.2 V. A pulse of 8.5 pC in its own period goes into
+half A at code 3, the ratio of C_F gives the code nearest to 0.1 V/pC, the gain is read again at that code, and the
+code that the second reading gives is kept over the whole temperature and supply range.
 The reset takes two steps: a transmission gate across each C_F empties it locally for the first 3 to 5 ns, then
 the ota stays in unity gain with the output plates of C_F joined, which stores its offset and sets the common mode
 of the virtual ground again in every cycle.
@@ -30,7 +34,8 @@ II): a small pmos pair beside each npn pair lowers the emitter load of the oppos
 which cancels the pair's Vbe compression without spending a Vbe of headroom. Each pair has its own setting. Two
 always-off dummy pairs with crossed collectors cancel the feedthrough of the deselected pair. The mux core is
 drawn (see the layout plot below) and every whole-channel figure is simulated with its extracted netlist. The mux
-output common mode is 1.25 V. A class-AB buffer on each side drives the 5 pF load.
+output common mode is about 1.25 V at tt and moves with the corner. A class-AB buffer on each side drives the 5 pF
+load.
 
 A SystemVerilog sequencer, clocked on both edges of CLK, makes the steer, reset and hold phases; the phase
 drivers lift them to AVDD, add the fine order of the track-and-hold switches (bottom plate, input, flip) and the
@@ -44,7 +49,12 @@ clear pulse, and hold the reset state from AVDD alone while DVDD is absent.
 | track-and-hold A holds, mux selects A | the next period (P1) |
 | integrator A in reset | the second half of P1 (CLK low) |
 | held sample valid | 22.5 ns after the CLK rising edge that opens P1 |
-| RST_N released | half A integrates in the second CLK period after release; the first held sample after release is not valid, and the channel has settled within about 0.2 us of the supply |
+| RST_N released | half A integrates in the second CLK period after release; no held sample may be read before the channel has settled (below) |
+| settled after the supply | 0.213 to 0.238 us after the supplies reach 95 %, with a 200 ns supply ramp and RST_N released 110 ns after 95 %: from then on the idle held samples are within 0.2 % FS of their settled values (stress bench) |
+
+The start-up figure holds for the stress bench's conditions only. With a 10 ns supply ramp at fast_hot or at
+slow_cold and RST_N released 100 ns after the supplies reach 95 %, held samples after the first are still more
+than 0.2 % FS from their settled values 0.2 us after the supply.
 
 ## Electrical figures
 
@@ -57,9 +67,9 @@ own table below.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| gain error at mid-scale, worst half | 2.61 % | 5.90 % | 1.25 % | 10 % | function bench |
-| trim code chosen | 2 | 1 | 4 | | trim search of the function bench |
-| gain, half A / half B (five charges) | 0.1027 / 0.1027 V/pC | 0.0967 / 0.0966 V/pC | 0.1009 / 0.1008 V/pC | 0.09 to 0.11 | linearity bench |
+| gain error at mid-scale against 0.1 V/pC of the charge in the sample's own period, worst half, at the die's code | 2.61 % | 5.90 % | 1.25 % | 10 % | function bench |
+| trim code of the die, set at 27 C and 3.3 V and held | 2 | 1 | 4 | | trim search of the function bench |
+| gain of the charge in the sample's own period, half A / half B (five charges, at the code searched at the corner itself) | 0.1027 / 0.1027 V/pC | 0.0967 / 0.0966 V/pC | 0.1009 / 0.1008 V/pC | 0.09 to 0.11 | linearity bench |
 | largest deviation from the line, A / B | 0.085 / 0.052 % FS | 0.104 / 0.079 % FS | 0.157 / 0.158 % FS | 0.3 % FS | linearity bench |
 | pedestal (zero charge), A / B | -0.867 / -0.867 V | | | | linearity bench, fitted line at zero charge |
 | reset residue, A / B | 0.350 / 0.371 % FS | 0.185 / 0.430 % FS | 0.220 / 0.171 % FS | 0.2 % FS | residue bench |

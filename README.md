@@ -134,8 +134,8 @@ doc/, each from its own run at tt and two runs at a time: the demo samples, the 
 model's INL curve from the model bench, the samples after a full-scale pulse from the plot_residue bench, the
 compensation sweep and the layout of the mux core. It took 14.5 minutes of wall time and 28 CPU minutes on
 2026-12-22, and needs gnuplot. Two command benches of the configuration have no row that gates: `signoff sim signoff/survey_pulse.toml gain_temp`
-gives each half's gain at -40 and 105 C with the trim code that the search picks at 27 C (9.68 % worst error at
-tt, signoff sim on 7e2309d, 2026-12-23), and offset_transfer gives the share of 5 mV in series with half A's ota
+gives each half's gain at -40 and 105 C with the trim code that the search picks at 27 C and the corner's own
+supply (9.68 % worst error at tt, signoff sim on 7e2309d, 2026-12-23), and offset_transfer gives the share of 5 mV in series with half A's ota
 that reaches the halves' difference (a stretch row at tt and slow_cold; 1.369 and 1.743 in the local .ci/run on
 dcfba99, 2026-12-23). A reference that
 does not follow the rppd sheet, with PTAT tails, is kept as a patch beside the note on the bandgap bias variant,

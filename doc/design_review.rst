@@ -22,7 +22,7 @@ the cases S1 to S6. Where the covering run has not been made yet, the table says
      - blocking
      - C_F of about 4 pF per side with the trim bank scaled to it, a pedestal current of about 70 uA and reset
        switches of at most 300 ohm.
-     - function bench, which prints the gain at trim code 3 (now gain_vpc of the trim search) before the trim search.
+     - trim search, which prints the gain at trim code 3 (gain_vpc) before the code is set.
    * - R2
      - At 3.0 V, ss and -40 C an unfolded mux with a gain of two needs its hv nmos cascode gate at 3.25 V,
        above the supply.
@@ -411,4 +411,5 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
        over rppd, and the pedestal takes a zero-temperature-coefficient current that scales as 1/R. The worst
        error at -40 and 105 C with the code from 27 C is 4.24, 6.58 and 2.59 % at tt, slow_cold and fast_hot
        there, against 9.68 % at tt on main.
-     - gain_temp bench (a design bench on main, no row until the PTAT bias lands).
+     - row function_supply_temperature, the function bench at each end of the supply and temperature ranges
+       with the code that the die is given at 27 C and 3.3 V: 17.64 % on ss at 105 C and 3.0 V, open.

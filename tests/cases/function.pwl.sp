@@ -2,102 +2,102 @@
 * decay 12.352 ns, 85% of each pulse in its own period, seed 1
 .subckt pmt_function plus minus
 ipmt minus plus pwl(
-+ 0.0000e+00 0.000000e+00 2.8175e-07 0 2.8200e-07 2.027741e-17 2.8225e-07 9.575738e-05 
-+ 2.8250e-07 1.915148e-04 2.8275e-07 2.872721e-04 2.8300e-07 3.830295e-04 2.8325e-07 4.787869e-04 
-+ 2.8350e-07 5.745443e-04 2.8375e-07 6.703016e-04 2.8400e-07 7.660590e-04 2.8425e-07 7.507100e-04 
-+ 2.8450e-07 7.356686e-04 2.8475e-07 7.209285e-04 2.8500e-07 7.064838e-04 2.8525e-07 6.923284e-04 
-+ 2.8550e-07 6.784567e-04 2.8575e-07 6.648630e-04 2.8600e-07 6.515416e-04 2.8625e-07 6.384871e-04 
-+ 2.8650e-07 6.256942e-04 2.8675e-07 6.131576e-04 2.8700e-07 6.008722e-04 2.8725e-07 5.888329e-04 
-+ 2.8750e-07 5.770349e-04 2.8775e-07 5.654732e-04 2.8800e-07 5.541432e-04 2.8825e-07 5.430403e-04 
-+ 2.8850e-07 5.321597e-04 2.8875e-07 5.214972e-04 2.8900e-07 5.110484e-04 2.8925e-07 5.008088e-04 
-+ 2.8950e-07 4.907745e-04 2.8975e-07 4.809412e-04 2.9000e-07 4.713049e-04 2.9025e-07 4.618617e-04 
-+ 2.9050e-07 4.526077e-04 2.9075e-07 4.435391e-04 2.9100e-07 4.346522e-04 2.9125e-07 4.259434e-04 
-+ 2.9150e-07 4.174091e-04 2.9175e-07 4.090457e-04 2.9200e-07 4.008500e-04 2.9225e-07 3.928184e-04 
-+ 2.9250e-07 3.849478e-04 2.9275e-07 3.772349e-04 2.9300e-07 3.696765e-04 2.9325e-07 3.622695e-04 
-+ 2.9350e-07 3.550110e-04 2.9375e-07 3.478979e-04 2.9400e-07 3.409273e-04 2.9425e-07 3.340964e-04 
-+ 2.9450e-07 3.274023e-04 2.9475e-07 3.208424e-04 2.9500e-07 3.144139e-04 2.9525e-07 3.081142e-04 
-+ 2.9550e-07 3.019407e-04 2.9575e-07 2.958910e-04 2.9600e-07 2.899624e-04 2.9625e-07 2.841526e-04 
-+ 2.9650e-07 2.784593e-04 2.9675e-07 2.728800e-04 2.9700e-07 2.674125e-04 2.9725e-07 2.620545e-04 
-+ 2.9750e-07 2.568039e-04 2.9775e-07 2.516585e-04 2.9800e-07 2.466162e-04 2.9825e-07 2.416749e-04 
-+ 2.9850e-07 2.368327e-04 2.9875e-07 2.320874e-04 2.9900e-07 2.274372e-04 2.9925e-07 2.228802e-04 
-+ 2.9950e-07 2.184145e-04 2.9975e-07 2.140383e-04 3.0000e-07 2.097498e-04 3.0025e-07 2.055472e-04 
-+ 3.0050e-07 2.014288e-04 3.0075e-07 1.973929e-04 3.0100e-07 1.934379e-04 3.0125e-07 1.895621e-04 
-+ 3.0150e-07 1.857640e-04 3.0175e-07 1.820419e-04 3.0200e-07 1.783945e-04 3.0225e-07 1.748201e-04 
-+ 3.0250e-07 1.713174e-04 3.0275e-07 1.678848e-04 3.0300e-07 1.645210e-04 3.0325e-07 1.612246e-04 
-+ 3.0350e-07 1.579943e-04 3.0375e-07 1.548287e-04 3.0400e-07 1.517265e-04 3.0425e-07 1.486864e-04 
-+ 3.0450e-07 1.457073e-04 3.0475e-07 1.427879e-04 3.0500e-07 1.399269e-04 3.0525e-07 1.371233e-04 
-+ 3.0550e-07 1.343759e-04 3.0575e-07 1.316835e-04 3.0600e-07 1.290450e-04 3.0625e-07 1.264594e-04 
-+ 3.0650e-07 1.239257e-04 3.0675e-07 1.214426e-04 3.0700e-07 1.190094e-04 3.0725e-07 1.166249e-04 
-+ 3.0750e-07 1.142881e-04 3.0775e-07 1.119982e-04 3.0800e-07 1.097542e-04 3.0825e-07 1.075551e-04 
-+ 3.0850e-07 1.054001e-04 3.0875e-07 1.032883e-04 3.0900e-07 1.012188e-04 3.0925e-07 9.919074e-05 
-+ 3.0950e-07 9.720332e-05 3.0975e-07 9.525572e-05 3.1000e-07 9.334715e-05 3.1025e-07 9.147682e-05 
-+ 3.1050e-07 8.964396e-05 3.1075e-07 8.784783e-05 3.1100e-07 8.608769e-05 3.1125e-07 8.436281e-05 
-+ 3.1150e-07 8.267249e-05 3.1175e-07 8.101604e-05 3.1200e-07 7.939278e-05 3.1225e-07 7.780204e-05 
-+ 3.1250e-07 7.624317e-05 3.1275e-07 7.471554e-05 3.1300e-07 7.321852e-05 3.1325e-07 7.175149e-05 
-+ 3.1350e-07 7.031386e-05 3.1375e-07 6.890503e-05 3.1400e-07 6.752443e-05 3.1425e-07 6.617149e-05 
-+ 3.1450e-07 6.484565e-05 3.1475e-07 6.354639e-05 3.1500e-07 6.227315e-05 3.1525e-07 6.102543e-05 
-+ 3.1550e-07 5.980271e-05 3.1575e-07 5.860448e-05 3.1600e-07 5.743026e-05 3.1625e-07 5.627957e-05 
-+ 3.1650e-07 5.515194e-05 3.1675e-07 5.404690e-05 3.1700e-07 5.296400e-05 3.1725e-07 5.190280e-05 
-+ 3.1750e-07 5.086286e-05 3.1775e-07 4.984375e-05 3.1800e-07 4.884507e-05 3.1825e-07 4.786639e-05 
-+ 3.1850e-07 4.690733e-05 3.1875e-07 4.596748e-05 3.1900e-07 4.504646e-05 3.1925e-07 4.414390e-05 
-+ 3.1950e-07 4.325942e-05 3.1975e-07 4.239266e-05 3.2000e-07 4.154327e-05 3.2025e-07 4.071089e-05 
-+ 3.2050e-07 3.989520e-05 3.2075e-07 3.909584e-05 3.2100e-07 3.831251e-05 3.2125e-07 3.754487e-05 
-+ 3.2150e-07 3.679261e-05 3.2175e-07 3.605542e-05 3.2200e-07 3.533300e-05 3.2225e-07 3.462506e-05 
-+ 3.2250e-07 3.393130e-05 3.2275e-07 3.325144e-05 3.2300e-07 3.258521e-05 3.2325e-07 3.193232e-05 
-+ 3.2350e-07 3.129252e-05 3.2375e-07 3.066553e-05 3.2400e-07 3.005111e-05 3.2425e-07 2.944899e-05 
-+ 3.2450e-07 2.885894e-05 3.2475e-07 2.828072e-05 3.2500e-07 2.771408e-05 3.2525e-07 2.715879e-05 
-+ 3.2550e-07 2.661463e-05 3.2575e-07 2.608137e-05 3.2600e-07 2.555879e-05 3.2625e-07 2.504669e-05 
-+ 3.2650e-07 2.454485e-05 3.2675e-07 2.405306e-05 3.2700e-07 2.357113e-05 3.2725e-07 2.309885e-05 
-+ 3.2750e-07 2.263603e-05 3.2775e-07 2.218249e-05 3.2800e-07 2.173803e-05 3.2825e-07 2.130249e-05 
-+ 3.2850e-07 2.087566e-05 3.2875e-07 2.045739e-05 3.2900e-07 2.004750e-05 3.2925e-07 1.964582e-05 
-+ 3.2950e-07 1.925219e-05 3.2975e-07 1.886645e-05 3.3000e-07 0.000000e+00 3.5675e-07 0 
-+ 3.5700e-07 2.027741e-17 3.5725e-07 9.575738e-05 3.5750e-07 1.915148e-04 3.5775e-07 2.872721e-04 
-+ 3.5800e-07 3.830295e-04 3.5825e-07 4.787869e-04 3.5850e-07 5.745443e-04 3.5875e-07 6.703016e-04 
-+ 3.5900e-07 7.660590e-04 3.5925e-07 7.507100e-04 3.5950e-07 7.356686e-04 3.5975e-07 7.209285e-04 
-+ 3.6000e-07 7.064838e-04 3.6025e-07 6.923284e-04 3.6050e-07 6.784567e-04 3.6075e-07 6.648630e-04 
-+ 3.6100e-07 6.515416e-04 3.6125e-07 6.384871e-04 3.6150e-07 6.256942e-04 3.6175e-07 6.131576e-04 
-+ 3.6200e-07 6.008722e-04 3.6225e-07 5.888329e-04 3.6250e-07 5.770349e-04 3.6275e-07 5.654732e-04 
-+ 3.6300e-07 5.541432e-04 3.6325e-07 5.430403e-04 3.6350e-07 5.321597e-04 3.6375e-07 5.214972e-04 
-+ 3.6400e-07 5.110484e-04 3.6425e-07 5.008088e-04 3.6450e-07 4.907745e-04 3.6475e-07 4.809412e-04 
-+ 3.6500e-07 4.713049e-04 3.6525e-07 4.618617e-04 3.6550e-07 4.526077e-04 3.6575e-07 4.435391e-04 
-+ 3.6600e-07 4.346522e-04 3.6625e-07 4.259434e-04 3.6650e-07 4.174091e-04 3.6675e-07 4.090457e-04 
-+ 3.6700e-07 4.008500e-04 3.6725e-07 3.928184e-04 3.6750e-07 3.849478e-04 3.6775e-07 3.772349e-04 
-+ 3.6800e-07 3.696765e-04 3.6825e-07 3.622695e-04 3.6850e-07 3.550110e-04 3.6875e-07 3.478979e-04 
-+ 3.6900e-07 3.409273e-04 3.6925e-07 3.340964e-04 3.6950e-07 3.274023e-04 3.6975e-07 3.208424e-04 
-+ 3.7000e-07 3.144139e-04 3.7025e-07 3.081142e-04 3.7050e-07 3.019407e-04 3.7075e-07 2.958910e-04 
-+ 3.7100e-07 2.899624e-04 3.7125e-07 2.841526e-04 3.7150e-07 2.784593e-04 3.7175e-07 2.728800e-04 
-+ 3.7200e-07 2.674125e-04 3.7225e-07 2.620545e-04 3.7250e-07 2.568039e-04 3.7275e-07 2.516585e-04 
-+ 3.7300e-07 2.466162e-04 3.7325e-07 2.416749e-04 3.7350e-07 2.368327e-04 3.7375e-07 2.320874e-04 
-+ 3.7400e-07 2.274372e-04 3.7425e-07 2.228802e-04 3.7450e-07 2.184145e-04 3.7475e-07 2.140383e-04 
-+ 3.7500e-07 2.097498e-04 3.7525e-07 2.055472e-04 3.7550e-07 2.014288e-04 3.7575e-07 1.973929e-04 
-+ 3.7600e-07 1.934379e-04 3.7625e-07 1.895621e-04 3.7650e-07 1.857640e-04 3.7675e-07 1.820419e-04 
-+ 3.7700e-07 1.783945e-04 3.7725e-07 1.748201e-04 3.7750e-07 1.713174e-04 3.7775e-07 1.678848e-04 
-+ 3.7800e-07 1.645210e-04 3.7825e-07 1.612246e-04 3.7850e-07 1.579943e-04 3.7875e-07 1.548287e-04 
-+ 3.7900e-07 1.517265e-04 3.7925e-07 1.486864e-04 3.7950e-07 1.457073e-04 3.7975e-07 1.427879e-04 
-+ 3.8000e-07 1.399269e-04 3.8025e-07 1.371233e-04 3.8050e-07 1.343759e-04 3.8075e-07 1.316835e-04 
-+ 3.8100e-07 1.290450e-04 3.8125e-07 1.264594e-04 3.8150e-07 1.239257e-04 3.8175e-07 1.214426e-04 
-+ 3.8200e-07 1.190094e-04 3.8225e-07 1.166249e-04 3.8250e-07 1.142881e-04 3.8275e-07 1.119982e-04 
-+ 3.8300e-07 1.097542e-04 3.8325e-07 1.075551e-04 3.8350e-07 1.054001e-04 3.8375e-07 1.032883e-04 
-+ 3.8400e-07 1.012188e-04 3.8425e-07 9.919074e-05 3.8450e-07 9.720332e-05 3.8475e-07 9.525572e-05 
-+ 3.8500e-07 9.334715e-05 3.8525e-07 9.147682e-05 3.8550e-07 8.964396e-05 3.8575e-07 8.784783e-05 
-+ 3.8600e-07 8.608769e-05 3.8625e-07 8.436281e-05 3.8650e-07 8.267249e-05 3.8675e-07 8.101604e-05 
-+ 3.8700e-07 7.939278e-05 3.8725e-07 7.780204e-05 3.8750e-07 7.624317e-05 3.8775e-07 7.471554e-05 
-+ 3.8800e-07 7.321852e-05 3.8825e-07 7.175149e-05 3.8850e-07 7.031386e-05 3.8875e-07 6.890503e-05 
-+ 3.8900e-07 6.752443e-05 3.8925e-07 6.617149e-05 3.8950e-07 6.484565e-05 3.8975e-07 6.354639e-05 
-+ 3.9000e-07 6.227315e-05 3.9025e-07 6.102543e-05 3.9050e-07 5.980271e-05 3.9075e-07 5.860448e-05 
-+ 3.9100e-07 5.743026e-05 3.9125e-07 5.627957e-05 3.9150e-07 5.515194e-05 3.9175e-07 5.404690e-05 
-+ 3.9200e-07 5.296400e-05 3.9225e-07 5.190280e-05 3.9250e-07 5.086286e-05 3.9275e-07 4.984375e-05 
-+ 3.9300e-07 4.884507e-05 3.9325e-07 4.786639e-05 3.9350e-07 4.690733e-05 3.9375e-07 4.596748e-05 
-+ 3.9400e-07 4.504646e-05 3.9425e-07 4.414390e-05 3.9450e-07 4.325942e-05 3.9475e-07 4.239266e-05 
-+ 3.9500e-07 4.154327e-05 3.9525e-07 4.071089e-05 3.9550e-07 3.989520e-05 3.9575e-07 3.909584e-05 
-+ 3.9600e-07 3.831251e-05 3.9625e-07 3.754487e-05 3.9650e-07 3.679261e-05 3.9675e-07 3.605542e-05 
-+ 3.9700e-07 3.533300e-05 3.9725e-07 3.462506e-05 3.9750e-07 3.393130e-05 3.9775e-07 3.325144e-05 
-+ 3.9800e-07 3.258521e-05 3.9825e-07 3.193232e-05 3.9850e-07 3.129252e-05 3.9875e-07 3.066553e-05 
-+ 3.9900e-07 3.005111e-05 3.9925e-07 2.944899e-05 3.9950e-07 2.885894e-05 3.9975e-07 2.828072e-05 
-+ 4.0000e-07 2.771408e-05 4.0025e-07 2.715879e-05 4.0050e-07 2.661463e-05 4.0075e-07 2.608137e-05 
-+ 4.0100e-07 2.555879e-05 4.0125e-07 2.504669e-05 4.0150e-07 2.454485e-05 4.0175e-07 2.405306e-05 
-+ 4.0200e-07 2.357113e-05 4.0225e-07 2.309885e-05 4.0250e-07 2.263603e-05 4.0275e-07 2.218249e-05 
-+ 4.0300e-07 2.173803e-05 4.0325e-07 2.130249e-05 4.0350e-07 2.087566e-05 4.0375e-07 2.045739e-05 
-+ 4.0400e-07 2.004750e-05 4.0425e-07 1.964582e-05 4.0450e-07 1.925219e-05 4.0475e-07 1.886645e-05 
-+ 4.0500e-07 0.000000e+00 5.8475e-07 0 5.8500e-07 0.000000e+00 )
++ 0.000000e+00 0.000000e+00 2.817500e-07 0 2.820000e-07 2.027741e-17 2.822500e-07 9.575738e-05 
++ 2.825000e-07 1.915148e-04 2.827500e-07 2.872721e-04 2.830000e-07 3.830295e-04 2.832500e-07 4.787869e-04 
++ 2.835000e-07 5.745443e-04 2.837500e-07 6.703016e-04 2.840000e-07 7.660590e-04 2.842500e-07 7.507100e-04 
++ 2.845000e-07 7.356686e-04 2.847500e-07 7.209285e-04 2.850000e-07 7.064838e-04 2.852500e-07 6.923284e-04 
++ 2.855000e-07 6.784567e-04 2.857500e-07 6.648630e-04 2.860000e-07 6.515416e-04 2.862500e-07 6.384871e-04 
++ 2.865000e-07 6.256942e-04 2.867500e-07 6.131576e-04 2.870000e-07 6.008722e-04 2.872500e-07 5.888329e-04 
++ 2.875000e-07 5.770349e-04 2.877500e-07 5.654732e-04 2.880000e-07 5.541432e-04 2.882500e-07 5.430403e-04 
++ 2.885000e-07 5.321597e-04 2.887500e-07 5.214972e-04 2.890000e-07 5.110484e-04 2.892500e-07 5.008088e-04 
++ 2.895000e-07 4.907745e-04 2.897500e-07 4.809412e-04 2.900000e-07 4.713049e-04 2.902500e-07 4.618617e-04 
++ 2.905000e-07 4.526077e-04 2.907500e-07 4.435391e-04 2.910000e-07 4.346522e-04 2.912500e-07 4.259434e-04 
++ 2.915000e-07 4.174091e-04 2.917500e-07 4.090457e-04 2.920000e-07 4.008500e-04 2.922500e-07 3.928184e-04 
++ 2.925000e-07 3.849478e-04 2.927500e-07 3.772349e-04 2.930000e-07 3.696765e-04 2.932500e-07 3.622695e-04 
++ 2.935000e-07 3.550110e-04 2.937500e-07 3.478979e-04 2.940000e-07 3.409273e-04 2.942500e-07 3.340964e-04 
++ 2.945000e-07 3.274023e-04 2.947500e-07 3.208424e-04 2.950000e-07 3.144139e-04 2.952500e-07 3.081142e-04 
++ 2.955000e-07 3.019407e-04 2.957500e-07 2.958910e-04 2.960000e-07 2.899624e-04 2.962500e-07 2.841526e-04 
++ 2.965000e-07 2.784593e-04 2.967500e-07 2.728800e-04 2.970000e-07 2.674125e-04 2.972500e-07 2.620545e-04 
++ 2.975000e-07 2.568039e-04 2.977500e-07 2.516585e-04 2.980000e-07 2.466162e-04 2.982500e-07 2.416749e-04 
++ 2.985000e-07 2.368327e-04 2.987500e-07 2.320874e-04 2.990000e-07 2.274372e-04 2.992500e-07 2.228802e-04 
++ 2.995000e-07 2.184145e-04 2.997500e-07 2.140383e-04 3.000000e-07 2.097498e-04 3.002500e-07 2.055472e-04 
++ 3.005000e-07 2.014288e-04 3.007500e-07 1.973929e-04 3.010000e-07 1.934379e-04 3.012500e-07 1.895621e-04 
++ 3.015000e-07 1.857640e-04 3.017500e-07 1.820419e-04 3.020000e-07 1.783945e-04 3.022500e-07 1.748201e-04 
++ 3.025000e-07 1.713174e-04 3.027500e-07 1.678848e-04 3.030000e-07 1.645210e-04 3.032500e-07 1.612246e-04 
++ 3.035000e-07 1.579943e-04 3.037500e-07 1.548287e-04 3.040000e-07 1.517265e-04 3.042500e-07 1.486864e-04 
++ 3.045000e-07 1.457073e-04 3.047500e-07 1.427879e-04 3.050000e-07 1.399269e-04 3.052500e-07 1.371233e-04 
++ 3.055000e-07 1.343759e-04 3.057500e-07 1.316835e-04 3.060000e-07 1.290450e-04 3.062500e-07 1.264594e-04 
++ 3.065000e-07 1.239257e-04 3.067500e-07 1.214426e-04 3.070000e-07 1.190094e-04 3.072500e-07 1.166249e-04 
++ 3.075000e-07 1.142881e-04 3.077500e-07 1.119982e-04 3.080000e-07 1.097542e-04 3.082500e-07 1.075551e-04 
++ 3.085000e-07 1.054001e-04 3.087500e-07 1.032883e-04 3.090000e-07 1.012188e-04 3.092500e-07 9.919074e-05 
++ 3.095000e-07 9.720332e-05 3.097500e-07 9.525572e-05 3.100000e-07 9.334715e-05 3.102500e-07 9.147682e-05 
++ 3.105000e-07 8.964396e-05 3.107500e-07 8.784783e-05 3.110000e-07 8.608769e-05 3.112500e-07 8.436281e-05 
++ 3.115000e-07 8.267249e-05 3.117500e-07 8.101604e-05 3.120000e-07 7.939278e-05 3.122500e-07 7.780204e-05 
++ 3.125000e-07 7.624317e-05 3.127500e-07 7.471554e-05 3.130000e-07 7.321852e-05 3.132500e-07 7.175149e-05 
++ 3.135000e-07 7.031386e-05 3.137500e-07 6.890503e-05 3.140000e-07 6.752443e-05 3.142500e-07 6.617149e-05 
++ 3.145000e-07 6.484565e-05 3.147500e-07 6.354639e-05 3.150000e-07 6.227315e-05 3.152500e-07 6.102543e-05 
++ 3.155000e-07 5.980271e-05 3.157500e-07 5.860448e-05 3.160000e-07 5.743026e-05 3.162500e-07 5.627957e-05 
++ 3.165000e-07 5.515194e-05 3.167500e-07 5.404690e-05 3.170000e-07 5.296400e-05 3.172500e-07 5.190280e-05 
++ 3.175000e-07 5.086286e-05 3.177500e-07 4.984375e-05 3.180000e-07 4.884507e-05 3.182500e-07 4.786639e-05 
++ 3.185000e-07 4.690733e-05 3.187500e-07 4.596748e-05 3.190000e-07 4.504646e-05 3.192500e-07 4.414390e-05 
++ 3.195000e-07 4.325942e-05 3.197500e-07 4.239266e-05 3.200000e-07 4.154327e-05 3.202500e-07 4.071089e-05 
++ 3.205000e-07 3.989520e-05 3.207500e-07 3.909584e-05 3.210000e-07 3.831251e-05 3.212500e-07 3.754487e-05 
++ 3.215000e-07 3.679261e-05 3.217500e-07 3.605542e-05 3.220000e-07 3.533300e-05 3.222500e-07 3.462506e-05 
++ 3.225000e-07 3.393130e-05 3.227500e-07 3.325144e-05 3.230000e-07 3.258521e-05 3.232500e-07 3.193232e-05 
++ 3.235000e-07 3.129252e-05 3.237500e-07 3.066553e-05 3.240000e-07 3.005111e-05 3.242500e-07 2.944899e-05 
++ 3.245000e-07 2.885894e-05 3.247500e-07 2.828072e-05 3.250000e-07 2.771408e-05 3.252500e-07 2.715879e-05 
++ 3.255000e-07 2.661463e-05 3.257500e-07 2.608137e-05 3.260000e-07 2.555879e-05 3.262500e-07 2.504669e-05 
++ 3.265000e-07 2.454485e-05 3.267500e-07 2.405306e-05 3.270000e-07 2.357113e-05 3.272500e-07 2.309885e-05 
++ 3.275000e-07 2.263603e-05 3.277500e-07 2.218249e-05 3.280000e-07 2.173803e-05 3.282500e-07 2.130249e-05 
++ 3.285000e-07 2.087566e-05 3.287500e-07 2.045739e-05 3.290000e-07 2.004750e-05 3.292500e-07 1.964582e-05 
++ 3.295000e-07 1.925219e-05 3.297500e-07 1.886645e-05 3.300000e-07 0.000000e+00 3.567500e-07 0 
++ 3.570000e-07 2.027741e-17 3.572500e-07 9.575738e-05 3.575000e-07 1.915148e-04 3.577500e-07 2.872721e-04 
++ 3.580000e-07 3.830295e-04 3.582500e-07 4.787869e-04 3.585000e-07 5.745443e-04 3.587500e-07 6.703016e-04 
++ 3.590000e-07 7.660590e-04 3.592500e-07 7.507100e-04 3.595000e-07 7.356686e-04 3.597500e-07 7.209285e-04 
++ 3.600000e-07 7.064838e-04 3.602500e-07 6.923284e-04 3.605000e-07 6.784567e-04 3.607500e-07 6.648630e-04 
++ 3.610000e-07 6.515416e-04 3.612500e-07 6.384871e-04 3.615000e-07 6.256942e-04 3.617500e-07 6.131576e-04 
++ 3.620000e-07 6.008722e-04 3.622500e-07 5.888329e-04 3.625000e-07 5.770349e-04 3.627500e-07 5.654732e-04 
++ 3.630000e-07 5.541432e-04 3.632500e-07 5.430403e-04 3.635000e-07 5.321597e-04 3.637500e-07 5.214972e-04 
++ 3.640000e-07 5.110484e-04 3.642500e-07 5.008088e-04 3.645000e-07 4.907745e-04 3.647500e-07 4.809412e-04 
++ 3.650000e-07 4.713049e-04 3.652500e-07 4.618617e-04 3.655000e-07 4.526077e-04 3.657500e-07 4.435391e-04 
++ 3.660000e-07 4.346522e-04 3.662500e-07 4.259434e-04 3.665000e-07 4.174091e-04 3.667500e-07 4.090457e-04 
++ 3.670000e-07 4.008500e-04 3.672500e-07 3.928184e-04 3.675000e-07 3.849478e-04 3.677500e-07 3.772349e-04 
++ 3.680000e-07 3.696765e-04 3.682500e-07 3.622695e-04 3.685000e-07 3.550110e-04 3.687500e-07 3.478979e-04 
++ 3.690000e-07 3.409273e-04 3.692500e-07 3.340964e-04 3.695000e-07 3.274023e-04 3.697500e-07 3.208424e-04 
++ 3.700000e-07 3.144139e-04 3.702500e-07 3.081142e-04 3.705000e-07 3.019407e-04 3.707500e-07 2.958910e-04 
++ 3.710000e-07 2.899624e-04 3.712500e-07 2.841526e-04 3.715000e-07 2.784593e-04 3.717500e-07 2.728800e-04 
++ 3.720000e-07 2.674125e-04 3.722500e-07 2.620545e-04 3.725000e-07 2.568039e-04 3.727500e-07 2.516585e-04 
++ 3.730000e-07 2.466162e-04 3.732500e-07 2.416749e-04 3.735000e-07 2.368327e-04 3.737500e-07 2.320874e-04 
++ 3.740000e-07 2.274372e-04 3.742500e-07 2.228802e-04 3.745000e-07 2.184145e-04 3.747500e-07 2.140383e-04 
++ 3.750000e-07 2.097498e-04 3.752500e-07 2.055472e-04 3.755000e-07 2.014288e-04 3.757500e-07 1.973929e-04 
++ 3.760000e-07 1.934379e-04 3.762500e-07 1.895621e-04 3.765000e-07 1.857640e-04 3.767500e-07 1.820419e-04 
++ 3.770000e-07 1.783945e-04 3.772500e-07 1.748201e-04 3.775000e-07 1.713174e-04 3.777500e-07 1.678848e-04 
++ 3.780000e-07 1.645210e-04 3.782500e-07 1.612246e-04 3.785000e-07 1.579943e-04 3.787500e-07 1.548287e-04 
++ 3.790000e-07 1.517265e-04 3.792500e-07 1.486864e-04 3.795000e-07 1.457073e-04 3.797500e-07 1.427879e-04 
++ 3.800000e-07 1.399269e-04 3.802500e-07 1.371233e-04 3.805000e-07 1.343759e-04 3.807500e-07 1.316835e-04 
++ 3.810000e-07 1.290450e-04 3.812500e-07 1.264594e-04 3.815000e-07 1.239257e-04 3.817500e-07 1.214426e-04 
++ 3.820000e-07 1.190094e-04 3.822500e-07 1.166249e-04 3.825000e-07 1.142881e-04 3.827500e-07 1.119982e-04 
++ 3.830000e-07 1.097542e-04 3.832500e-07 1.075551e-04 3.835000e-07 1.054001e-04 3.837500e-07 1.032883e-04 
++ 3.840000e-07 1.012188e-04 3.842500e-07 9.919074e-05 3.845000e-07 9.720332e-05 3.847500e-07 9.525572e-05 
++ 3.850000e-07 9.334715e-05 3.852500e-07 9.147682e-05 3.855000e-07 8.964396e-05 3.857500e-07 8.784783e-05 
++ 3.860000e-07 8.608769e-05 3.862500e-07 8.436281e-05 3.865000e-07 8.267249e-05 3.867500e-07 8.101604e-05 
++ 3.870000e-07 7.939278e-05 3.872500e-07 7.780204e-05 3.875000e-07 7.624317e-05 3.877500e-07 7.471554e-05 
++ 3.880000e-07 7.321852e-05 3.882500e-07 7.175149e-05 3.885000e-07 7.031386e-05 3.887500e-07 6.890503e-05 
++ 3.890000e-07 6.752443e-05 3.892500e-07 6.617149e-05 3.895000e-07 6.484565e-05 3.897500e-07 6.354639e-05 
++ 3.900000e-07 6.227315e-05 3.902500e-07 6.102543e-05 3.905000e-07 5.980271e-05 3.907500e-07 5.860448e-05 
++ 3.910000e-07 5.743026e-05 3.912500e-07 5.627957e-05 3.915000e-07 5.515194e-05 3.917500e-07 5.404690e-05 
++ 3.920000e-07 5.296400e-05 3.922500e-07 5.190280e-05 3.925000e-07 5.086286e-05 3.927500e-07 4.984375e-05 
++ 3.930000e-07 4.884507e-05 3.932500e-07 4.786639e-05 3.935000e-07 4.690733e-05 3.937500e-07 4.596748e-05 
++ 3.940000e-07 4.504646e-05 3.942500e-07 4.414390e-05 3.945000e-07 4.325942e-05 3.947500e-07 4.239266e-05 
++ 3.950000e-07 4.154327e-05 3.952500e-07 4.071089e-05 3.955000e-07 3.989520e-05 3.957500e-07 3.909584e-05 
++ 3.960000e-07 3.831251e-05 3.962500e-07 3.754487e-05 3.965000e-07 3.679261e-05 3.967500e-07 3.605542e-05 
++ 3.970000e-07 3.533300e-05 3.972500e-07 3.462506e-05 3.975000e-07 3.393130e-05 3.977500e-07 3.325144e-05 
++ 3.980000e-07 3.258521e-05 3.982500e-07 3.193232e-05 3.985000e-07 3.129252e-05 3.987500e-07 3.066553e-05 
++ 3.990000e-07 3.005111e-05 3.992500e-07 2.944899e-05 3.995000e-07 2.885894e-05 3.997500e-07 2.828072e-05 
++ 4.000000e-07 2.771408e-05 4.002500e-07 2.715879e-05 4.005000e-07 2.661463e-05 4.007500e-07 2.608137e-05 
++ 4.010000e-07 2.555879e-05 4.012500e-07 2.504669e-05 4.015000e-07 2.454485e-05 4.017500e-07 2.405306e-05 
++ 4.020000e-07 2.357113e-05 4.022500e-07 2.309885e-05 4.025000e-07 2.263603e-05 4.027500e-07 2.218249e-05 
++ 4.030000e-07 2.173803e-05 4.032500e-07 2.130249e-05 4.035000e-07 2.087566e-05 4.037500e-07 2.045739e-05 
++ 4.040000e-07 2.004750e-05 4.042500e-07 1.964582e-05 4.045000e-07 1.925219e-05 4.047500e-07 1.886645e-05 
++ 4.050000e-07 0.000000e+00 5.847500e-07 0 5.850000e-07 0.000000e+00 )
 .ends

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes the photomultiplier current of a case as an ngspice PWL source.
 # usage: tclsh tests/cases/pmt_pulse.tcl tests/cases/NAME.case  (writes tests/cases/NAME.pwl.sp)
+# A pulse starts delay (default 2 ns) after the start of its period, t0 + 25 ns x its index.
 
 set period 25e-9
 set delay 2e-9
@@ -15,17 +16,6 @@ proc share {tau} {
     set in_both [expr {$rise / 2 + $tau * (1 - exp(-(2 * $period - $delay - $rise) / $tau))}]
     return [expr {$in_first / $in_both}]
 }
-set low 5e-9
-set high 30e-9
-for {set k 0} {$k < 60} {incr k} {
-    set tau [expr {($low + $high) / 2}]
-    if {[share $tau] > $first_share} {
-        set low $tau
-    } else {
-        set high $tau
-    }
-}
-set tau [expr {($low + $high) / 2}]
 
 # one pulse whose charge inside its own period is charge (C), at t from its start;
 # a confined pulse is cut at the end of its own period
@@ -68,6 +58,13 @@ foreach line [split [read $channel] \n] {
         stop { set stop [expr {[lindex $line 1] * 1e-9}] }
         seed { set seed [lindex $line 1] }
         noise { set noise [lindex $line 1] }
+        delay {
+            if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]] || [lindex $line 1] < 0 || [lindex $line 1] >= 20} {
+                puts stderr "$case_path: cannot read '$line'"
+                exit 2
+            }
+            set delay [expr {[lindex $line 1] * 1e-9}]
+        }
         pulse {
             set confined [expr {[lindex $line 3] eq "confined"}]
             if {[llength $line] < 3 || ![string is double -strict [lindex $line 2]] || ([llength $line] == 4 && !$confined)} {
@@ -89,12 +86,31 @@ if {$t0 eq "" || $stop eq ""} {
 }
 expr {srand($seed)}
 
+# the decay follows the delay, which a case may set
+set low 5e-9
+set high 30e-9
+for {set k 0} {$k < 60} {incr k} {
+    set tau [expr {($low + $high) / 2}]
+    if {[share $tau] > $first_share} {
+        set low $tau
+    } else {
+        set high $tau
+    }
+}
+set tau [expr {($low + $high) / 2}]
+
+# The points lie on a grid through t0 + delay, where every pulse starts, so a pulse off the 0.25 ns grid keeps
+# its own rise. Times are printed to 1 ps, because four decimals rounded them to 0.1 ns after 1 us.
 set name [file rootname [file tail $case_path]]
+set phase [expr {fmod(round(($t0 + $delay) * 1e15), round($step * 1e15)) * 1e-15}]
 set points {}
-set steps [expr {int(round($stop / $step))}]
-set last_zero 0
+if {$phase > 0} {
+    lappend points [format %.6e 0.0] [format %.6e 0.0]
+}
+set steps [expr {int(floor(($stop - $phase) / $step + 1e-6))}]
+set last_zero [expr {$phase > 0}]
 for {set k 0} {$k <= $steps} {incr k} {
-    set t [expr {$k * $step}]
+    set t [expr {$phase + $k * $step}]
     set current 0.0
     foreach {index charge confined} $pulses {
         set start [expr {$t0 + $index * $period + $delay}]
@@ -106,14 +122,14 @@ for {set k 0} {$k <= $steps} {incr k} {
     # runs of zero current need only their ends
     set zero [expr {$current == 0.0}]
     if {$zero && $last_zero && $k < $steps} {
-        set held [list [format %.4e $t] 0]
+        set held [list [format %.6e $t] 0]
         continue
     }
     if {[info exists held]} {
         lappend points {*}$held
         unset held
     }
-    lappend points [format %.4e $t] [format %.6e $current]
+    lappend points [format %.6e $t] [format %.6e $current]
     set last_zero $zero
 }
 

@@ -69,6 +69,30 @@ test pmt-confined {a confined pulse leaves nothing in the next period} -body {
     list [expr {abs([charge_between $path 30e-9 55e-9] / 17e-12 - 1) < 0.003}] [expr {[charge_between $path 55.3e-9 140e-9] == 0}]
 } -result {1 1}
 
+test pmt-delay {with delay 0 a pulse starts at its period's start, off the 0.25 ns grid, and keeps 85% there} -body {
+    set path [write_case window "t0 31.49\ndelay 0\nstop 140\npulse 0 17"]
+    set own [charge_between $path 31.49e-9 56.49e-9]
+    set next [charge_between $path 56.49e-9 81.49e-9]
+    list [expr {abs($own / 17e-12 - 1) < 0.003}] [expr {abs($next / 3e-12 - 1) < 0.02}] \
+        [expr {abs([charge_between $path 0 31.49e-9]) < 1e-18}] [expr {[charge_between $path 31.49e-9 31.74e-9] > 0}]
+} -result {1 1 1 1}
+
+test pmt-delay-default {the default delay of 2 ns leaves the first 2 ns of the period empty} -body {
+    set path [write_case late "t0 30\nstop 140\npulse 0 17"]
+    list [expr {[charge_between $path 30e-9 32e-9] == 0}] [expr {[charge_between $path 32e-9 32.5e-9] > 0}]
+} -result {1 1}
+
+test pmt-after-microsecond {a pulse after 1 us keeps its charge to 0.02%} -body {
+    # four-digit times once moved such a pulse's charge by up to 0.13%
+    set path [write_case far "t0 130\nstop 1200\npulse 38 10.2"]
+    expr {abs([charge_between $path 1080e-9 1105e-9] / 10.2e-12 - 1) < 2e-4}
+} -result 1
+
+test pmt-delay-garbled {a negative or garbled delay is refused} -body {
+    list [catch {write_case minus "t0 30\ndelay -1\nstop 80\npulse 0 8.5"} first] [string match *cannot\ read* $first] \
+        [catch {write_case word "t0 30\ndelay soon\nstop 80\npulse 0 8.5"} second] [string match *cannot\ read* $second]
+} -result {1 1 1 1}
+
 test pmt-garbled {a garbled line is refused} -body {
     write_case bad "t0 30\nstop 80\npulse 0 lots"
 } -returnCodes error -match glob -result {*cannot read*}

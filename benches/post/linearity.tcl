@@ -4,8 +4,12 @@ source [file join [file dirname [info script]] .. lib measure.tcl]
 set full_scale 2.0
 set figures [measure::read_figures [file join $env(SIGNOFF_DIR) run.log]]
 
-# pulses of the case: period and charge (pC)
-set case [file join [file dirname [info script]] .. .. tests cases linearity.case]
+# pulses of the bench's case (linearity unless named): period and charge (pC)
+set bench [expr {[llength $argv] ? [lindex $argv 0] : "linearity"}]
+set case [file join [file dirname [info script]] .. .. tests cases $bench.case]
+if {![file readable $case]} {
+    error "no case $case"
+}
 set channel [open $case r]
 set pulses {}
 foreach line [split [read $channel] \n] {

@@ -31,9 +31,9 @@ proc run_post {script log} {
 }
 
 # linearity samples of a line per half, with an optional bump on one pulse period
-proc linearity_log {slope_a slope_b bump_period bump} {
+proc linearity_log {slope_a slope_b bump_period bump {case linearity}} {
     global root
-    set channel [open [file join $root tests cases linearity.case] r]
+    set channel [open [file join $root tests cases $case.case] r]
     set log ""
     foreach line [split [read $channel] \n] {
         if {[lindex $line 0] ne "pulse"} continue
@@ -66,6 +66,37 @@ test linearity-missing {a missing sample fails} -body {
 test linearity-garbled {a garbled sample fails} -body {
     run_post linearity.tcl [regsub {sample_8 = \S+} [linearity_log 0.1 0.1 -1 0] "sample_8 = 1.2e"]
 } -returnCodes error -match glob -result {*not a number*}
+
+test history-gains {the history case's pulses give each half's slope, not swapped} -body {
+    set found [run_post linearity_history.tcl [linearity_log 0.098 0.102 -1 0 linearity_history]]
+    list [format %.4f [dict get $found gain_a_vpc]] [format %.4f [dict get $found gain_b_vpc]] \
+         [format %.4f [dict get $found pedestal_a_v]] [expr {[dict get $found line_dev_b_pct] < 1e-6}]
+} -result {0.0980 0.1020 -0.8500 1}
+
+test history-bump {a 6 mV drop on half B's last 1 pC point shows in half B alone} -body {
+    set found [run_post linearity_history.tcl [linearity_log 0.1 0.1 111 -0.006 linearity_history]]
+    # a lone 6 mV point among 15 leaves between 4.5 and 6 mV, 0.22 to 0.3% of 2 V
+    set dev_b [dict get $found line_dev_b_pct]
+    list [expr {$dev_b > 0.22 && $dev_b < 0.3}] [expr {[dict get $found line_dev_a_pct] < 1e-6}]
+} -result {1 1}
+
+test history-missing {a missing pulse sample of the history case fails} -body {
+    run_post linearity_history.tcl [regsub {sample_18 = \S+\n} [linearity_log 0.1 0.1 -1 0 linearity_history] ""]
+} -returnCodes error -match glob -result {*sample_18 is missing*}
+
+test history-no-case {a bench with no case file fails} -body {
+    set folder [file join [temporaryDirectory] post_nocase]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel [linearity_log 0.1 0.1 -1 0]
+    close $channel
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        exec tclsh [file join $root benches post linearity.tcl] no_such_bench 2>@1
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+    }
+} -returnCodes error -match glob -result {*no case*}
 
 proc function_log {a_pulse b_pulse} {
     return "s_a_pulse = $a_pulse\ns_a_ped = -0.85\ns_b_pulse = $b_pulse\ns_b_ped = -0.85\nq_mid_pc = 8.5\n"

@@ -186,7 +186,7 @@ proc run_with_ngspice {script} {
     close $channel
     file attributes $path -permissions 0755
     foreach {name value} [list SIGNOFF_DIR $run SIGNOFF_HEADER [write_file header.spice "* tt\n.option seed=1\n"] \
-            SIGNOFF_NETLIST [write_file cells.spice "* cells\n"] SIGNOFF_CORNER tt PATH "$bin:$::env(PATH)"] {
+            SIGNOFF_NETLIST [write_file cells.spice "* cells\n"] SIGNOFF_CORNER tt SIGNOFF_VDD 3.3 PATH "$bin:$::env(PATH)"] {
         set saved($name) [expr {[info exists ::env($name)] ? $::env($name) : ""}]
         set ::env($name) $value
     }

@@ -3,16 +3,17 @@
 .include "$ROOT/tests/cases/linearity_history.pwl.sp"
 xpmt inp inn pmt_linearity_history
 
-* Largest time step and relative tolerance. The line deviation moves by a few hundredths of a percent between
+* Largest time step and tolerances. The line deviation moves by a few hundredths of a percent between
 * 50 and 25 ps, so these are set here and can be swept with signoff sim --at for the convergence runs.
-.param tmax=12.5p reltol=1e-3
+.param tmax=12.5p reltol=1e-3 xtrtol=3
 .csparam tmax={tmax}
 .csparam reltol={reltol}
+.csparam xtrtol={xtrtol}
 .csparam vhalf={vdd/2}
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=$&xtrtol
 option reltol=$&reltol
 save v(outp) v(outn) v(xdut.sa) v(xdut.sb)
 

@@ -3,9 +3,10 @@
 .include "$ROOT/tests/cases/linearity_history.pwl.sp"
 xpmt inp inn pmt_linearity_history
 
-* Largest time step and tolerances. The line deviation moves by a few hundredths of a percent between
-* 50 and 25 ps, so these are set here and can be swept with signoff sim --at for the convergence runs.
-.param tmax=12.5p reltol=1e-3 xtrtol=3
+* Largest time step and tolerances, which signoff sim --at can sweep. The samples near the bottom of the
+* range move by several mV with each halving of tmax down to 6.25 ps, so no step here is converged; 25 ps
+* keeps the run under an hour and half A fails at every step tried.
+.param tmax=25p reltol=1e-3 xtrtol=3
 .csparam tmax={tmax}
 .csparam reltol={reltol}
 .csparam xtrtol={xtrtol}

@@ -93,7 +93,10 @@ the nodes of the output chain; it gave the full runs' period 6 sample to 0.01 mV
 Between 12.5 and 6.25 ps the held output of track-and-hold A moved by 4.1 mV, which the mux's gain of two
 makes 8.2 of the 8.9 mV seen at the output, so the step acts at or before the track-and-hold, not in the mux
 or buffer. A drift that grows as the step shrinks points to an error made at each time point rather than a
-truncation error. With device bypass off (`option bypass=0`) the idle deck
+truncation error. A third scratch deck read integrator A and track-and-hold A around period 6 (window
+280 to 306.5 ns, read at 327.5 ns) at 25 and 12.5 ps. Integrator A's output agreed to 0.02 mV at 305, 310
+and 315 ns, while track-and-hold A's output agreed to 0.25 mV at 315 ns and differed by 3.9 mV at 320 ns, so
+the step acts inside the track-and-hold between 315 and 320 ns, as it goes into hold. With device bypass off (`option bypass=0`) the idle deck
 gave the same period 6 sample at 25 ps to every printed digit, so bypass is not that path.
 
 Two cheaper settings were tried. With reltol=1e-4 at 50 ps the run stopped at 92.8 ns, during the reset before
@@ -111,7 +114,8 @@ Every linearity_history run is `signoff sim signoff/survey_pulse.toml linearity_
 25 and 12.5 ps runs used the deck of commit 4510fbf, the 50 ps and reltol runs that of 561ad14 (the same
 deck), and the xtrtol run that of 98a1eee. The idle deck ran through the same command bench from a scratch
 configuration that includes the project's, with the channel deck and cases of 4510fbf (unchanged since), on
-2026-12-23 and 24. Its runs took 6.5, 8, 12 and 20 CPU minutes at 50, 25, 12.5 and 6.25 ps, trim search
+2026-12-23 and 24, and the deck of integrator and track-and-hold nodes on 2026-12-24 (7 and 10.5 CPU
+minutes). The idle deck's runs took 6.5, 8, 12 and 20 CPU minutes at 50, 25, 12.5 and 6.25 ps, trim search
 included. A run of the idle deck at 3.125 ps reached the 30-minute limit of its
 scratch bench and gave nothing. A linearity_history run at 6.25 ps was stopped after 36 CPU minutes, because it could not have ended
 within the time set for this work, and no corner but slow_cold was run.

@@ -413,3 +413,8 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
        there, against 9.68 % at tt on main.
      - row function_supply_temperature, the function bench at each end of the supply and temperature ranges
        with the code that the die is given at 27 C and 3.3 V: 17.64 % on ss at 105 C and 3.0 V, open.
+   * - E17
+     - At slow_cold with the die's code 0, half A deviates 0.36 to 0.46 % FS from its line, from compression
+       above the pedestal and its own residue.
+     - Not mended.
+     - row line_dev_history_a, open.

@@ -417,4 +417,4 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
      - At slow_cold with the die's code 0, half A deviates 0.36 to 0.46 % FS from its line, from compression
        above the pedestal and its own residue.
      - Not mended.
-     - row line_dev_history_a, open.
+     - linearity_history bench, outside CI (signoff/pending, line_dev_history), open.

@@ -26,47 +26,40 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 ## Results
 
 The table gives every row of the specification with its figures from one run: `.ci/run` on a clean clone of
-4766fbe with an empty HOME, on 2026-12-22, on this machine's 8 cores (71 minutes of wall time, 411 CPU minutes).
-The later `.ci/run` on a clean clone of c3b0214 (2026-12-23, 66 minutes of wall time, 399 CPU minutes, SIGNOFF
-OPEN with exit 0) gave the same figures except model_agreement (0.109, 0.285 and 0.074 % FS, after the model
-bench's mid-scale run moved to a fixed 9.25 pC) and the noise estimate (1.433, 1.339 and 1.495 mV rms, now with
-the otas' frozen noise).
-The latest local `.ci/run`, on a clean clone of dcfba99 with an empty HOME on 2026-12-23, was stopped after
-its spec group ended ERROR in 60 minutes: the model bench's first mux mismatch deck at slow_cold hung in its
-operating point until the bench's limit, and the stress run at slow_cold, -40 C, 3.6 V stopped with "timestep
-too small". Both came from two bias outputs that were left floating on main (note on the floating bias
-outputs), which were then taken out, so the circuits and the decks of every whole-channel row are again those of
-c6c8f4c. The met rows of that run that were read (function, gain, line_dev, crosstalk, startup and the
-stability rows) agreed with the table within 0.02 % and 0.05 deg, and it printed the new stretch row
-offset_transfer (1.369 at tt, 1.743 at slow_cold). No full local run of the final commit was made.
-Every figure of the tables below comes from its `build/signoff/survey_pulse/spec/values.csv`, and gm_match from
-that of the mux core's configuration in the same run. That run ended SIGNOFF FAIL on one item only: signoff
-counted the planted fault compensation_branch as able to catch nothing, because inl already misses at fast_hot
-without it, and that fault now stands in `signoff/pending`. Every whole-channel figure is simulated with the
-extracted mux core (the drawn core's own configuration, signoff/mux_core.toml, passed DRC, LVS and its row in the
-same run) and the schematic of every other block with estimated wire loads; the model rows come from the
-real-number model that the model bench fits at each corner. CI reruns all of it with `signoff run`, whose output
-is the record of each landing; rows that miss stand in `signoff/pending` with their reasons.
+aa8d6a0 with an empty HOME, started on 2026-12-23, on this machine's 8 cores (122 minutes of wall time and
+578 CPU minutes of user time, `/usr/bin/time -v`, on a machine that also ran the linearity_history design runs
+during most of the spec group and a second `.ci/run` during the faults). It ended
+SIGNOFF OPEN: every row that misses stands in `signoff/pending` with its reason. Every figure comes from its
+`build/signoff/survey_pulse/spec/values.csv`, and gm_match from that of the mux core's configuration in the same
+run, which ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault). Every whole-channel figure is
+simulated with the extracted mux core and the schematic of every other block with estimated wire loads, and the
+model rows come from the real-number model that the model bench fits at each corner. CI reruns all of it with
+`signoff run`, whose output is the record of each landing.
+
+Gains count the charge integrated in the sample's own period (85 % of a photomultiplier pulse). The function
+rows run at the code that the die is given at 27 C and 3.3 V (codes 2, 0 and 5 at tt, slow_cold and fast_hot),
+and the linearity, residue and model rows at the code that their trim search picks at the corner itself (2, 1
+and 4).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | function_typical (gain error against 0.1 V/pC of the charge in the sample's own period, worst half, at the code the die is given at 27 C and 3.3 V) | at most 10 % | 2.61 % | | | met (tt only) |
-| function (the same, at each corner) | at most 10 % | 2.61 % | 5.90 % | 1.25 % | met |
+| function (the same, at each corner) | at most 10 % | 2.61 % | 0.55 % | 4.83 % | met |
 | supply_current | at most 15 mA | 13.92 mA | | | met (tt only) |
 | gain_a / gain_b (charge in the sample's own period, at the code searched at each corner itself) | 0.09 to 0.11 V/pC | 0.1027 / 0.1027 | 0.0967 / 0.0966 | 0.1009 / 0.1008 | met |
-| line_dev_a / line_dev_b | at most 0.3 % FS | 0.085 / 0.052 % | 0.104 / 0.079 % | 0.157 / 0.158 % | met |
+| line_dev_a / line_dev_b | at most 0.3 % FS | 0.025 / 0.031 % | 0.096 / 0.046 % | 0.113 / 0.104 % | met |
 | residue_a / residue_b | at most 0.2 % FS | 0.350 / 0.371 % | 0.185 / 0.430 % | 0.220 / 0.171 % | missed, open |
 | crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0085 / 0.0101 % | 0.0110 / 0.0129 % | 0.0070 / 0.0083 % | met |
-| offset_diff (3 sigma, 30 samples) | at most 15 mV | 35.3 mV | 41.3 mV | | missed, open |
+| offset_diff (3 sigma, 30 samples) | at most 15 mV | 35.5 mV | 42.2 mV | | missed, open |
 | vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.441 / 1.225 V | 1.368 / 1.139 V | 1.406 / 1.248 V | met |
 | startup | at most 1.0 us | 0.238 us | 0.238 us | 0.213 us | met |
 | stab_integrator_dm / _cm | at least 60 / 45 deg | 74.3 / 61.1 | 70.6 / 64.4 | 68.2 / 58.3 | met |
 | stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
 | stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
-| noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | 1.055 mV | 0.943 mV | 1.129 mV | missed, gates nothing |
+| noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | 1.433 mV | 1.339 mV | 1.495 mV | missed, gates nothing |
 | inl (model, halves 3 sigma apart) | at most 0.5 % FS | 0.452 % | 0.458 % | 1.702 % | missed at fast_hot, open |
 | inl_stretch (model) | at most 0.2 % FS | 0.452 % | 0.458 % | 1.702 % | missed, gates nothing |
-| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.108 % | 0.270 % | 0.064 % | met |
+| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.109 % | 0.285 % | 0.074 % | met |
 | logic_bench, logic_checks, logic_reset (Icarus, no corner) | 0 / at least 200 / 0 | 0 / 5605 / 0 | | | met |
 | flow_route, flow_setup_slow / _fast, flow_hold_slow / _fast (OpenROAD, its own corners) | 0 / at least 0 ns | 0, 4.504 / 4.798 ns, 0.805 / 0.308 ns | | | met |
 
@@ -78,6 +71,7 @@ The project's own rows:
 | gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -2.1 mV | -0.1 mV | 23.6 mV | met |
 | vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.650 / 1.614 V | 1.539 / 1.503 V | 1.639 / 1.696 V | missed, open |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
+| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 9.77 % (-40 C, 3.6 V) | 17.64 % (105 C, 3.0 V) | 9.91 % (-40 C, 3.0 V) | missed, open |
 
 Runs at xtrtol 4 stopped now and then with "timestep too small" on an npn whose current nears zero, which left
 the gain rows at slow_cold and fast_hot, two stress runs and one power_order run without a figure. At xtrtol 3
@@ -88,6 +82,13 @@ leaving reset while DVDD ramps). A reset glitch in the logic deck met the row in
 run into "timestep too small", so it was taken out again. The stability figures at fast_hot, where the first channel had no operating point, come
 from operating points started from a supply-ramped transient. The block benches also ran at the crossings of the
 specification's ranges (doc/crossings.md): every block met its limits there.
+
+The linearity_history bench puts 1 to 17 pC into each half with every charge after three different ones, at the
+die's code. At slow_cold (code 0) half A deviates 0.358, 0.402 and 0.464 % FS from its line at a largest time
+step of 50, 25 and 12.5 ps, against 0.3 % FS, and half B 0.196, 0.237 and 0.298 % (`signoff sim
+signoff/survey_pulse.toml linearity_history --corner slow_cold`, 2026-12-23, note on linearity with history).
+No step was shown converged, and one run takes 36 to 79 CPU minutes, so its rows are not in CI and stand in
+signoff/pending (line_dev_history).
 
 The planted fault `uncrossed_dummy` wires the collectors of the pair A dummies uncrossed in the schematic and in the
 layout script alike; a `signoff sim` of the crosstalk bench on a patched copy gave crosstalk_b = 17.9 % FS at tt.
@@ -109,10 +110,9 @@ PSP switches and one third the npn13G2. The drawn core costs little: the same de
 took 118 s against 122 s with the extracted core. At slow_cold, with xtrtol 3, a simulated 25 ns period costs
 8.3 CPU seconds (one offset sample, 380 ns in 126 s of analysis, with `rusage` on a lightly loaded machine), and a
 linearity run of 105 periods with its trim search took 31 CPU minutes at slow_cold and 30 at fast_hot on a loaded
-machine. That run sets CI's wall time. CI took 4736 s (79 minutes) for 763ff28 on the CI machine, and the
-`.ci/run` named above took 71 minutes of wall time and 411 CPU minutes of user time (`/usr/bin/time -v`), 50
-minutes of it in the channel's spec group and 20 in its faults, against the ceiling of 60 minutes and the aim of
-200 CPU minutes (signoff/pending, ci_time).
+machine. The function bench now runs its three corners and twelve crossings, each with two trim readings at
+27 C, which adds about 135 CPU minutes. The `.ci/run` named above spent 95 minutes in the channel's spec group and
+26 in its faults, against the ceiling of 60 minutes and the aim of 200 CPU minutes (signoff/pending, ci_time).
 
 `signoff run signoff/mux_core.toml --release` ended SIGNOFF PASS in 46 s on 2026-12-22 (main after 679e023):
 the drawn core passes DRC, LVS, its extracted row and its layout fault with nothing open. The channel's release

@@ -197,7 +197,9 @@ follow that ratio exactly over several steps, the gain is read again at that cod
 reading gives is kept. The code then stays over the whole temperature and supply range. The function bench and its rows use this procedure (`trimmed.tcl function
 die`), and the crossings row function_supply_temperature holds the code at both ends of the supply and temperature
 ranges. The linearity, residue and model benches still search the code at their own corner, which a chip cannot do,
-so their gain figures are at that corner's own code.
+so their gain figures are at that corner's own code. With the code held, the gain error stays within 10 % at every end of the supply and
+temperature ranges except on slow transistors at 105 C and 3.0 V, where it is 17.6 % low (function_supply_temperature
+in the results table, open), and three ends come within 0.3 points of the limit.
 
 ## Ports
 

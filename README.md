@@ -194,12 +194,13 @@ GAIN_TRIM0..2 select C_F (0.80 + 0.065 x code of nominal). A chip sets the code 
 3.3 V and DVDD at 1.2 V. A pulse whose own period holds 8.5 pC goes into half A at code 3, and the ratio of C_F
 gives the code that brings that gain nearest to 0.1 V/pC of the charge in its own period. Because C_F does not
 follow that ratio exactly over several steps, the gain is read again at that code, and the code that the second
-reading gives is kept. The code then stays over the whole temperature and supply range. The function bench and its rows use this procedure (`trimmed.tcl function
-die`), and the crossings row function_supply_temperature holds the code at both ends of the supply and temperature
-ranges. The linearity, residue and model benches still search the code at their own corner, which a chip cannot do,
-so their gain figures are at that corner's own code. With the code held, the gain error stays within 10 % at every end of the supply and
-temperature ranges except on slow transistors at 105 C and 3.0 V, where it is 17.6 % low (function_supply_temperature
-in the results table, open), and three ends come within 0.3 points of the limit.
+reading gives is kept. The code then stays over the whole temperature and supply range. The function bench and its
+rows use this procedure (`trimmed.tcl function die`), and the crossings row function_supply_temperature holds the
+code at both ends of the supply and temperature ranges. The linearity, residue and model benches still search the
+code at their own corner, which a chip cannot do, so their gain figures are at that corner's own code. With the
+code held, the gain error stays within 10 % at every end of the supply and temperature ranges except on slow
+transistors at 105 C and 3.0 V, where it is 17.6 % low (function_supply_temperature in the results table, open),
+and three ends come within 0.3 points of the limit.
 
 ## Ports
 

@@ -130,10 +130,10 @@ proc paired_dvdd {vdd} {
     return [expr {1.2 + 0.4 * ($vdd - 3.3)}]
 }
 
-# the run folder of a command bench; fails outside signoff
-proc open_run {} {
+# the run folder of a command bench; fails outside signoff or without the further variables named
+proc open_run {{more {}}} {
     global env folder
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    foreach name [list SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER {*}$more] {
         if {![info exists env($name)]} {
             puts stderr "$name is not set: run this through signoff"
             exit 2

@@ -9,7 +9,7 @@ source [file join $root benches lib measure.tcl]
 source [file join $root benches lib fit.tcl]
 source [file join $root benches lib decks.tcl]
 
-open_run
+open_run SIGNOFF_VDD
 set parallel 1
 lassign $argv bench where
 set program "trimmed $bench"
@@ -21,10 +21,6 @@ if {$bench eq "" || ![file readable [file join $root benches $bench.sp]] || $whe
     exit 2
 }
 
-if {![info exists env(SIGNOFF_VDD)]} {
-    puts stderr "SIGNOFF_VDD is not set: run this through signoff"
-    exit 2
-}
 link_sequencer
 cd $folder
 

@@ -3,7 +3,7 @@
 * supplies and bias
 vavdd avdd 0 {vdd}
 ibias avdd ibias 20u
-xbias avdd 0 ibias vref ib_gm ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
+xbias avdd 0 ibias vref ib_gm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib_ped bias
 
 * photomultiplier termination at rest
 vterm term 0 1.7
@@ -18,7 +18,7 @@ von held outn dc 0
 eloop shifted 0 vref 0 1
 voffset shifted loopref dc 0
 
-xgm avdd 0 inp inn outp outn loopref ib_gm outp outn gm
+xgm avdd 0 inp inn outp outn loopref ib_gm outp outn ib_ped gm
 
 .control
 set num_threads=1

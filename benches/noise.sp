@@ -3,17 +3,30 @@
 
 .param dvdd=1.2
 
-* supplies and bias
+* Supplies and bias. VREF is an ideal 1.9 V (the bias cell's value) and every bias current a copy of IBIAS through
+* a pmos mirror like the bias cell's own, IB_GM included: with the bandgap's self-biased loops in the deck no
+* operating point was found at slow_cold, neither from zero nor from the end of a supply ramp, so the bias cell's
+* own noise is not in this estimate and IB_GM does not follow its PTAT value at slow_cold and fast_hot.
 vavdd avdd 0 {vdd}
+vvref vref 0 1.9
 ibias avdd ibias 20u
-xbias avdd 0 ibias vref ib_gm ib_inta ib_intb ib_tha ib_thb ib_mux ib_bufp ib_bufn bias
+xmn0 ibias ibias 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+xmn1 pd ibias 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+xmp0 pd pd avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
+xmp_gm ib_gm pd avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
+xmp_ped ib_ped pd avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
+xmp_inta ib_inta pd avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
+xmp_tha ib_tha pd avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
+xmp_mux ib_mux pd avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
+xmp_bufp ib_bufp pd avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
+xmp_bufn ib_bufn pd avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
 
 * gm into two virtual grounds, held by sources at VREF; the senses turn the short-circuit currents into volts
 vterm term 0 1.7
 vin term_n term dc 0 ac 1
 rtermp inp term 25
 rtermn inn term_n 25
-xgm avdd 0 inp inn gp gn vref ib_gm gp gn gm
+xgm avdd 0 inp inn gp gn vref ib_gm gp gn ib_ped gm
 vgp gp gp_vg 0
 vgn gn gn_vg 0
 egp gp_vg 0 vref 0 1
@@ -50,6 +63,10 @@ chn vth_n vref 1p
 
 .control
 set num_threads=1
+* From zero the first Newton step sends a device's temperature to NaN, and without a shunt the gmin and source
+* stepping fail at tt and slow_cold; 1 Gohm from every node to ground lets the dynamic gmin stepping finish (its
+* noise current, 4e-15 A/rtHz a node, is far below the gm's 1.7e-11 A/rtHz).
+option rshunt=1e9
 op
 
 * gm: differential current density at 1 MHz, white over the 20 MHz that one window passes

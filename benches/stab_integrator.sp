@@ -44,12 +44,13 @@ Rgn gn vref 10meg
 .else
 * gm biased as in the channel, inputs at rest on the photomultiplier termination
 Iib_gm avdd ib_gm dc 20u pwl(0 0 200n 20u)
+Iib_ped avdd ib_ped dc 20u pwl(0 0 200n 20u)
 Vterm term 0 dc 1.7 pwl(0 0 200n 1.7)
 Rtermp inp term 25
 Rtermn inn term 25
 
 * gm opened at its output pins (Tian injection), sense pins on the integrator side
-Xgm avdd 0 inp inn gop gon vref ib_gm gp gn gm
+Xgm avdd 0 inp inn gop gon vref ib_gm gp gn ib_ped gm
 Vgzp gp gop dc 0 ac 0
 Vgzn gn gon dc 0 ac 0
 Igzp 0 gp dc 0 ac 0
@@ -77,6 +78,7 @@ Gdm gn gp dm_dc 0 1m $ with Bdm, half the difference of the two output currents
 .nodeset v(xgm.sp)={ns_xgm_sp} v(xgm.sn)={ns_xgm_sn} v(xgm.sfp)={ns_xgm_sfp} v(xgm.sfn)={ns_xgm_sfn}
 .nodeset v(xgm.spd)={ns_xgm_spd} v(xgm.np1)={ns_xgm_np1} v(xgm.npf)={ns_xgm_npf} v(xgm.npc)={ns_xgm_npc}
 .nodeset v(xgm.ncr)={ns_xgm_ncr} v(xgm.sbf)={ns_xgm_sbf} v(xgm.ibl)={ns_xgm_ibl}
+.nodeset v(xgm.izl)={ns_xgm_izl} v(xgm.nzc)={ns_xgm_nzc} v(xgm.npz)={ns_xgm_npz} v(xgm.sbz)={ns_xgm_sbz}
 .endif
 
 * integrator network
@@ -122,6 +124,7 @@ Ibn thn 0 3u
 .param ns_xgm_cp=0 ns_xgm_cn=0 ns_xgm_ep=0 ns_xgm_en=0 ns_xgm_tail=0 ns_xgm_vcas=0 ns_xgm_vcmg=0 ns_xgm_cms=0
 .param ns_xgm_cmt=0 ns_xgm_da=0 ns_xgm_db=0 ns_xgm_sr=0 ns_xgm_sp=0 ns_xgm_sn=0 ns_xgm_sfp=0 ns_xgm_sfn=0
 .param ns_xgm_spd=0 ns_xgm_np1=0 ns_xgm_npf=0 ns_xgm_npc=0 ns_xgm_ncr=0 ns_xgm_sbf=0 ns_xgm_ibl=0
+.param ns_xgm_izl=0 ns_xgm_nzc=0 ns_xgm_npz=0 ns_xgm_sbz=0
 .nodeset v(olp)={ns_olp} v(oln)={ns_oln}
 .nodeset v(vgp)={ns_vgp} v(vgn)={ns_vgn} v(fp)={ns_fp} v(fn)={ns_fn}
 .nodeset v(gp)={ns_gp} v(gn)={ns_gn} v(botp)={ns_botp} v(botn)={ns_botn}
@@ -144,7 +147,7 @@ set top = ( olp oln vgp vgn fp fn gp gn botp botn thp thn )
 set otas = ( xota xthota )
 set ota_nodes = ( tail e1 e2 c1 c2 g f1 f2 a1 a2 b1 b2 )
 set gm_nodes = ( cp cn ep en tail vcas vcmg cms cmt da db sr )
-set gm_nodes = ( $gm_nodes sp sn sfp sfn spd np1 npf npc ncr sbf ibl )
+set gm_nodes = ( $gm_nodes sp sn sfp sfn spd np1 npf npc ncr sbf ibl izl nzc npz sbz )
 let worst_dm = 180
 let worst_cm = 180
 let found_dm = 0

@@ -8,8 +8,12 @@ xpmt inp inn pmt_stress
 
 .control
 set num_threads=1
-set xtrtol=3
-save v(outp) v(outn)
+* The ota input npn stop the solver with "timestep too small" just after the twice full-scale pulses: at xtrtol 3
+* on tt, -40 C, 3.6 V (833 ns, integrator A), at xtrtol 2 on fast_hot, -40 C, 3.6 V (739 ns, track-and-hold A);
+* trapezoidal integration at xtrtol 2 stopped on slow_cold, 105 C in the supply ramp (151 ns). Gear at xtrtol 1
+* runs the fast_hot, -40 C case through (note on whole-channel runs that stop with "timestep too small").
+set xtrtol=1
+save v(outp) v(outn) v(xdut.vref)
 .include "$ROOT/benches/lib/vce_save.sp"
 tran 1n 1355n
 let vod = v(outp) - v(outn)
@@ -31,5 +35,13 @@ while k < 40
   meas tran late_$&k find vod at=$&tread
   let k = k + 1
 end
+
+* start-up of the self-biased reference: the last time VREF crosses 99 % of its value at the end of the run, from
+* the start of the supply ramp (the supplies reach 95 % at 190 ns)
+meas tran vref_end_v find v(xdut.vref) at=1350n
+let vref_low = 0.99 * vref_end_v
+meas tran vref_up_s when v(xdut.vref)=$&vref_low cross=last
+let vref_up_us = 1e6 * vref_up_s
+print vref_up_us
 .endc
 .end

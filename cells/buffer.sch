@@ -46,24 +46,24 @@ C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=TAIL}
 C {lab_pin.sym} 780 0 0 0 {name=l22 lab=FB}
 C {lab_pin.sym} 820 30 0 1 {name=l23 lab=X2}
 C {lab_pin.sym} 820 0 0 1 {name=l24 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=M9 l=0.5u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=M9 l=0.5u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l25 lab=X1}
 C {lab_pin.sym} 580 300 0 0 {name=l26 lab=CG}
 C {lab_pin.sym} 620 330 0 1 {name=l27 lab=G1}
 C {lab_pin.sym} 620 300 0 1 {name=l28 lab=X1}
-T {cascodes hold the pair at about 0.3 V Vds} 640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=M10 l=0.5u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascodes hold the pair at about 0.3 V Vds; 48 um for a small drop, so the pair stays saturated down to 0.65 V input} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=M10 l=0.5u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l29 lab=X2}
 C {lab_pin.sym} 780 300 0 0 {name=l30 lab=CG}
 C {lab_pin.sym} 820 330 0 1 {name=l31 lab=DM}
 C {lab_pin.sym} 820 300 0 1 {name=l32 lab=X2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M11 l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M11 l=0.5u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l33 lab=DM}
 C {lab_pin.sym} 780 600 0 0 {name=l34 lab=DM}
 C {lab_pin.sym} 820 630 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 820 600 0 1 {name=l36 lab=VSS}
-T {short mirror, its pole stays above 600 MHz} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M12 l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.5 um mirror: its low gate voltage keeps the pair saturated down to 0.65 V input, and its pole stays above 600 MHz} 840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M12 l=0.5u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l37 lab=G1}
 C {lab_pin.sym} 580 600 0 0 {name=l38 lab=DM}
 C {lab_pin.sym} 620 630 0 1 {name=l39 lab=VSS}

@@ -375,11 +375,9 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
      - vce_max_power_order, open.
    * - E4
      - VREF followed the rppd sheet (1.911, 2.061 and 1.760 V) and moved every headroom budget.
-     - Built in the bandgap bias variant, kept as a patch and not merged: VREF is R4 times a sum of a PTAT and a
-       CTAT current on pnpMPA diodes, the mux fold sources carry a VREF part and a PTAT half tail, and the buffer
-       has its wider input range. The variant gives VREF 1.900 to 1.910 V at every corner and inl 0.223 % FS at
-       fast_hot, but loses inl at slow_cold and two runs to solver stops.
-     - the variant's bias bench and model bench (note on the bandgap bias variant); on main, open.
+     - Built: VREF is R4 times a sum of a PTAT and a CTAT current on pnpMPA diodes (1.900 to 1.910 V at every
+       corner and crossing). The mux fold sources and the buffer of the bandgap bias variant are kept as a patch.
+     - row vref (bias bench at every corner and crossing).
    * - E5
      - Stability benches used an ideal 1.9 V VREF, and the gm loop's operating point was found by chance.
      - Built in the bandgap bias variant only: stab_integrator and stab_track_hold on the bias cell, the gm's
@@ -407,12 +405,9 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
    * - E16
      - At one trim code the gain moved +7.1 % and -8.5 % from 27 C to -40 and 105 C, because the gm's tail was a
        fixed current.
-     - Built in the bandgap bias variant, kept as a patch and not merged: the gm and mux tails are PTAT copies
-       over rppd, and the pedestal takes a zero-temperature-coefficient current that scales as 1/R. The worst
-       error at -40 and 105 C with the code from 27 C is 4.24, 6.58 and 2.59 % at tt, slow_cold and fast_hot
-       there, against 9.68 % at tt on main.
-     - row function_supply_temperature, the function bench at each end of the supply and temperature ranges
-       with the code that the die is given at 27 C and 3.3 V: 17.64 % on ss at 105 C and 3.0 V, open.
+     - Bandgap VREF, PTAT gm tail, gm returns at half density, pedestal from VREF over rppd, C_F's fixed part
+       0.76: with the die's code held the worst crossing is 5.80 % (note on the gain with the die's trim code held).
+     - row function_supply_temperature, every corner at each end of the supply and temperature ranges.
    * - E17
      - At slow_cold with the die's code 0, half A deviates 0.36 to 0.46 % FS from its line, from compression
        above the pedestal and its own residue.

@@ -10,9 +10,10 @@ Xsteer_p2 GP VGP STEER STEER_N AVDD VSS tgate
 Xsteer_n1 GN VGN STEER STEER_N AVDD VSS tgate
 Xsteer_n2 GN VGN STEER STEER_N AVDD VSS tgate
 
-* feedback capacitor, 0.80 of nominal fixed, top plate on the virtual ground
-XCf_p VGP FP cap_cmim w=46.2u l=46.2u m=1
-XCf_n VGN FN cap_cmim w=46.2u l=46.2u m=1
+* feedback capacitor, 0.76 of nominal fixed, top plate on the virtual ground. With the bank the feedback spans
+* 0.76 to 1.215 of nominal: the slow die (ss, wcs) needs about 0.79 at 27 C and 3.3 V, the fast one about 1.17.
+XCf_p VGP FP cap_cmim w=45.05u l=45.05u m=1
+XCf_n VGN FN cap_cmim w=45.05u l=45.05u m=1
 
 * trim bank, 0.065, 0.13 and 0.26 of the 4 pF nominal
 XCt0_p VGP TP0 cap_cmim w=13.2u l=13.2u m=1

@@ -3,8 +3,8 @@
 .subckt survey_pulse AVDD DVDD VSS INP INN IBIAS CLK RST_N GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 OUTP OUTN HALF
 
 * bias and transconductor
-xbias AVDD VSS IBIAS VREF IB_GM IB_INTA IB_INTB IB_THA IB_THB IB_MUX IB_BUFP IB_BUFN bias
-xgm AVDD VSS INP INN GP GN VREF IB_GM GP GN gm
+xbias AVDD VSS IBIAS VREF IB_GM IB_INTA IB_INTB IB_THA IB_THB IB_MUX IB_BUFP IB_BUFN IB_PED bias
+xgm AVDD VSS INP INN GP GN VREF IB_GM GP GN IB_PED gm
 
 * half A
 xinta AVDD VSS GP GN IAP IAN VREF IB_INTA SA SA_N RA RA_N CA CA_N T0 T0_N T1 T1_N T2 T2_N integrator

@@ -120,7 +120,7 @@ proc measure::settle_index {samples final band} {
     return $index
 }
 
-# trim code that brings a gain measured at a code (3 unless given) nearest to nominal; C_F is 0.80 + 0.065 code
+# trim code that brings a gain measured at a code (3 unless given) nearest to nominal; C_F is 0.76 + 0.065 code
 # of nominal
 proc measure::trim_code {gain nominal {measured 3}} {
     foreach value [list $gain $nominal] {
@@ -131,8 +131,8 @@ proc measure::trim_code {gain nominal {measured 3}} {
     if {![string is integer -strict $measured] || $measured < 0 || $measured > 7} {
         error "trim_code: $measured is not a code of the bank"
     }
-    set wanted [expr {(0.80 + 0.065 * $measured) * $gain / $nominal}]
-    set code [expr {int(floor(($wanted - 0.80) / 0.065 + 0.5))}]
+    set wanted [expr {(0.76 + 0.065 * $measured) * $gain / $nominal}]
+    set code [expr {int(floor(($wanted - 0.76) / 0.065 + 0.5))}]
     return [expr {max(0, min(7, $code))}]
 }
 

@@ -135,11 +135,13 @@ model's INL curve from the model bench, the samples after a full-scale pulse fro
 compensation sweep and the layout of the mux core. It took 14.5 minutes of wall time and 28 CPU minutes on
 2026-12-22, and needs gnuplot. Two command benches of the configuration have no row that gates: `signoff sim signoff/survey_pulse.toml gain_temp`
 gives each half's gain at -40 and 105 C with the trim code that the search picks at 27 C and the corner's own
-supply (9.68 % worst error at tt, signoff sim on 7e2309d, 2026-12-23), and offset_transfer gives the share of 5 mV in series with half A's ota
+supply (9.68 % worst error at tt, signoff sim on 7e2309d, 2026-12-23, before the bandgap and the PTAT tail;
+not run since), and offset_transfer gives the share of 5 mV in series with half A's ota
 that reaches the halves' difference (a stretch row at tt and slow_cold; 1.369 and 1.743 in the local .ci/run on
-dcfba99, 2026-12-23). A reference that
-does not follow the rppd sheet, with PTAT tails, is kept as a patch beside the note on the bandgap bias variant,
-with the reasons it is not merged. Other targets run
+dcfba99, 2026-12-23). The bandgap
+reference and the gm's PTAT tail are built (note on the VREF bandgap); the rest of that variant (the gm's follower
+sense, the mux's PTAT tails, the wider-range buffer) is kept as a patch beside the note on the bandgap bias
+variant, with the reasons it is not merged. Other targets run
 the design benches outside CI: `make mux-headroom`, `make mux-startup`, `make mux-offset`, `make comp-sweep` and
 `make crossings`. `make demo` simulates 530 ns (about 21 periods) and took 258 CPU seconds, about four and a half
 minutes, on 2026-12-22 with the decks at xtrtol 3 (the plot step failed in that run only because gnuplot was not
@@ -190,7 +192,7 @@ charge of a period runs from 0 to about 18 pC before the output reaches +1 V (0.
 halves differ by the offset difference in the results table. Each change of half is seen at the output as a step
 from one held sample to the next, which settles within the 22.5 ns before the sampling point, so a downstream ADC
 must sample at 22.5 ns after the CLK rising edge that opens the select window and not during the step.
-GAIN_TRIM0..2 select C_F (0.80 + 0.065 x code of nominal). A chip sets the code once per die, at 27 C with AVDD at
+GAIN_TRIM0..2 select C_F (0.76 + 0.065 x code of nominal). A chip sets the code once per die, at 27 C with AVDD at
 3.3 V and DVDD at 1.2 V. A pulse whose own period holds 8.5 pC goes into half A at code 3, and the ratio of C_F
 gives the code that brings that gain nearest to 0.1 V/pC of the charge in its own period. Because C_F does not
 follow that ratio exactly over several steps, the gain is read again at that code, and the code that the second
@@ -198,9 +200,9 @@ reading gives is kept. The code then stays over the whole temperature and supply
 rows use this procedure (`trimmed.tcl function die`), and the crossings row function_supply_temperature holds the
 code at both ends of the supply and temperature ranges. The linearity, residue and model benches still search the
 code at their own corner, which a chip cannot do, so their gain figures are at that corner's own code. With the
-code held, the gain error stays within 10 % at every end of the supply and temperature ranges except on slow
-transistors at 105 C and 3.0 V, where it is 17.6 % low (function_supply_temperature in the results table, open),
-and three ends come within 0.3 points of the limit.
+code held, the gain error stays within 10 % at every end of the supply and temperature ranges with typical, slow
+and fast transistors (function_supply_temperature in the results table); the worst end is a few points from the
+limit, above the project's aim of 5 % (signoff/pending, gain_over_temperature).
 
 ## Ports
 
@@ -212,7 +214,7 @@ and three ends come within 0.3 points of the limit.
 | IBIAS | input | 20 uA sunk into the IP | bias reference |
 | CLK | input | 40 MHz, DVDD levels | period clock |
 | RST_N | input | DVDD levels | holds both integrators in reset with the gm steered into A; half A takes the first period after release |
-| GAIN_TRIM0..2 | input | DVDD levels, static | integrator capacitor trim, 0.80 + 0.065 x code of nominal, code 3 nominal |
+| GAIN_TRIM0..2 | input | DVDD levels, static | integrator capacitor trim, 0.76 + 0.065 x code of nominal, code 3 nominal |
 | OUTP, OUTN | output | -1 V to +1 V differential, around 1.25 V common mode at tt (it moves with the corner), 5 pF per side | held sample |
 | HALF | output | DVDD levels | 1 while half B is on the output |
 

@@ -7,18 +7,24 @@ integrated in the sample's own period (85 % of a photomultiplier pulse, so about
 
 ## How it works
 
-A degenerated npn pair (16 instances a side, R_E about 200 ohm, 1 mA tail) turns the input voltage into a
-differential current of v / (R_E + r_e). Its collectors sit under hv nmos cascodes near 1.5 V. The bias current
-is returned by pmos sources that are unit copies of one reference (the tail is 50 units of the same reference
-diode), so the return tracks the tail over process, supply and temperature, and a smaller part of it is under a
-common-mode loop of its own. A constant 65 uA differential current, also made of reference units, sets the
-pedestal, so that a sample at zero charge sits near -0.85 V at the trimmed gain.
+A degenerated npn pair (16 instances a side, R_E about 200 ohm, 1 mA tail at 27 C) turns the input voltage into a
+differential current of v / (R_E + r_e). The tail is a copy of the bandgap's PTAT current over rppd, so r_e keeps
+its ratio to R_E over temperature and the gain holds at one trim code from -40 to 105 C. Its collectors sit under
+hv nmos cascodes near 1.5 V. The bias current is returned by pmos sources that are unit copies of one reference
+(the tail is 50 units of the same reference diode), so the return tracks the tail over process, supply and
+temperature, and a smaller part of it is under a common-mode loop of its own. A 65 uA differential current (at
+27 C), the bandgap's voltage over rppd, sets the pedestal: flat in temperature and scaled as 1/R like the gm, so
+that a sample at zero charge sits near -0.85 V at the trimmed gain on every die.
+
+VREF, the common mode of every virtual ground and held sample, comes from a bandgap: a PTAT loop (V_T ln 8 over
+rppd) and a CTAT loop (V_EB over rppd) on pnpMPA diodes, summed into rppd. It sits at 1.90 to 1.91 V at every
+corner and at both ends of the supply and temperature ranges, so no headroom budget moves with the resistor sheet.
 
 The current goes into integrator A in one period and into integrator B in the next. The steering is
 make-before-break, so the gm collectors are never left open. Each integrator is a folded-cascode ota with an
 npn input pair, whose collectors are held by hv nmos cascodes with their gate a fixed step above the tail, so the
 input npn Vce stays near 0.6 V whatever the input common mode does. Its output stage is push-pull (class AB) with
-Miller compensation. C_F is about 4 pF of MIM per side with a 3-bit trim bank (0.80 + 0.065 x code of nominal).
+Miller compensation. C_F is about 4 pF of MIM per side with a 3-bit trim bank (0.76 + 0.065 x code of nominal).
 The code is set once per die at 27 C, AVDD 3.3 V and DVDD 1.2 V. A pulse of 8.5 pC in its own period goes into
 half A at code 3, the ratio of C_F gives the code nearest to 0.1 V/pC, the gain is read again at that code, and the
 code that the second reading gives is kept over the whole temperature and supply range.

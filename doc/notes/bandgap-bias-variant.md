@@ -4,8 +4,13 @@
 VREF was 200 uA into 9.5 kohm of rppd, so it followed the sheet (1.911, 2.061 and 1.760 V at tt, slow_cold and
 fast_hot), and the gm's fixed tail made the gain move +7.1 % and -8.5 % from 27 C to -40 and 105 C at one trim
 code (cases E4 and E16 of the design review). The variant in bandgap-bias-variant.patch beside this note answers
-both. It was built and run on 2026-12-23 and is not merged, because three whole-channel figures that main meets
-are lost with it (below).
+both. It was built and run on 2026-12-23. Its bias cell is now on main, with two outputs fewer (IP_MUX and
+IZ_GM) and one more (IB_PED, a flat copy of IBIAS for the gm's pedestal); the gm takes its PTAT IB_GM (note on the
+VREF bandgap, note on the gain with the die's trim code held). The rest of the variant (the gm's follower sense,
+cascoded returns and split pedestal, the mux's PTAT tails and split fold sources, the buffer's wider range and the
+stability benches on the bias cell) stays in the patch and is not merged, because three whole-channel figures
+that main meets are lost with it (below). The patch was made against main before the bias cell landed, so its
+hunks for cells/bias.sch no longer apply.
 
 ## The variant
 - Bias cell: a PTAT loop on pnpMPA diodes (Q1 one unit, Q2 eight units with R1) and a CTAT loop (V_EB over R3),

@@ -51,11 +51,16 @@ The fit also measured the gain at the wrong place. The model scales each half's 
 INL depends on each half's transfer from the pedestal to full scale. A slope over 100 mV at the bottom of the range
 is the most sensitive point of the curve, so it overstated the difference even without the buffer's knee.
 
-## Fix, built on its own branch and not yet in the product
-The buffer and model bench changes below were made on their own branch, which was not kept, so the figures of this
-section and of the runs table below cannot be reproduced from the repository. They were not merged,
-because the buffer sits in every whole-channel bench and crosstalk, noise, offset, residue, function, stress and
-power_order have not been run with it.
+## Fix
+The buffer change below is in the product since the bandgap reference landed: with VREF at 1.90 V on every corner
+the mux output common mode at slow_cold (0.656 of VREF, from the fast_hot figures above) fell from about 1.35 V to
+about 1.25 V by that ratio, nearer the first buffer's knee on
+slow transistors, and the model's inl at slow_cold rose from 0.458 % to 0.530 % FS with the first buffer; with this
+one it is 0.513 % FS (0.383 % at tt, 0.423 % at fast_hot; `signoff sim signoff/survey_pulse.toml model --corner
+slow_cold,fast_hot,tt`, 2026-12-24, before and after the buffer change, on the circuits of the commit that landed
+the bandgap). The model bench changes of this section (the chord gain over the held range, 30 seeds, both signs)
+were made on a branch that was not kept, so their figures and those of the runs table below cannot be reproduced
+from the repository, and they are not in the model bench.
 
 In the buffer, the mirror M11 and M12 is 24 um / 0.5 um (was 24 um / 1 um), which lowers its gate voltage, and the
 cascodes M9 and M10 are 48 um wide with eight fingers (was 24 um, four), which lowers their drop. The error stays

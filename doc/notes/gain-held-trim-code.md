@@ -41,9 +41,38 @@ sit highest where the supply is lowest on slow passives at 105 C. From 27 to 105
 (tt: 9.8 % high at -40 C, 5.0 % low at 105 C), which is the temperature drift of the gm and the reference.
 
 ## Fix
-None merged. The return-source variant (note on the gm return sources at low supply) brings the worst crossing
-to 13.94 %, and the ota's cascode bias is the rest. The row stays in signoff/pending until the channel holds 10 %
-at every crossing with one code per die.
+Five changes, each at one of the causes:
+- VREF from a bandgap (note on the VREF bandgap): 1.90 to 1.91 V at every corner and crossing, so the virtual
+  grounds no longer sit at 2.1 V on slow passives and the ota tails and gm returns keep their room at 3.0 V.
+- The gm's tail, return sources and cascode bias from the bandgap's PTAT current over rppd (IB_GM), so r_e keeps
+  its ratio to R_E over temperature.
+- The gm's return, pedestal and reference pmos at half the current density over 0.6 of their degeneration (note on
+  the gm return sources at low supply).
+- The pedestal from a tenth of VREF's branch (IB_PED): flat in temperature and 1/R like the gm, so the zero-charge
+  sample stays near -0.85 V on every die. A pedestal from a flat copy of IBIAS left the slow die's zero sample at
+  -0.89 V (3.0 V) and -0.97 V (3.6 V) at -40 C, and the compression there read the gain 3.6 % low at slow_cold.
+- C_F's fixed part from 0.80 to 0.76 of nominal. With PTAT tails the slow die (ss, wcs) needs about 0.79 at 27 C,
+  so code 0 was below nominal gain before any loss; it now lands 3.2 % above, the typical die on code 3 and the
+  fast one on code 6.
+
+Worst half's gain error with the die's code held (codes 3, 0 and 6):
+
+| transistors and passives | 27 C, 3.3 V | -40 C, 3.0 V | -40 C, 3.6 V | 105 C, 3.0 V | 105 C, 3.6 V |
+|---|---|---|---|---|---|
+| tt, code 3 | 0.60 % | 1.13 % | 2.25 % | 5.69 % | 4.03 % |
+| ss with wcs, code 0 | | 2.15 % | 5.80 % | 5.05 % | 1.29 % |
+| ff with bcs, code 6 | | 4.38 % | 5.05 % | 2.24 % | 1.06 % |
+
+The gain is still high in the cold and low in the heat (tt: +2.2 % at -40 C, -4.1 % at 105 C, 3.6 V), from the
+rest of the chain, and the track-and-hold still loses about 4 % at 105 C and 3.0 V on slow transistors, where its
+ota's input npn keep 0.43 V (note on the gm return sources at low supply). The project's aim of 5 % over
+temperature is not met at four crossings.
+
+The figures come from the function decks that `signoff sim signoff/survey_pulse.toml function --corner
+tt,slow_cold,fast_hot` and the same with `--at temp=-40,105 --at vdd=3.0,3.6` wrote on 2026-12-24, with the codes
+that their own die trim gave (3, 0 and 6), run again in ngspice with the final bias and gm netlists (the pedestal
+on IB_PED); the gain is the held step over the idle sample for 8.5 pC, as the bench computes it. The local
+`.ci/run` named in the README's results table runs the same rows from scratch.
 
 ## Trim procedure
 The first cut of the die trim read the gain at code 3 and took the code from the ratio of C_F alone. On ff at

@@ -68,3 +68,17 @@ resistance), which xtrtol does not touch, because that is an operating point and
 ## Runs
 `signoff run signoff/survey_pulse.toml` on a clean clone (cut short) and `signoff sim signoff/survey_pulse.toml
 stress --corner slow_cold,fast_hot`, 2026-12-22.
+
+## With the bandgap reference
+With the bandgap reference, the PTAT gm tail, the pedestal from VREF over rppd, C_F's fixed part at 0.76 and the
+buffer's shorter mirror, the stress deck stopped again, each time on an ota input npn: at xtrtol 3 (gear) on tt,
+-40 C, 3.6 V at 833 ns (integrator A, just after the twice full-scale pulses), at xtrtol 2 (gear) on fast_hot,
+-40 C, 3.6 V at 739 ns (track-and-hold A), with trap at xtrtol 3 on fast_hot, -40 C at 830 ns, and with trap at
+xtrtol 2 on slow_cold, 3.6 V, 105 C at 151 ns, in the supply ramp. Gear at xtrtol 1 ran the fast_hot, -40 C deck
+through, so the stress deck now runs gear at xtrtol 1; every other whole-channel deck stays at gear and xtrtol 3.
+The cause is still not found.
+
+The runs: `signoff sim signoff/survey_pulse.toml stress --corner tt` and `--corner tt,slow_cold,fast_hot` on the
+worktree of that change at each setting, 2026-12-24, and the stopped fast_hot, -40 C deck run again in ngspice
+with only the method and xtrtol changed. The stress deck at xtrtol 1 on every corner ran first in the local
+.ci/run that the README's results table names.

@@ -8,11 +8,12 @@ xpmt inp inn pmt_stress
 
 .control
 set num_threads=1
-* The ota input npn stop the solver with "timestep too small" just after the twice full-scale pulses: at xtrtol 3
-* on tt, -40 C, 3.6 V (833 ns, integrator A), at xtrtol 2 on fast_hot, -40 C, 3.6 V (739 ns, track-and-hold A);
-* trapezoidal integration at xtrtol 2 stopped on slow_cold, 105 C in the supply ramp (151 ns). Gear at xtrtol 1
-* runs the fast_hot, -40 C case through (note on whole-channel runs that stop with "timestep too small").
-set xtrtol=1
+* The ota input npn stop the solver with "timestep too small" just after the twice full-scale pulses, at -40 C,
+* whatever the tolerance: at xtrtol 3, 2 and 1 and with trapezoidal integration, each on another corner. With
+* 1 Gohm from every node to ground (in place of the header's 1e12 ohm) the three -40 C runs go through at
+* xtrtol 3 (note on whole-channel runs that stop with "timestep too small").
+set xtrtol=3
+option rshunt=1e9
 save v(outp) v(outn) v(xdut.vref)
 .include "$ROOT/benches/lib/vce_save.sp"
 tran 1n 1355n

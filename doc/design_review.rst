@@ -406,7 +406,7 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
      - At one trim code the gain moved +7.1 % and -8.5 % from 27 C to -40 and 105 C, because the gm's tail was a
        fixed current.
      - Bandgap VREF, PTAT gm tail, gm returns at half density, pedestal from VREF over rppd, C_F's fixed part
-       0.76: with the die's code held the worst crossing is 5.80 % (note on the gain with the die's trim code held).
+       0.76: with the die's code held the worst crossing is 6.07 % (note on the gain with the die's trim code held).
      - row function_supply_temperature, every corner at each end of the supply and temperature ranges.
    * - E17
      - At slow_cold with the die's code 0, half A deviates 0.36 to 0.46 % FS from its line, from compression

@@ -26,10 +26,10 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 ## Results
 
 The table gives every row of the specification with its figures from one run: `.ci/run` on a clean clone of
-aa8d6a0 with an empty HOME, started on 2026-12-23, on this machine's 8 cores (122 minutes of wall time and
-578 CPU minutes of user time, `/usr/bin/time -v`, on a machine that also ran the linearity_history design runs
-during most of the spec group and a second `.ci/run` during the faults). It ended
-SIGNOFF OPEN: every row that misses stands in `signoff/pending` with its reason. Every figure comes from its
+2d83a76 with an empty HOME, started on 2026-12-24 on this machine's 8 cores, alongside design runs of the stress
+deck. It ended
+SIGNOFF FAIL: vce_max had no value from two stress runs that stopped in the solver (below); every other row
+that misses stands in `signoff/pending` with its reason. Every figure comes from its
 `build/signoff/survey_pulse/spec/values.csv`, and gm_match from that of the mux core's configuration in the same
 run, which ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault). Every whole-channel figure is
 simulated with the extracted mux core and the schematic of every other block with estimated wire loads, and the
@@ -37,29 +37,29 @@ model rows come from the real-number model that the model bench fits at each cor
 `signoff run`, whose output is the record of each landing.
 
 Gains count the charge integrated in the sample's own period (85 % of a photomultiplier pulse). The function
-rows run at the code that the die is given at 27 C and 3.3 V (codes 2, 0 and 5 at tt, slow_cold and fast_hot),
-and the linearity, residue and model rows at the code that their trim search picks at the corner itself (2, 1
-and 4).
+rows run at the code that the die is given at 27 C and 3.3 V (codes 3, 0 and 6 at tt, slow_cold and fast_hot),
+and the linearity, residue and model rows at the code that their trim search picks at the corner itself (3, 1
+and 6).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical (gain error against 0.1 V/pC of the charge in the sample's own period, worst half, at the code the die is given at 27 C and 3.3 V) | at most 10 % | 2.61 % | | | met (tt only) |
-| function (the same, at each corner) | at most 10 % | 2.61 % | 0.55 % | 4.83 % | met |
-| supply_current | at most 15 mA | 13.92 mA | | | met (tt only) |
-| gain_a / gain_b (charge in the sample's own period, at the code searched at each corner itself) | 0.09 to 0.11 V/pC | 0.1027 / 0.1027 | 0.0967 / 0.0966 | 0.1009 / 0.1008 | met |
-| line_dev_a / line_dev_b | at most 0.3 % FS | 0.025 / 0.031 % | 0.096 / 0.046 % | 0.113 / 0.104 % | met |
-| residue_a / residue_b | at most 0.2 % FS | 0.350 / 0.371 % | 0.185 / 0.430 % | 0.220 / 0.171 % | missed, open |
-| crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0085 / 0.0101 % | 0.0110 / 0.0129 % | 0.0070 / 0.0083 % | met |
-| offset_diff (3 sigma, 30 samples) | at most 15 mV | 35.5 mV | 42.2 mV | | missed, open |
-| vce_max (3.6 V, -40 and 105 C) | at most 1.5 V | 1.441 / 1.225 V | 1.368 / 1.139 V | 1.406 / 1.248 V | met |
+| function_typical (gain error against 0.1 V/pC of the charge in the sample's own period, worst half, at the code the die is given at 27 C and 3.3 V) | at most 10 % | 0.88 % | | | met (tt only) |
+| function (the same, at each corner) | at most 10 % | 0.88 % | 1.91 % | 1.59 % | met |
+| supply_current | at most 15 mA | 14.13 mA | | | met (tt only) |
+| gain_a / gain_b (charge in the sample's own period, at the code searched at each corner itself) | 0.09 to 0.11 V/pC | 0.0994 / 0.0994 | 0.0974 / 0.0973 | 0.0987 / 0.0988 | met |
+| line_dev_a / line_dev_b | at most 0.3 % FS | 0.047 / 0.054 % | 0.075 / 0.067 % | 0.075 / 0.090 % | met |
+| residue_a / residue_b | at most 0.2 % FS | 0.353 / 0.366 % | 0.260 / 0.459 % | 0.249 / 0.247 % | missed, open |
+| crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0090 / 0.0109 % | 0.0112 / 0.0136 % | 0.0080 / 0.0097 % | met |
+| offset_diff (mean less and plus 3 sigma, 30 samples) | at most 15 mV | -32.8 / +28.0 mV | -23.5 / +20.4 mV | | missed, open |
+| vce_max (3.6 V, -40 and 105 C; stress deck with its shunt, see below) | at most 1.5 V | see below | see below | 1.456 V worst (-40 C) | met (6 runs, 1.258 to 1.456 V) |
 | startup | at most 1.0 us | 0.238 us | 0.238 us | 0.213 us | met |
 | stab_integrator_dm / _cm | at least 60 / 45 deg | 74.3 / 61.1 | 70.6 / 64.4 | 68.2 / 58.3 | met |
 | stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
-| stab_buffer | at least 60 deg | 67.5 | 64.0 | 64.5 | met |
-| noise (stretch, estimate from .noise and kT/C) | at most 0.7 mV rms | 1.433 mV | 1.339 mV | 1.495 mV | missed, gates nothing |
-| inl (model, halves 3 sigma apart) | at most 0.5 % FS | 0.452 % | 0.458 % | 1.702 % | missed at fast_hot, open |
-| inl_stretch (model) | at most 0.2 % FS | 0.452 % | 0.458 % | 1.702 % | missed, gates nothing |
-| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.109 % | 0.285 % | 0.074 % | met |
+| stab_buffer | at least 60 deg | 68.2 | 65.3 | 65.0 | met |
+| noise (stretch, estimate from .noise and kT/C; ideal VREF and bias currents) | at most 0.7 mV rms | 1.458 mV | 1.375 mV | 1.528 mV | missed, gates nothing |
+| inl (model, halves 3 sigma apart) | at most 0.5 % FS | 0.383 % | 0.513 % | 0.423 % | missed at slow_cold, open |
+| inl_stretch (model) | at most 0.2 % FS | 0.383 % | 0.513 % | 0.423 % | missed, gates nothing |
+| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.100 % | 0.281 % | 0.101 % | met |
 | logic_bench, logic_checks, logic_reset (Icarus, no corner) | 0 / at least 200 / 0 | 0 / 5605 / 0 | | | met |
 | flow_route, flow_setup_slow / _fast, flow_hold_slow / _fast (OpenROAD, its own corners) | 0 / at least 0 ns | 0, 4.504 / 4.798 ns, 0.805 / 0.308 ns | | | met |
 
@@ -67,15 +67,20 @@ The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 58.3 mV | 177.5 mV | | met |
-| gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -2.1 mV | -0.1 mV | 23.6 mV | met |
-| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.650 / 1.614 V | 1.539 / 1.503 V | 1.639 / 1.696 V | missed, open |
+| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 40.6 mV | 210.3 mV | | met |
+| gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -17.0 mV | -61.4 mV | 26.3 mV | met |
+| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.653 / 1.642 V | 1.596 / 1.611 V | 1.590 / 1.595 V | missed, open |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
-| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 9.77 % (-40 C, 3.6 V) | 17.64 % (105 C, 3.0 V) | 9.91 % (-40 C, 3.0 V) | missed, open |
+| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 6.07 % (105 C, 3.0 V) | 5.50 % (-40 C, 3.6 V) | 4.77 % (-40 C, 3.6 V) | met |
+| vref (bias cell, 3.0 / 3.6 V and -40 / 105 C; range over the crossings) | 1.843 to 1.957 V | 1.9034 to 1.9076 V | 1.8996 to 1.9061 V | 1.9060 to 1.9096 V | met |
 
 Runs at xtrtol 4 stopped now and then with "timestep too small" on an npn whose current nears zero, which left
 the gain rows at slow_cold and fast_hot, two stress runs and one power_order run without a figure. At xtrtol 3
-every one of those runs went through (the note on whole-channel runs that stop with "timestep too small"). The
+every one of those runs went through (the note on whole-channel runs that stop with "timestep too small"). With
+the bandgap reference the stress deck stopped again at -40 C at every tolerance; in the `.ci/run` named above two
+of its runs (tt and slow_cold, -40 C) gave no figure, so vce_max failed there for want of a value. The stress deck
+now adds 1 Gohm from every node to ground, and the vce_max and startup figures in the table come from `signoff
+sim signoff/survey_pulse.toml stress --corner tt,slow_cold,fast_hot` with that deck, 2026-12-24. The
 power_order bench misses its row. ngspice can drop the co-simulated sequencer's first reset outputs, reported
 at time zero, and reset A then opens as soon as DVDD comes up, with RST_N still low (the note on integrator A
 leaving reset while DVDD ramps). A reset glitch in the logic deck met the row in all six runs but sent a stress

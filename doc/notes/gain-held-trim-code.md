@@ -66,13 +66,15 @@ Worst half's gain error with the die's code held (codes 3, 0 and 6):
 The gain is still high in the cold and low in the heat (tt: +2.2 % at -40 C, -4.1 % at 105 C, 3.6 V), from the
 rest of the chain, and the track-and-hold still loses about 4 % at 105 C and 3.0 V on slow transistors, where its
 ota's input npn keep 0.43 V (note on the gm return sources at low supply). The project's aim of 5 % over
-temperature is not met at four crossings.
+temperature is not met at three crossings in the local .ci/run named below.
 
 The figures come from the function decks that `signoff sim signoff/survey_pulse.toml function --corner
 tt,slow_cold,fast_hot` and the same with `--at temp=-40,105 --at vdd=3.0,3.6` wrote on 2026-12-24, with the codes
 that their own die trim gave (3, 0 and 6), run again in ngspice with the final bias and gm netlists (the pedestal
 on IB_PED); the gain is the held step over the idle sample for 8.5 pC, as the bench computes it. The local
-`.ci/run` named in the README's results table runs the same rows from scratch.
+`.ci/run` on 2d83a76 (2026-12-24) ran the same rows from scratch, with trim readings of its own: 0.88, 1.91 and
+1.59 % at the corners, and 0.94, 2.02, 6.07, 4.46 % (tt), 5.50, 5.37, 1.67 % (ss, -40 C 3.6 V, 105 C 3.0 V,
+105 C 3.6 V) and 4.21, 4.77, 2.71 % (ff, -40 C 3.0 V, -40 C 3.6 V, 105 C 3.0 V) at the crossings.
 
 ## Trim procedure
 The first cut of the die trim read the gain at code 3 and took the code from the ratio of C_F alone. On ff at

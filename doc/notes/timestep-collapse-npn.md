@@ -71,14 +71,22 @@ stress --corner slow_cold,fast_hot`, 2026-12-22.
 
 ## With the bandgap reference
 With the bandgap reference, the PTAT gm tail, the pedestal from VREF over rppd, C_F's fixed part at 0.76 and the
-buffer's shorter mirror, the stress deck stopped again, each time on an ota input npn: at xtrtol 3 (gear) on tt,
--40 C, 3.6 V at 833 ns (integrator A, just after the twice full-scale pulses), at xtrtol 2 (gear) on fast_hot,
--40 C, 3.6 V at 739 ns (track-and-hold A), with trap at xtrtol 3 on fast_hot, -40 C at 830 ns, and with trap at
-xtrtol 2 on slow_cold, 3.6 V, 105 C at 151 ns, in the supply ramp. Gear at xtrtol 1 ran the fast_hot, -40 C deck
-through, so the stress deck now runs gear at xtrtol 1; every other whole-channel deck stays at gear and xtrtol 3.
+buffer's shorter mirror, the stress deck stopped again, each time on an ota input npn and mostly at -40 C just
+after the twice full-scale pulses, with every setting of the tolerance:
+
+| setting | run that stopped |
+|---|---|
+| gear, xtrtol 3 | tt, -40 C, 3.6 V, 833 ns, integrator A |
+| gear, xtrtol 2 | fast_hot, -40 C, 3.6 V, 739 ns, track-and-hold A |
+| trap, xtrtol 3 | fast_hot, -40 C, 3.6 V, 830 ns, integrator A |
+| trap, xtrtol 2 | slow_cold, 105 C, 3.6 V, 151 ns, in the supply ramp |
+| gear, xtrtol 1 | tt and slow_cold, -40 C, 3.6 V, 818 and 829 ns (the local .ci/run on 2d83a76) |
+
+With 1 Gohm from every node to ground (option rshunt=1e9, in place of the header's 1e12 ohm) the three -40 C decks
+of that .ci/run went through at xtrtol 3 and at xtrtol 2, so the stress deck now runs gear at xtrtol 3 with that
+shunt; every other whole-channel deck keeps the header's. The shunt's current is at most 4 nA a node at 3.6 V.
 The cause is still not found.
 
-The runs: `signoff sim signoff/survey_pulse.toml stress --corner tt` and `--corner tt,slow_cold,fast_hot` on the
-worktree of that change at each setting, 2026-12-24, and the stopped fast_hot, -40 C deck run again in ngspice
-with only the method and xtrtol changed. The stress deck at xtrtol 1 on every corner ran first in the local
-.ci/run that the README's results table names.
+The runs: `signoff sim signoff/survey_pulse.toml stress` at each corner on the worktree of that change at each
+setting, 2026-12-24, the stopped decks run again in ngspice with only the method, xtrtol or rshunt changed, and
+`signoff sim signoff/survey_pulse.toml stress --corner tt,slow_cold,fast_hot` with the shunt.

@@ -5,7 +5,9 @@ xpmt inp inn pmt_demo
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
+option method=trap
+option rshunt=1e9
 save v(outp) v(outn) v(inp) v(inn) v(half)
 tran 0.2n 530n
 let vod = v(outp) - v(outn)

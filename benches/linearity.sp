@@ -5,7 +5,9 @@ xpmt inp inn pmt_linearity
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
+option method=trap
+option rshunt=1e9
 save v(outp) v(outn)
 
 * the held sample of each pulse period, read in the next period

@@ -5,7 +5,9 @@ xpmt inp inn pmt_model_hold
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
+option method=trap
+option rshunt=1e9
 save v(outp) v(outn) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn) v(xdut.vref)
 
 * the sample of period p is read in period p + 1, 22.5 ns after its start; A integrates the even periods

@@ -5,7 +5,9 @@ xpmt inp inn pmt_model_midscale
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
+option method=trap
+option rshunt=1e9
 save v(outp) v(outn)
 
 * A's pulse in period 6, B's in period 9, so neither sample carries the other's tail

@@ -5,7 +5,9 @@ xpmt inp inn pmt_idle
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
+option method=trap
+option rshunt=1e9
 save v(outp) v(outn)
 
 * Half B's period 7 against half A's periods 6 and 8 on either side, at trim code 3. The channel has

@@ -5,7 +5,9 @@ xpmt inp inn pmt_plot_residue
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
+option method=trap
+option rshunt=1e9
 save v(outp) v(outn)
 
 * held sample of each period, read 22.5 ns into the next one; A takes the pulse of period 10, B that of 19

@@ -5,7 +5,9 @@ xpmt inp inn pmt_residue
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
+option method=trap
+option rshunt=1e9
 save v(outp) v(outn)
 
 * samples of periods 8 and 10 (half A) and 13 and 15 (half B)

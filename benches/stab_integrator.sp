@@ -251,6 +251,14 @@ foreach config 1 2 3 4
   end
 
   * operating point
+  * With the gm in, Newton from the ramp's end values lands in NaN in an npn's self-heating node and every
+  * fallback fails, with some join resistances and not with others. The gm's configuration therefore takes its
+  * operating point and its loop gain with self-heating off in every npn13G2: the ramp ends 0.16 K above
+  * ambient, and with the 330 ohm join, where both converge, the loop gain gave the same ugf and phase margin
+  * to four digits with and without it. It is the last configuration, so the others keep self-heating.
+  if $config = 4
+    alterparam npn13G2 selft = 0
+  end
   reset
   op
   let shift = 0

@@ -5,7 +5,9 @@ xpmt inp inn pmt_trim_search
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
+option method=trap
+option rshunt=1e9
 save v(outp) v(outn)
 tran 1n 380n
 let vod = v(outp) - v(outn)

@@ -413,3 +413,7 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
        above the pedestal and its own residue.
      - Not mended.
      - linearity_history bench, outside CI (signoff/pending, line_dev_history), open.
+   * - E18
+     - The gain mend lost inl and residue_a at slow_cold, residue_b at fast_hot.
+     - A 205 ohm C_F join mends fast_hot; slow_cold traced into track-and-hold A's unsteady hold, not mended.
+     - rows inl_slow_cold, residue_a_slow_cold, residue_b_fast_hot.

@@ -54,10 +54,12 @@ Xshort_n2 OUTN VGN RST RST_N AVDD VSS tgate
 Xshort_n3 OUTN VGN RST RST_N AVDD VSS tgate
 * The plates meet each other rather than VREF. Each reset would otherwise dump C_F times the gap between
 * the output common mode and VREF into VREF, about 17 uA from each integrator, which ran VREF away.
-* Two tgates in series, 330 ohm for each side: the resistance in series with C_F keeps the reset loop's
-* phase margin with the class-AB ota at fast_hot.
+* One tgate and 84 ohm of rsil, about 205 ohm for each side: the resistance in series with C_F keeps the reset
+* loop's phase margin with the class-AB ota at fast_hot (one tgate alone, 165 ohm, leaves it below 60 deg), and
+* the join's time constant, this resistance times C_F, lets C_F follow the virtual grounds' recovery before the
+* reset ends with the largest C_F of the bank.
 Xref1 FP FJ RST RST_N AVDD VSS tgate
-Xref2 FJ FN RST RST_N AVDD VSS tgate
+XRJ FJ FN VSS rsil w=2e-6 l=24e-6 b=0 m=1 $ 12 squares of 7 ohm, 84 ohm at the typical sheet
 
 * wire load
 XCw_vgp VGP VSS cparasitic C=30f

@@ -11,9 +11,12 @@
 
 * KLU solves the whole channel about 20% faster than the sparse solver; noise decks must not use it
 .option klu
-* Every XSPICE device makes ngspice cut trtol to 1 for the whole circuit. Each whole-channel deck sets
-* xtrtol=3 in its control block, which saves about a quarter of the time and moves held samples by less than
-* 1 mV. At 4 and above, runs stopped now and then with "timestep too small" on an npn near zero current.
+* Every XSPICE device makes ngspice cut trtol to 1 for the whole circuit. Each whole-channel deck sets xtrtol=5,
+* trapezoidal integration and 1 Gohm from every node to ground in its control block, which takes about 40% of
+* the CPU off gear at xtrtol 3 and moves held samples by up to 0.85 mV. The stress deck keeps gear at xtrtol 3,
+* since trap stops it after the twice full-scale pulses at -40 C, and so does power_order, whose peak at slow_cold
+* hangs on the sequencer outputs that ngspice drops at time zero (note on whole-channel runs that stop with
+* "timestep too small").
 
 .param dvdd=1.2 tclk=5n trelease=102n ramp_from=0 tramp=20n
 .param trim=3

@@ -1,9 +1,10 @@
-# Runs a whole-channel deck after a trim search, in two ngspice processes.
+# Runs a whole-channel deck, after a trim search unless the deck's own code is asked for.
 # A deck can hold only one transient, because the sequencer's co-simulation cannot be restarted, so the
 # search (benches/trim_search.sp) and the measurement are separate runs of the same sample.
-# usage, as a signoff command bench: tclsh benches/lib/trimmed.tcl BENCH [corner|die]
+# usage, as a signoff command bench: tclsh benches/lib/trimmed.tcl BENCH [corner|die|fixed]
 #   corner: the code is searched at the run's own temperature and supply
 #   die: the code is searched at 27 C and 3.3 V, as a die is trimmed once, and then held
+#   fixed: no search, the deck's own code
 set root [pwd]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib fit.tcl]
@@ -16,16 +17,20 @@ set program "trimmed $bench"
 if {$where eq ""} {
     set where corner
 }
-if {$bench eq "" || ![file readable [file join $root benches $bench.sp]] || $where ni {corner die}} {
-    puts stderr "usage: trimmed.tcl BENCH \[corner|die\], with benches/BENCH.sp"
+if {$bench eq "" || ![file readable [file join $root benches $bench.sp]] || $where ni {corner die fixed}} {
+    puts stderr "usage: trimmed.tcl BENCH \[corner|die|fixed\], with benches/BENCH.sp"
     exit 2
 }
 
 link_sequencer
 cd $folder
 
-set code [search_trim $where]
-puts "trim_code = $code"
+if {$where eq "fixed"} {
+    set code 3
+} else {
+    set code [search_trim $where]
+    puts "trim_code = $code"
+}
 
 # DVDD sits at the same point of its range as AVDD, which matters where a row moves the supply off the corner
 write_deck $bench [body_of $bench $code] "" [format ".param dvdd=%.4g" [paired_dvdd $env(SIGNOFF_VDD)]]

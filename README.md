@@ -25,12 +25,17 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 
 ## Results
 
-The table gives every row of the specification with its figures from one run: `.ci/run` on a clean clone of
-2d83a76 with an empty HOME, started on 2026-12-24 on this machine's 8 cores, alongside design runs of the stress
-deck. It ended
-SIGNOFF FAIL: vce_max had no value from two stress runs that stopped in the solver (below); every other row
-that misses stands in `signoff/pending` with its reason. Every figure comes from its
-`build/signoff/survey_pulse/spec/values.csv`, and gm_match from that of the mux core's configuration in the same
+The table gives every row of the specification with its figures from one run, with one exception below: `.ci/run` on a clean clone of
+37fbc83 with an empty HOME, started on 2026-12-25 at 10:05 UTC on this machine's 8 cores. It took 7193 s of wall
+time and 727 CPU minutes (user time): the mux core's configuration ended SIGNOFF PASS and the channel's SIGNOFF
+FAIL, with its spec group at 29 of 37 items (5238 s) and its faults at 2 of 3 (1885 s). The fail is the offset
+bench's: two of its slow_cold samples stopped in the solver and gave no value, so the offset figures at slow_cold
+come from `signoff sim signoff/survey_pulse.toml offset --corner slow_cold` on e13b0ac, which ran all 30 samples
+after the offset bench became a command that runs a stopped deck again (below). Every other row that misses stands
+in `signoff/pending` with its reason. Every figure comes from its
+`build/signoff/survey_pulse/spec/values.csv`, except the offset figures at tt, which signoff left out of it with
+the row's error and which come from its 30 tt samples' post logs (mean less and plus 3 sigma of the sample
+figures, as signoff reckons it), and gm_match from that of the mux core's configuration in the same
 run, which ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault). Every whole-channel figure is
 simulated with the extracted mux core and the schematic of every other block with estimated wire loads, and the
 model rows come from the real-number model that the model bench fits at each corner. CI reruns all of it with
@@ -43,23 +48,23 @@ and 6).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical (gain error against 0.1 V/pC of the charge in the sample's own period, worst half, at the code the die is given at 27 C and 3.3 V) | at most 10 % | 0.88 % | | | met (tt only) |
-| function (the same, at each corner) | at most 10 % | 0.88 % | 1.91 % | 1.59 % | met |
-| supply_current | at most 15 mA | 14.13 mA | | | met (tt only) |
-| gain_a / gain_b (charge in the sample's own period, at the code searched at each corner itself) | 0.09 to 0.11 V/pC | 0.0994 / 0.0994 | 0.0974 / 0.0973 | 0.0987 / 0.0988 | met |
-| line_dev_a / line_dev_b | at most 0.3 % FS | 0.047 / 0.054 % | 0.075 / 0.067 % | 0.075 / 0.090 % | met |
-| residue_a / residue_b | at most 0.2 % FS | 0.353 / 0.366 % | 0.260 / 0.459 % | 0.249 / 0.247 % | missed, open |
+| function_typical (gain error against 0.1 V/pC of the charge in the sample's own period, worst half, at the code the die is given at 27 C and 3.3 V) | at most 10 % | 0.59 % | | | met (tt only) |
+| function (the same, at each corner) | at most 10 % | 0.59 % | 2.02 % | 1.36 % | met |
+| supply_current | at most 15 mA | 14.15 mA | | | met (tt only) |
+| gain_a / gain_b (charge in the sample's own period, at the code searched at each corner itself) | 0.09 to 0.11 V/pC | 0.0994 / 0.0994 | 0.0973 / 0.0973 | 0.0987 / 0.0987 | met |
+| line_dev_a / line_dev_b | at most 0.3 % FS | 0.059 / 0.077 % | 0.075 / 0.073 % | 0.127 / 0.113 % | met |
+| residue_a / residue_b | at most 0.2 % FS | 0.151 / 0.160 % | 0.287 / 0.498 % | 0.039 / 0.047 % | missed at slow_cold, open |
 | crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0090 / 0.0109 % | 0.0112 / 0.0136 % | 0.0080 / 0.0097 % | met |
-| offset_diff (mean less and plus 3 sigma, 30 samples) | at most 15 mV | -32.8 / +28.0 mV | -23.5 / +20.4 mV | | missed, open |
-| vce_max (3.6 V, -40 and 105 C; stress deck with its shunt, see below) | at most 1.5 V | see below | see below | 1.456 V worst (-40 C) | met (6 runs, 1.258 to 1.456 V) |
-| startup | at most 1.0 us | 0.238 us | 0.238 us | 0.213 us | met |
-| stab_integrator_dm / _cm | at least 60 / 45 deg | 74.3 / 61.1 | 70.6 / 64.4 | 68.2 / 58.3 | met |
+| offset_diff (mean less and plus 3 sigma, 30 samples) | at most 15 mV | -31.5 / +30.5 mV | -19.9 / +19.7 mV | | missed, open |
+| vce_max (3.6 V, -40 and 105 C; stress deck with its shunt, see below) | at most 1.5 V | 1.431 / 1.265 V | 1.376 / 1.258 V | 1.456 / 1.265 V | met |
+| startup | at most 1.0 us | 0.213 us | 0.238 us | 0.263 us | met |
+| stab_integrator_dm / _cm | at least 60 / 45 deg | 70.7 / 61.1 | 70.8 / 64.4 | 63.0 / 58.3 | met |
 | stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
 | stab_buffer | at least 60 deg | 68.2 | 65.3 | 65.0 | met |
 | noise (stretch, estimate from .noise and kT/C; ideal VREF and bias currents) | at most 0.7 mV rms | 1.458 mV | 1.375 mV | 1.528 mV | missed, gates nothing |
-| inl (model, halves 3 sigma apart) | at most 0.5 % FS | 0.383 % | 0.513 % | 0.423 % | missed at slow_cold, open |
-| inl_stretch (model) | at most 0.2 % FS | 0.383 % | 0.513 % | 0.423 % | missed, gates nothing |
-| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.100 % | 0.281 % | 0.101 % | met |
+| inl (model, halves 3 sigma apart) | at most 0.5 % FS | 0.310 % | 0.509 % | 0.325 % | missed at slow_cold, open |
+| inl_stretch (model) | at most 0.2 % FS | 0.310 % | 0.509 % | 0.325 % | missed, gates nothing |
+| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.043 % | 0.275 % | 0.048 % | met |
 | logic_bench, logic_checks, logic_reset (Icarus, no corner) | 0 / at least 200 / 0 | 0 / 5605 / 0 | | | met |
 | flow_route, flow_setup_slow / _fast, flow_hold_slow / _fast (OpenROAD, its own corners) | 0 / at least 0 ns | 0, 4.504 / 4.798 ns, 0.805 / 0.308 ns | | | met |
 
@@ -67,21 +72,24 @@ The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 40.6 mV | 210.3 mV | | met |
+| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 70.7 mV | 233.2 mV | | met |
 | gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -17.0 mV | -61.4 mV | 26.3 mV | met |
-| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.653 / 1.642 V | 1.596 / 1.611 V | 1.590 / 1.595 V | missed, open |
+| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.175 / 1.016 V | 1.596 / 1.611 V | 1.225 / 1.008 V | missed at slow_cold, open |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
-| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 6.07 % (105 C, 3.0 V) | 5.50 % (-40 C, 3.6 V) | 4.77 % (-40 C, 3.6 V) | met |
+| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 6.33 % (105 C, 3.0 V) | 6.09 % (105 C, 3.0 V) | 4.97 % (-40 C, 3.6 V) | met |
 | vref (bias cell, 3.0 / 3.6 V and -40 / 105 C; range over the crossings) | 1.843 to 1.957 V | 1.9034 to 1.9076 V | 1.8996 to 1.9061 V | 1.9060 to 1.9096 V | met |
+| inl_slow_cold (the inl row at slow_cold, lost with the gain mend) | at most 0.5 % FS | | 0.509 % | | missed, open |
+| residue_a_slow_cold (lost with the gain mend) | at most 0.2 % FS | | 0.287 % | | missed, open |
+| residue_b_fast_hot (lost with the gain mend) | at most 0.2 % FS | | | 0.047 % | met |
 
-Runs at xtrtol 4 stopped now and then with "timestep too small" on an npn whose current nears zero, which left
-the gain rows at slow_cold and fast_hot, two stress runs and one power_order run without a figure. At xtrtol 3
-every one of those runs went through (the note on whole-channel runs that stop with "timestep too small"). With
-the bandgap reference the stress deck stopped again at -40 C at every tolerance; in the `.ci/run` named above two
-of its runs (tt and slow_cold, -40 C) gave no figure, so vce_max failed there for want of a value. The stress deck
-now adds 1 Gohm from every node to ground, and the vce_max and startup figures in the table come from `signoff
-sim signoff/survey_pulse.toml stress --corner tt,slow_cold,fast_hot` with that deck, 2026-12-24. The
-power_order bench misses its row. ngspice can drop the co-simulated sequencer's first reset outputs, reported
+Whole-channel runs stop now and then with "timestep too small" on an npn whose current nears zero, at every
+integration setting tried, and which run stops hangs on the exact sequence of time steps (the note on
+whole-channel runs that stop with "timestep too small"). The stress and power_order decks run gear at xtrtol 3,
+stress with 1 Gohm from every node to ground. Every other whole-channel deck runs trapezoidal integration at
+xtrtol 5 with that shunt, which takes about 40 % of the CPU off and moved held samples by up to 0.85 mV. A
+command bench's deck that stops there runs again with damped trapezoidal integration (xmu=0.45), then with gear
+at xtrtol 3, and says so in its output; the offset bench is a command for that reason. The
+power_order bench misses its row at slow_cold. ngspice can drop the co-simulated sequencer's first reset outputs, reported
 at time zero, and reset A then opens as soon as DVDD comes up, with RST_N still low (the note on integrator A
 leaving reset while DVDD ramps). A reset glitch in the logic deck met the row in all six runs but sent a stress
 run into "timestep too small", so it was taken out again. The stability figures at fast_hot, where the first channel had no operating point, come
@@ -101,8 +109,8 @@ The layout fault `narrow_re` draws one R_E segment 5.4 um wide instead of 6 um, 
 23.4 um); a scratch run without LVS moved gm_match to 1.25 %. CI repeats both as `[[fault]]` entries. Two more faults
 come with the model and the logic. `reset_rising_edge` clocks the flops that open the reset windows on the rising
 edge, and the sequencer bench catches it (410 failures on a patched copy). `compensation_branch` wires pair A's
-compensation to the wrong branch; in the run named above it moved inl to 4.17 to 5.08 % FS at the three corners,
-but signoff counts it as catching nothing while inl misses at fast_hot without it, so it stands in
+compensation to the wrong branch; in the run named above it moved inl to 3.68 to 4.49 % FS at the three corners,
+but signoff counts it as catching nothing while inl misses at slow_cold without it, so it stands in
 `signoff/pending`.
 
 Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel.
@@ -115,9 +123,17 @@ PSP switches and one third the npn13G2. The drawn core costs little: the same de
 took 118 s against 122 s with the extracted core. At slow_cold, with xtrtol 3, a simulated 25 ns period costs
 8.3 CPU seconds (one offset sample, 380 ns in 126 s of analysis, with `rusage` on a lightly loaded machine), and a
 linearity run of 105 periods with its trim search took 31 CPU minutes at slow_cold and 30 at fast_hot on a loaded
-machine. The function bench now runs its three corners and twelve crossings, each with two trim readings at
-27 C, which adds about 135 CPU minutes. The `.ci/run` named above spent 95 minutes in the channel's spec group and
-26 in its faults, against the ceiling of 60 minutes and the aim of 200 CPU minutes (signoff/pending, ci_time).
+machine. The function bench runs its three corners and twelve crossings with the die's code from 27 C. A trim
+search is made once for each kind (the die's, or a corner's own), process and circuit: the first run keeps its code
+under build/trim_codes, named by the digest of the search's deck, netlist, header (at 27 C and 3.3 V for a die)
+and sequencer, and each later run of the same search takes the code and the search's logs from there. In a CI run
+about 10 of the 34 trim runs of 380 ns are left (runs that start together still search side by side). With trapezoidal integration at xtrtol 5 an offset sample took 157 s at tt
+and 159 s at slow_cold on an idle machine (2026-12-25), against 233 s at tt with gear at xtrtol 3. The `.ci/run`
+named above took 7193 s of wall time and 727 CPU minutes (user time), 5238 s in the channel's spec group and
+1885 s in its faults, against the 7200 s that CI allows, the ceiling of 60 minutes and the aim of 200 CPU minutes
+(signoff/pending, ci_time). A loaded core runs a deck slower:
+one offset sample at tt took 233 s of analysis on an idle machine and 307 s with six other runs beside it
+(ngspice's `rusage`, 2026-12-25).
 
 `signoff run signoff/mux_core.toml --release` ended SIGNOFF PASS in 46 s on 2026-12-22 (main after 679e023):
 the drawn core passes DRC, LVS, its extracted row and its layout fault with nothing open. The channel's release

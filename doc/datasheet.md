@@ -65,32 +65,31 @@ than 0.2 % FS from their settled values 0.2 us after the supply.
 ## Electrical figures
 
 The figures below come from the transistors: the drawn and extracted mux core, and the schematic of every other
-block with the kit's models and estimated wire loads. Each comes from the `.ci/run` on a clean clone of 2d83a76
-(2026-12-24), which the README's results table names, and the bench is named beside it, except the peak Vce and
-start-up of the stress bench, which come from `signoff sim signoff/survey_pulse.toml stress` on the deck that
-followed (its solver shunt; see the README). The function bench runs at the code that the die is given at
+block with the kit's models and estimated wire loads. Each comes from the `.ci/run` on a clean clone of 37fbc83
+(2026-12-25), except the offset figures at slow_cold, which come from `signoff sim` of the offset bench on
+e13b0ac; the README's results table names both runs, and the bench is named beside each figure. The function bench runs at the code that the die is given at
 27 C and 3.3 V, and the linearity and residue benches at the code that their search picks at the corner itself.
 The model's figures are in their own table below.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| gain error at mid-scale against 0.1 V/pC of the charge in the sample's own period, worst half, at the die's code | 0.88 % | 1.91 % | 1.59 % | 10 % | function bench |
-| the same, worst of 3.0 / 3.6 V and -40 / 105 C with the die's code held | 6.07 % | 5.50 % | 4.77 % | 10 % | function bench, row function_supply_temperature |
+| gain error at mid-scale against 0.1 V/pC of the charge in the sample's own period, worst half, at the die's code | 0.59 % | 2.02 % | 1.36 % | 10 % | function bench |
+| the same, worst of 3.0 / 3.6 V and -40 / 105 C with the die's code held | 6.33 % | 6.09 % | 4.97 % | 10 % | function bench, row function_supply_temperature |
 | trim code of the die, set at 27 C and 3.3 V and held | 3 | 0 | 6 | | trim search of the function bench |
 | trim code searched at the corner itself | 3 | 1 | 6 | | trim search of the linearity, residue and model benches |
-| gain of the charge in the sample's own period, half A / half B (five charges, at the code searched at the corner itself) | 0.0994 / 0.0994 V/pC | 0.0974 / 0.0973 V/pC | 0.0987 / 0.0988 V/pC | 0.09 to 0.11 | linearity bench |
-| largest deviation from the line, A / B | 0.047 / 0.054 % FS | 0.075 / 0.067 % FS | 0.075 / 0.090 % FS | 0.3 % FS | linearity bench |
+| gain of the charge in the sample's own period, half A / half B (five charges, at the code searched at the corner itself) | 0.0994 / 0.0994 V/pC | 0.0973 / 0.0973 V/pC | 0.0987 / 0.0987 V/pC | 0.09 to 0.11 | linearity bench |
+| largest deviation from the line, A / B | 0.059 / 0.077 % FS | 0.075 / 0.073 % FS | 0.127 / 0.113 % FS | 0.3 % FS | linearity bench |
 | the same from 1 pC, each charge after three different ones, at the die's code, A / B | | 0.402 / 0.237 % FS | | 0.3 % FS | linearity_history bench at a 25 ps step, signoff sim on 2026-12-23 before the bandgap reference, not converged in the step; missed, not run since |
-| pedestal (zero charge), A / B | -0.846 / -0.846 V | -0.816 / -0.816 V | -0.847 / -0.847 V | | linearity bench, fitted line at zero charge |
-| reset residue, A / B | 0.353 / 0.366 % FS | 0.260 / 0.459 % FS | 0.249 / 0.247 % FS | 0.2 % FS | residue bench; missed |
+| pedestal (zero charge), A / B | -0.845 / -0.845 V | -0.816 / -0.816 V | -0.845 / -0.846 V | | linearity bench, fitted line at zero charge |
+| reset residue, A / B | 0.151 / 0.160 % FS | 0.287 / 0.498 % FS | 0.039 / 0.047 % FS | 0.2 % FS | residue bench; missed at slow_cold |
 | crosstalk from the deselected input, A / B | 0.0090 / 0.0109 % FS | 0.0112 / 0.0136 % FS | 0.0080 / 0.0097 % FS | 0.1 % FS | crosstalk bench, extracted core |
-| offset difference of the halves, mean less and plus 3 sigma | -32.8 / +28.0 mV (30 samples) | -23.5 / +20.4 mV (30 samples) | | 15 mV | offset bench, mismatch samples; missed |
-| lower pedestal above -1 V, least of the samples | 40.6 mV (30 samples) | 210.3 mV (30 samples) | | 0 mV | offset bench, mismatch samples |
-| supply current from AVDD | 14.13 mA | 12.46 mA | 15.72 mA | 15 mA at tt | function bench |
-| peak npn13G2 Vce (3.6 V, -40 C and 105 C, worst of six runs) | | | 1.456 V (-40 C) | 1.5 V | stress bench with its 1 Gohm shunt, 1.258 to 1.456 V over the six runs |
-| peak npn13G2 Vce, AVDD first with DVDD late (3.6 V, -40 C / 105 C) | 1.653 / 1.642 V | 1.596 / 1.611 V | 1.590 / 1.595 V | 1.5 V | power_order bench; missed |
-| start-up from the supply at 95 % | 0.238 us | 0.238 us | 0.213 us | 1 us | stress bench |
-| phase margin, integrator DM / CM | 74.3 / 61.1 deg | 70.6 / 64.4 deg | 68.2 / 58.3 deg | 60 / 45 deg | stab_integrator, loops broken at the ota and at the gm |
+| offset difference of the halves, mean less and plus 3 sigma | -31.5 / +30.5 mV (30 samples) | -19.9 / +19.7 mV (30 samples) | | 15 mV | offset bench, mismatch samples; missed |
+| lower pedestal above -1 V, least of the samples | 70.7 mV (30 samples) | 233.2 mV (30 samples) | | 0 mV | offset bench, mismatch samples |
+| supply current from AVDD | 14.15 mA | 12.48 mA | 15.74 mA | 15 mA at tt | function bench |
+| peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.431 / 1.265 V | 1.376 / 1.258 V | 1.456 / 1.265 V | 1.5 V | stress bench with its 1 Gohm shunt, -40 C / 105 C |
+| peak npn13G2 Vce, AVDD first with DVDD late (3.6 V, -40 C / 105 C) | 1.175 / 1.016 V | 1.596 / 1.611 V | 1.225 / 1.008 V | 1.5 V | power_order bench; missed at slow_cold |
+| start-up from the supply at 95 % | 0.213 us | 0.238 us | 0.263 us | 1 us | stress bench |
+| phase margin, integrator DM / CM | 70.7 / 61.1 deg | 70.8 / 64.4 deg | 63.0 / 58.3 deg | 60 / 45 deg | stab_integrator, loops broken at the ota and at the gm |
 | phase margin, track-and-hold DM / CM | 76.1 / 61.8 deg | 66.4 / 65.2 deg | 70.2 / 58.9 deg | 60 / 45 deg | stab_track_hold, loop broken at the ota |
 | phase margin, buffer into 5 pF | 68.2 deg | 65.3 deg | 65.0 deg | 60 deg | stab_buffer |
 | output noise, estimate | 1.458 mV rms | 1.375 mV rms | 1.528 mV rms | 0.7 mV (stretch) | .noise of gm, mux and buffers plus kT/C, an estimate, with ideal VREF and bias currents |
@@ -103,11 +102,11 @@ charge sweep, the mux with its buffers and ten fixed-seed mux mismatch decks at 
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| INL of the interleaved channel, 0 to +1 V | 0.383 % FS | 0.513 % FS | 0.423 % FS | 0.5 % FS | model; missed at slow_cold |
-| model against transistors, mid-scale held sample | 0.100 % FS | 0.281 % FS | 0.101 % FS | 0.5 % FS | model and schematic with extracted core |
+| INL of the interleaved channel, 0 to +1 V | 0.310 % FS | 0.509 % FS | 0.325 % FS | 0.5 % FS | model; missed at slow_cold |
+| model against transistors, mid-scale held sample | 0.043 % FS | 0.275 % FS | 0.048 % FS | 0.5 % FS | model and schematic with extracted core |
 | half-to-half gain difference, 3 sigma (mux, ten samples) | 0.45 % | 0.45 % | 0.43 % | | mux mismatch decks |
 | half-to-half offset difference, 3 sigma (mux, ten samples) | 5.4 mV | 4.8 mV | 6.0 mV | | mux mismatch decks |
-| charge for +1 V (full scale) | 18.6 pC | 18.7 pC | 18.8 pC | | model fit |
+| charge for +1 V (full scale) | 18.6 pC | 18.7 pC | 18.7 pC | | model fit |
 
 ## Logic figures
 

@@ -7,7 +7,7 @@ With the class-AB ota and the output plates of C_F joined through two tgates in 
 The clear pulse (3.8 ns at tt) opens while the ota is still coming back from the full-scale swing. What the virtual grounds still move after that reaches C_F through the joined plates, whose differential time constant is the join resistance times half of C_F: 0.75 ns with one tgate and 1.5 ns with two, against the 8 ns left of the reset. Twice the time constant leaves several millivolts where one left a fraction.
 
 ## Fix, not made yet
-Neither setting meets both rows with this ota: one tgate leaves stab_integrator_dm at 59.5 deg at fast_hot, two leave the residue above 0.2 % FS. The next attempt is a longer clear pulse (the phase driver's rppd and MIM delay), so that the ota has settled before the clear opens and the join has only the offset to store, and then the join resistance that the phase margin needs. The channel keeps two tgates, which the whole-channel runs of 2026-12-22 were made with, and residue_a and residue_b stay open.
+Neither setting meets both rows with this ota: one tgate leaves stab_integrator_dm at 59.5 deg at fast_hot, two leave the residue above 0.2 % FS. The next attempt is a longer clear pulse (the phase driver's rppd and MIM delay), so that the ota has settled before the clear opens and the join has only the offset to store, and then the join resistance that the phase margin needs. The channel kept two tgates, which the whole-channel runs of 2026-12-22 were made with, until the 205 ohm join below went in (note on the reset join and the track-and-hold at slow_cold).
 
 ## Attempt: a longer clear pulse
 The clear pulse's end delay (R_clear_end of the phase driver) was made 1.5 and 2 times as long, everything else
@@ -38,8 +38,8 @@ operating point after the supply ramp goes to NaN in the kit's self-heating code
 too small" on an npn of the gm pair. The ramp itself ends cleanly (the hottest gm device is 0.16 K above
 ambient). The same happens with one tgate and with 250 ohm, and the unchanged channel passes only because its
 operating point happens to converge. A larger itl1, gmin stepping settings, noopiter, the KLU solver, gmin of 1e-9, rshunt of 1e9 or 1e10
-and a ramp step capped at 0.1 or 0.15 ns did not help. The join waits until that operating point is made robust,
-and half B's residue at slow_cold is the next cause to find.
+and a ramp step capped at 0.1 or 0.15 ns did not help. The join waited until that configuration took its operating point with self-heating off (note on the reset
+join and the track-and-hold at slow_cold), where it now stands at 205 ohm; half B's residue at slow_cold has its cause traced there.
 
 Runs: `signoff sim signoff/survey_pulse.toml residue --corner tt` (and `--corner slow_cold,fast_hot` for 205 ohm)
 and `signoff sim signoff/survey_pulse.toml stab_integrator --corner fast_hot` on scratch copies of 763ff28,

@@ -90,3 +90,82 @@ The cause is still not found.
 The runs: `signoff sim signoff/survey_pulse.toml stress` at each corner on the worktree of that change at each
 setting, 2026-12-24, the stopped decks run again in ngspice with only the method, xtrtol or rshunt changed, and
 `signoff sim signoff/survey_pulse.toml stress --corner tt,slow_cold,fast_hot` with the shunt.
+
+## The offset deck
+In the local .ci/run on a clean clone of 55e2daf (2026-12-24), the first with the 205 ohm join of C_F, slow_cold
+mismatch sample 17 of the offset bench stopped with "timestep too small" at 118 ns, during the reset before
+release, on the same gm npn as above (xdut.xgm.xq1[15]); pedestal_range and offset_diff had no value from it. Its
+deck from that run, run again in ngspice with one change each:
+
+| change | through | ped_a_before, ped_b, ped_a_after |
+|---|---|---|
+| option rshunt=1e9 | yes | -594.51, -591.90, -594.41 mV |
+| xtrtol 2 | yes | -594.28, -591.81, -594.16 mV |
+
+The two agree on the pedestal difference within 0.2 mV. The offset deck now takes the stress deck's shunt, since
+xtrtol 2 costs time points on every sample. The cause is still not found.
+
+## Trapezoidal integration at xtrtol 5, for CI's time
+The landing CI of a3c13c5 did not finish within its 7200 s, and the local .ci/run on 56ea6c6 needed 10 060 s, so
+the whole-channel decks had to get cheaper without dropping a row, sample or fault. The decks of that run were
+run again in ngspice alone on an idle machine (2026-12-25), with only the control block's settings changed:
+
+| deck | setting | CPU | figures |
+|---|---|---|---|
+| function, tt | gear, xtrtol 3 | 457 s | s_a_pulse 0.683 mV, s_b_pulse 0.515 mV |
+| function, tt | trap, xtrtol 3 | 330 s | 0.673, 0.605 mV |
+| function, tt | gear, xtrtol 7 | 345 s | 0.920, 0.679 mV |
+| function, tt | trap, xtrtol 5 | 265 s | 0.922, 0.775 mV |
+| function, tt | trap, xtrtol 7 | 238 s | 0.967, 0.874 mV |
+| residue, slow_cold | gear, xtrtol 3 | 423 s | residue_a 0.286 %, residue_b 0.502 % FS |
+| residue, slow_cold | trap, xtrtol 3 | 309 s | 0.310, 0.496 % |
+| residue, slow_cold | gear, xtrtol 7 | 319 s | 0.313, 0.526 % |
+| residue, slow_cold | trap, xtrtol 5 | 245 s | 0.286, 0.499 % |
+| residue, slow_cold | trap, xtrtol 7 | 239 s | 0.298, 0.510 % |
+
+The pedestals of these runs moved by less than 0.6 mV, and the residues by up to 0.027 % FS either way, with no
+trend in the setting: that spread is the numerical error of every setting here, gear at xtrtol 3 included.
+Offset samples with trap at xtrtol 5 and the shunt gave the same pedestal difference within 0.04 mV as gear at
+xtrtol 3 (tt sample 2 and slow_cold sample 5, 157 and 159 s). The linearity deck at fast_hot with trap at xtrtol 5
+and the shunt went through in 2216 CPU s beside other runs, its 35 held samples within 0.85 mV of gear's. With trap at xtrtol 3, slow_cold samples 13 and 17,
+power_order at fast_hot, 3.6 V, 105 C and stress at slow_cold, 3.6 V, -40 and 105 C ran through, but stress at tt
+and at fast_hot, 3.6 V, -40 C stopped at 824 ns, just after the twice full-scale pulses, on integrator A's ota input
+npn, after "The temperature limiting function received NaN". With trap and xmu=0.4, and with gear at xtrtol 7,
+the tt case ran through (706 and 732 s).
+
+The power_order deck at slow_cold, 3.6 V, -40 C with trap at xtrtol 5 and the shunt peaked at 1.112 V against
+1.596 V with gear at xtrtol 3 (204 s). Its miss comes from the sequencer outputs that ngspice can drop at time
+zero, which let reset A open while DVDD ramps (note on integrator A leaving reset while DVDD ramps), so the
+setting decides whether the run shows the fault at all, and the deck is left as it was.
+
+Every whole-channel deck but stress and power_order now runs trap at xtrtol 5 with the 1 Gohm shunt, which takes
+about 40 % of the CPU off; the stress deck keeps gear at xtrtol 3, with which all nine of its runs went through in
+the run on 56ea6c6.
+
+In the first local .ci/run with these settings (cdc862c, 2026-12-25, stopped after 40 minutes) the die's trim
+check at fast_hot (27 C, 3.3 V, code 6) stopped at 88 ns, in the reset before release, on the gm npn above
+(xdut.xgm.xq1[15]), again after "The temperature limiting function received NaN". The same deck, run again in
+ngspice with one change each, went through at trap with xtrtol 3 (204 s) or 4 (184 s) and at trap, xtrtol 5 with
+xmu=0.45 (173 s), and it had gone through with gear at xtrtol 3 in the run on 56ea6c6; cut to 130 ns it went
+through at xtrtol 5 too, so the stop hangs on the exact sequence of steps.
+
+The next local .ci/run (37fbc83, 2026-12-25) ran a stopped deck once more with gear at xtrtol 3. Four decks of
+command benches took that second run and went through: the die's trim check at fast_hot, the function run at
+fast_hot, 3.6 V, -40 C (84.8 ns, mux core npn x509), and under the compensation fault the model_hold and
+model_midscale decks at fast_hot (214.5 ns, the same npn). Slow_cold offset samples 15 and 16 also stopped (16.5 ns
+on the gm npn, 85.6 ns on track-and-hold A's ota input npn), but the offset deck ran from signoff itself, with no
+second run, so pedestal_range and offset_diff had no value at slow_cold. The run took 7193 s in all (spec group
+5238 s, faults 1885 s, 43 630 CPU s), the faults mostly in the fault's fast_hot chain, whose 755 ns charge sweep
+ran again at gear for about 13 minutes. The function deck and the fault's model_hold deck, run again in ngspice
+with one change each and eight runs side by side, went through at trap with xtrtol 3 (416 and 597 CPU s) or 4
+(356 and 565 s) and at trap, xtrtol 5 with xmu=0.45 (352 and 546 s), and the function deck at gear with xtrtol 5
+(462 s); the held samples of the damped runs were within 0.6 mV of the gear runs'.
+
+So a stopped deck of a command bench now runs again with damped trapezoidal integration (xmu=0.45, at its own
+xtrtol), which costs little more than trap, and after a second stop with gear at xtrtol 3; each stopped run's log
+is kept as NAME.1.log, NAME.2.log, and the bench's output says which setting ran (benches/lib/decks.tcl). The
+offset bench is now a command bench (benches/lib/trimmed.tcl with the deck's own code), so its samples take the
+same further runs. `signoff sim signoff/survey_pulse.toml offset --corner slow_cold` on e13b0ac (the gear
+second run only) ran all 30 samples: offset_diff -19.9 / +19.7 mV, pedestal_range 233.2 mV; samples 15 and 16,
+run so outside signoff with their headers from the .ci/run, gave the pedestals of the run on 56ea6c6 to the last
+digit.

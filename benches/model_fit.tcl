@@ -15,9 +15,9 @@ set mismatch_seeds 10
 # at 0.1 V/pC. A fixed charge lets the mid-scale run go beside the sweep, and the trim keeps each corner's own
 # half of full scale within about 3% of it.
 set midscale_charge 9.25
-# Six decks run at a time: the eleven mux decks take about a minute each, and a fault's run, to which signoff
-# gives two jobs on this machine's 8 cores, otherwise waits on them with cores to spare.
-set parallel 6
+# The eleven mux decks, about a minute each, run at once: a fault's run, to which signoff gives two jobs on this
+# machine's 8 cores, otherwise waits on them in two rounds with cores to spare.
+set parallel 11
 set program model_fit
 
 link_sequencer

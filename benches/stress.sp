@@ -8,11 +8,13 @@ xpmt inp inn pmt_stress
 
 .control
 set num_threads=1
-* The ota input npn stop the solver with "timestep too small" just after the twice full-scale pulses, at -40 C,
-* whatever the tolerance: at xtrtol 3, 2 and 1 and with trapezoidal integration, each on another corner. With
-* 1 Gohm from every node to ground (in place of the header's 1e12 ohm) the three -40 C runs go through at
-* xtrtol 3 (note on whole-channel runs that stop with "timestep too small").
-set xtrtol=3
+* Damped trapezoidal integration at xtrtol 5 with 1 Gohm from every node to ground (in place of the header's
+* 1e12 ohm) takes about two thirds of the CPU off gear at xtrtol 3, but stops with "timestep too small" on an npn
+* in some runs (fast_hot, and tt at -40 C); the bench is a command (benches/lib/trimmed.tcl), so such a run goes
+* again at gear, xtrtol 3, with which every run went through (note on whole-channel runs that stop with
+* "timestep too small").
+set xtrtol=5
+option method=trap xmu=0.45
 option rshunt=1e9
 save v(outp) v(outn) v(xdut.vref)
 .include "$ROOT/benches/lib/vce_save.sp"

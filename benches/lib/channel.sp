@@ -13,10 +13,10 @@
 .option klu
 * Every XSPICE device makes ngspice cut trtol to 1 for the whole circuit. Each whole-channel deck sets xtrtol=5,
 * trapezoidal integration and 1 Gohm from every node to ground in its control block, which takes about 40% of
-* the CPU off gear at xtrtol 3 and moves held samples by up to 0.85 mV. The stress deck keeps gear at xtrtol 3,
-* since trap stops it after the twice full-scale pulses at -40 C, and so does power_order, whose peak at slow_cold
-* hangs on the sequencer outputs that ngspice drops at time zero (note on whole-channel runs that stop with
-* "timestep too small").
+* the CPU off gear at xtrtol 3 and moves held samples by up to 0.85 mV. The stress deck starts damped (xmu=0.45)
+* and, as a command bench, runs again at gear after a stop; power_order keeps gear at xtrtol 3, since its peak at
+* slow_cold hangs on the sequencer outputs that ngspice drops at time zero (note on whole-channel runs that stop
+* with "timestep too small").
 
 .param dvdd=1.2 tclk=5n trelease=102n ramp_from=0 tramp=20n
 .param trim=3

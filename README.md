@@ -25,18 +25,13 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 
 ## Results
 
-The table gives every row of the specification with its figures from one run, with one exception below: `.ci/run` on a clean clone of
-37fbc83 with an empty HOME, started on 2026-12-25 at 10:05 UTC on this machine's 8 cores. It took 7193 s of wall
-time and 727 CPU minutes (user time): the mux core's configuration ended SIGNOFF PASS and the channel's SIGNOFF
-FAIL, with its spec group at 29 of 37 items (5238 s) and its faults at 2 of 3 (1885 s). The fail is the offset
-bench's: two of its slow_cold samples stopped in the solver and gave no value, so the offset figures at slow_cold
-come from `signoff sim signoff/survey_pulse.toml offset --corner slow_cold` on e13b0ac, which ran all 30 samples
-after the offset bench became a command that runs a stopped deck again (below). Every other row that misses stands
-in `signoff/pending` with its reason. Every figure comes from its
-`build/signoff/survey_pulse/spec/values.csv`, except the offset figures at tt, which signoff left out of it with
-the row's error and which come from its 30 tt samples' post logs (mean less and plus 3 sigma of the sample
-figures, as signoff reckons it), and gm_match from that of the mux core's configuration in the same
-run, which ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault). Every whole-channel figure is
+The table gives every row of the specification with its figures from one run: `.ci/run` on a clean clone of
+757a328 with an empty HOME, started on 2026-12-25 at 19:36 UTC on this machine's 8 cores, with nothing else
+running. It took 3750 s of wall time and 401 CPU minutes (user time) and exited 0: the mux core's configuration
+ended SIGNOFF PASS and the channel's SIGNOFF OPEN, with its spec group at 30 of 37 items (2843 s) and its faults
+at 2 of 3 (853 s); every item that failed stands in `signoff/pending` with its reason. Every figure comes from
+its `build/signoff/survey_pulse/spec/values.csv`, and gm_match from that of the mux core's configuration in the
+same run, which ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault). Every whole-channel figure is
 simulated with the extracted mux core and the schematic of every other block with estimated wire loads, and the
 model rows come from the real-number model that the model bench fits at each corner. CI reruns all of it with
 `signoff run`, whose output is the record of each landing.
@@ -55,8 +50,8 @@ and 6).
 | line_dev_a / line_dev_b | at most 0.3 % FS | 0.059 / 0.077 % | 0.075 / 0.073 % | 0.127 / 0.113 % | met |
 | residue_a / residue_b | at most 0.2 % FS | 0.151 / 0.160 % | 0.287 / 0.498 % | 0.039 / 0.047 % | missed at slow_cold, open |
 | crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0090 / 0.0109 % | 0.0112 / 0.0136 % | 0.0080 / 0.0097 % | met |
-| offset_diff (mean less and plus 3 sigma, 30 samples) | at most 15 mV | -31.5 / +30.5 mV | -19.9 / +19.7 mV | | missed, open |
-| vce_max (3.6 V, -40 and 105 C; stress deck with its shunt, see below) | at most 1.5 V | 1.431 / 1.265 V | 1.376 / 1.258 V | 1.456 / 1.265 V | met |
+| offset_diff (mean less and plus 3 sigma, 30 samples) | at most 15 mV | -31.5 / +30.5 mV | -19.8 / +19.7 mV | | missed, open |
+| vce_max (3.6 V, -40 and 105 C; stress deck with its shunt, see below) | at most 1.5 V | 1.431 / 1.264 V | 1.376 / 1.257 V | 1.456 / 1.265 V | met |
 | startup | at most 1.0 us | 0.213 us | 0.238 us | 0.263 us | met |
 | stab_integrator_dm / _cm | at least 60 / 45 deg | 70.7 / 61.1 | 70.8 / 64.4 | 63.0 / 58.3 | met |
 | stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
@@ -76,7 +71,7 @@ The project's own rows:
 | gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -17.0 mV | -61.4 mV | 26.3 mV | met |
 | vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.175 / 1.016 V | 1.596 / 1.611 V | 1.225 / 1.008 V | missed at slow_cold, open |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
-| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 6.33 % (105 C, 3.0 V) | 6.09 % (105 C, 3.0 V) | 4.97 % (-40 C, 3.6 V) | met |
+| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 6.33 % (105 C, 3.0 V) | 6.09 % (105 C, 3.0 V) | 4.89 % (-40 C, 3.6 V) | met |
 | vref (bias cell, 3.0 / 3.6 V and -40 / 105 C; range over the crossings) | 1.843 to 1.957 V | 1.9034 to 1.9076 V | 1.8996 to 1.9061 V | 1.9060 to 1.9096 V | met |
 | inl_slow_cold (the inl row at slow_cold, lost with the gain mend) | at most 0.5 % FS | | 0.509 % | | missed, open |
 | residue_a_slow_cold (lost with the gain mend) | at most 0.2 % FS | | 0.287 % | | missed, open |
@@ -84,11 +79,11 @@ The project's own rows:
 
 Whole-channel runs stop now and then with "timestep too small" on an npn whose current nears zero, at every
 integration setting tried, and which run stops hangs on the exact sequence of time steps (the note on
-whole-channel runs that stop with "timestep too small"). The stress and power_order decks run gear at xtrtol 3,
-stress with 1 Gohm from every node to ground. Every other whole-channel deck runs trapezoidal integration at
-xtrtol 5 with that shunt, which takes about 40 % of the CPU off and moved held samples by up to 0.85 mV. A
-command bench's deck that stops there runs again with damped trapezoidal integration (xmu=0.45), then with gear
-at xtrtol 3, and says so in its output; the offset bench is a command for that reason. The
+whole-channel runs that stop with "timestep too small"). The power_order deck runs gear at xtrtol 3. Every other
+whole-channel deck runs trapezoidal integration at xtrtol 5 with 1 Gohm from every node to ground, which takes
+about 40 % of the CPU off and moved held samples by up to 0.85 mV; the stress deck's trapezoidal integration is
+damped (xmu=0.45). A command bench's deck that stops there runs again with damped trapezoidal integration, then
+with gear at xtrtol 3, and says so in its output; the offset and stress benches are commands for that reason. The
 power_order bench misses its row at slow_cold. ngspice can drop the co-simulated sequencer's first reset outputs, reported
 at time zero, and reset A then opens as soon as DVDD comes up, with RST_N still low (the note on integrator A
 leaving reset while DVDD ramps). A reset glitch in the logic deck met the row in all six runs but sent a stress
@@ -109,7 +104,7 @@ The layout fault `narrow_re` draws one R_E segment 5.4 um wide instead of 6 um, 
 23.4 um); a scratch run without LVS moved gm_match to 1.25 %. CI repeats both as `[[fault]]` entries. Two more faults
 come with the model and the logic. `reset_rising_edge` clocks the flops that open the reset windows on the rising
 edge, and the sequencer bench catches it (410 failures on a patched copy). `compensation_branch` wires pair A's
-compensation to the wrong branch; in the run named above it moved inl to 3.68 to 4.49 % FS at the three corners,
+compensation to the wrong branch; in the run named above it moved inl to 3.69 to 4.50 % FS at the three corners,
 but signoff counts it as catching nothing while inl misses at slow_cold without it, so it stands in
 `signoff/pending`.
 
@@ -127,13 +122,14 @@ machine. The function bench runs its three corners and twelve crossings with the
 search is made once for each kind (the die's, or a corner's own), process and circuit: the first run keeps its code
 under build/trim_codes, named by the digest of the search's deck, netlist, header (at 27 C and 3.3 V for a die)
 and sequencer, and each later run of the same search takes the code and the search's logs from there. In a CI run
-about 10 of the 34 trim runs of 380 ns are left (runs that start together still search side by side). With trapezoidal integration at xtrtol 5 an offset sample took 157 s at tt
-and 159 s at slow_cold on an idle machine (2026-12-25), against 233 s at tt with gear at xtrtol 3. The `.ci/run`
-named above took 7193 s of wall time and 727 CPU minutes (user time), 5238 s in the channel's spec group and
-1885 s in its faults, against the 7200 s that CI allows, the ceiling of 60 minutes and the aim of 200 CPU minutes
-(signoff/pending, ci_time). A loaded core runs a deck slower:
-one offset sample at tt took 233 s of analysis on an idle machine and 307 s with six other runs beside it
-(ngspice's `rusage`, 2026-12-25).
+about 10 of the 34 trim runs of 380 ns are left (runs that start together still search side by side). In the
+`.ci/run` named above (3750 s of wall time, 401 CPU minutes, 2843 s in the channel's spec group and 853 s in its
+faults, against the 7200 s that CI allows, the ceiling of 60 minutes and the aim of 200 CPU minutes;
+signoff/pending, ci_time) an offset sample took 73 to 108 s from start to end, a linearity run 1521 to 1588 s, a
+stress run 330 to 694 s and a model run 407 to 593 s, on this session's machine. The machine of the session before
+ran the same kind of deck about twice as slowly: there an offset sample at tt took 157 s at trapezoidal
+integration and 233 s at gear, xtrtol 3, on an idle machine, and 307 s with six other runs beside it (ngspice's
+`rusage`, 2026-12-25), and a .ci/run of 37fbc83 (a commit of a stop that did not land, whose work is in fdab959), with the stress deck at gear and the offset deck run by signoff itself, took 7193 s there.
 
 `signoff run signoff/mux_core.toml --release` ended SIGNOFF PASS in 46 s on 2026-12-22 (main after 679e023):
 the drawn core passes DRC, LVS, its extracted row and its layout fault with nothing open. The channel's release

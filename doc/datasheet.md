@@ -56,7 +56,7 @@ clear pulse, and hold the reset state from AVDD alone while DVDD is absent.
 | integrator A in reset | the second half of P1 (CLK low) |
 | held sample valid | 22.5 ns after the CLK rising edge that opens P1 |
 | RST_N released | half A integrates in the second CLK period after release; no held sample may be read before the channel has settled (below) |
-| settled after the supply | 0.213 to 0.238 us after the supplies reach 95 %, with a 200 ns supply ramp and RST_N released 110 ns after 95 %: from then on the idle held samples are within 0.2 % FS of their settled values (stress bench) |
+| settled after the supply | 0.213 to 0.263 us after the supplies reach 95 %, with a 200 ns supply ramp and RST_N released 110 ns after 95 %: from then on the idle held samples are within 0.2 % FS of their settled values (stress bench) |
 
 The start-up figure holds for the stress bench's conditions only. With a 10 ns supply ramp at fast_hot or at
 slow_cold and RST_N released 100 ns after the supplies reach 95 %, held samples after the first are still more
@@ -65,16 +65,15 @@ than 0.2 % FS from their settled values 0.2 us after the supply.
 ## Electrical figures
 
 The figures below come from the transistors: the drawn and extracted mux core, and the schematic of every other
-block with the kit's models and estimated wire loads. Each comes from the `.ci/run` on a clean clone of 37fbc83
-(2026-12-25), except the offset figures at slow_cold, which come from `signoff sim` of the offset bench on
-e13b0ac; the README's results table names both runs, and the bench is named beside each figure. The function bench runs at the code that the die is given at
+block with the kit's models and estimated wire loads. Each comes from the `.ci/run` on a clean clone of 757a328
+(2026-12-25) that the README's results table names, and the bench is named beside each figure. The function bench runs at the code that the die is given at
 27 C and 3.3 V, and the linearity and residue benches at the code that their search picks at the corner itself.
 The model's figures are in their own table below.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
 | gain error at mid-scale against 0.1 V/pC of the charge in the sample's own period, worst half, at the die's code | 0.59 % | 2.02 % | 1.36 % | 10 % | function bench |
-| the same, worst of 3.0 / 3.6 V and -40 / 105 C with the die's code held | 6.33 % | 6.09 % | 4.97 % | 10 % | function bench, row function_supply_temperature |
+| the same, worst of 3.0 / 3.6 V and -40 / 105 C with the die's code held | 6.33 % | 6.09 % | 4.89 % | 10 % | function bench, row function_supply_temperature |
 | trim code of the die, set at 27 C and 3.3 V and held | 3 | 0 | 6 | | trim search of the function bench |
 | trim code searched at the corner itself | 3 | 1 | 6 | | trim search of the linearity, residue and model benches |
 | gain of the charge in the sample's own period, half A / half B (five charges, at the code searched at the corner itself) | 0.0994 / 0.0994 V/pC | 0.0973 / 0.0973 V/pC | 0.0987 / 0.0987 V/pC | 0.09 to 0.11 | linearity bench |
@@ -83,10 +82,10 @@ The model's figures are in their own table below.
 | pedestal (zero charge), A / B | -0.845 / -0.845 V | -0.816 / -0.816 V | -0.845 / -0.846 V | | linearity bench, fitted line at zero charge |
 | reset residue, A / B | 0.151 / 0.160 % FS | 0.287 / 0.498 % FS | 0.039 / 0.047 % FS | 0.2 % FS | residue bench; missed at slow_cold |
 | crosstalk from the deselected input, A / B | 0.0090 / 0.0109 % FS | 0.0112 / 0.0136 % FS | 0.0080 / 0.0097 % FS | 0.1 % FS | crosstalk bench, extracted core |
-| offset difference of the halves, mean less and plus 3 sigma | -31.5 / +30.5 mV (30 samples) | -19.9 / +19.7 mV (30 samples) | | 15 mV | offset bench, mismatch samples; missed |
+| offset difference of the halves, mean less and plus 3 sigma | -31.5 / +30.5 mV (30 samples) | -19.8 / +19.7 mV (30 samples) | | 15 mV | offset bench, mismatch samples; missed |
 | lower pedestal above -1 V, least of the samples | 70.7 mV (30 samples) | 233.2 mV (30 samples) | | 0 mV | offset bench, mismatch samples |
 | supply current from AVDD | 14.15 mA | 12.48 mA | 15.74 mA | 15 mA at tt | function bench |
-| peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.431 / 1.265 V | 1.376 / 1.258 V | 1.456 / 1.265 V | 1.5 V | stress bench with its 1 Gohm shunt, -40 C / 105 C |
+| peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.431 / 1.264 V | 1.376 / 1.257 V | 1.456 / 1.265 V | 1.5 V | stress bench with its 1 Gohm shunt, -40 C / 105 C |
 | peak npn13G2 Vce, AVDD first with DVDD late (3.6 V, -40 C / 105 C) | 1.175 / 1.016 V | 1.596 / 1.611 V | 1.225 / 1.008 V | 1.5 V | power_order bench; missed at slow_cold |
 | start-up from the supply at 95 % | 0.213 us | 0.238 us | 0.263 us | 1 us | stress bench |
 | phase margin, integrator DM / CM | 70.7 / 61.1 deg | 70.8 / 64.4 deg | 63.0 / 58.3 deg | 60 / 45 deg | stab_integrator, loops broken at the ota and at the gm |

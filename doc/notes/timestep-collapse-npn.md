@@ -169,3 +169,33 @@ same further runs. `signoff sim signoff/survey_pulse.toml offset --corner slow_c
 second run only) ran all 30 samples: offset_diff -19.9 / +19.7 mV, pedestal_range 233.2 mV; samples 15 and 16,
 run so outside signoff with their headers from the .ci/run, gave the pedestals of the run on 56ea6c6 to the last
 digit.
+
+## The stress deck at damped trapezoidal integration
+With gear at xtrtol 3 the stress deck's nine runs took 9866 CPU s in the local .ci/run on 37fbc83, the largest
+bench of CI. The deck at damped trapezoidal integration (xmu=0.45) and xtrtol 5 with its shunt, in `signoff sim
+signoff/survey_pulse.toml stress --corner tt,slow_cold,fast_hot -j 6` on a scratch copy of fdab959 (2026-12-25):
+
+| run | damped trap, xtrtol 5 | gear, xtrtol 3 (README) |
+|---|---|---|
+| tt, 3.3 V, 27 C | vce_max 1.321 V, startup 0.2125 us | startup 0.213 us |
+| tt, 3.6 V, -40 C | stops at 137 ns, gm npn xq1[15] | 1.431 V |
+| tt, 3.6 V, 105 C | 1.264 V | 1.265 V |
+| slow_cold, 3.0 V, -40 C | 1.302 V, 0.2375 us | 0.238 us |
+| slow_cold, 3.6 V, -40 C | 1.376 V | 1.376 V |
+| slow_cold, 3.6 V, 105 C | 1.257 V | 1.258 V |
+| fast_hot (3.6 V, 105 C) and fast_hot, 3.6 V, -40 and 105 C | each stops at 391 to 440 ns, mux core npn x509 | 1.456 / 1.265 V |
+
+The five runs that went through took 2261 CPU s with the four stopped ones, about 390 s each, against about
+1100 s at gear. So the stress bench is now a command (trimmed.tcl, mode plain: the deck's own code and the
+header's DVDD, as a deck bench gets them), whose deck starts at damped trap and, after a stop, runs again at gear,
+xtrtol 3 (next_setting takes a damped deck straight to gear). `signoff sim signoff/survey_pulse.toml stress
+--corner tt,fast_hot -j 5` with the bench of 757a328 ran it so: tt at 3.6 V, -40 C and fast_hot at 3.6 V, -40 and 105 C
+stopped and went again at gear, giving 1.431, 1.456 and 1.265 V; the run at the fast_hot corner itself was cut
+during its gear run. The four runs that stop still cost their gear run, so the bench saves about a third of its
+CPU, not two thirds.
+
+In the local .ci/run on a clean clone of 757a328 (2026-12-25, 3750 s, exit 0) these decks stopped and ran again:
+the die's trim check at fast_hot and the function run at fast_hot, 3.6 V, -40 C (damped trap), slow_cold offset
+samples 15 and 16 (damped trap), the stress runs at tt, 3.6 V, -40 C and at fast_hot (its corner, and 3.6 V at
+-40 and 105 C) (gear), and under the compensation fault the model_hold and model_midscale decks at fast_hot
+(damped trap). Every run then went through.

@@ -103,6 +103,26 @@ It is the first change that moves both halves the right way, but neither meets 0
 the cascode's headroom is not the whole cause. It is not merged: it changes the ota of all four integrators and
 track-and-holds, and no other bench or corner was run with it.
 
+The input npn saturates because the whole tail (about 210 uA) exceeds a fold source (140 uA), so a fold node falls
+until the cascode and the npn leave saturation. A pmos diode from AVDD on each fold node (th-ota-fold-clamp.patch)
+should catch the fold node about a threshold under AVDD and keep the npn's Vce. The residue deck at slow_cold from
+the local .ci/run on 757a328 (205 ohm join, code 1, trapezoidal integration at xtrtol 5), run again in ngspice with
+only the ota's netlist changed, 2026-12-25:
+
+| variant | residue_a | residue_b |
+|---|---|---|
+| none (that .ci/run) | 0.287 % | 0.498 % |
+| fold clamp, m=2 | 0.553 % | 0.563 % |
+| fold clamp, m=4 (th-ota-fold-clamp.patch) | 0.551 % | 0.555 % |
+| fold clamp, m=8 | 0.540 % | 0.551 % |
+| npn cascodes and bias diode (th-ota-npn-cascode.patch) | 0.288 % | 0.472 % |
+| both, clamp m=4 | 0.559 % | 0.568 % |
+
+The clamp doubles the residue of both halves at every size, so catching the fold node does not mend the residue;
+why it makes it worse was not traced. The npn cascodes at this
+setting keep half A where it was (0.228 % with gear at xtrtol 3 above), so their gain there is within the 0.03 %
+FS that the integration setting moves a residue. None of these is merged.
+
 ## Runs
 On 2026-12-24, in the worktree of this change:
 - `signoff sim signoff/survey_pulse.toml residue --corner slow_cold,fast_hot` before the change, and with the

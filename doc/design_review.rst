@@ -415,5 +415,5 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
      - linearity_history bench, outside CI (signoff/pending, line_dev_history), open.
    * - E18
      - The gain mend lost inl and residue_a at slow_cold, residue_b at fast_hot.
-     - A 205 ohm C_F join mends fast_hot; slow_cold traced into track-and-hold A's unsteady hold, not mended.
+     - A 205 ohm C_F join mends fast_hot; at slow_cold C_F keeps the virtual grounds' ringing from the reset, not mended.
      - rows inl_slow_cold, residue_a_slow_cold, residue_b_fast_hot.

@@ -53,7 +53,10 @@ node and for the fourteen ota nodes that the bench did not list did not help. Wi
 npn13G2 for that configuration alone (`alterparam npn13G2 selft = 0`), the operating point converges; on the
 330 ohm channel, where both converge, that configuration gave an ugf of 2.718 MHz and 100.06 deg either way.
 
-## Slow_cold: traced into the track-and-hold, not mended
+## Slow_cold: the track-and-hold's unsteady hold
+This section's runs were read first as a cause in the track-and-hold; the next section finds the residue made in
+the integrator's reset, and the track-and-hold only changing how much of it reaches the read.
+
 A scratch copy of the residue deck at slow_cold (code 1, 330 ohm join) saved the track-and-hold's and its ota's
 nodes. The integrator's two samples differ by 5.2 mV, the track-and-hold's by 2.7 mV, and track-and-hold A's held
 value is not steady in its hold period:
@@ -123,6 +126,46 @@ why it makes it worse was not traced. The npn cascodes at this
 setting keep half A where it was (0.228 % with gear at xtrtol 3 above), so their gain there is within the 0.03 %
 FS that the integration setting moves a residue. None of these is merged.
 
+## Slow_cold: the residue is made in the integrator's reset
+The residue deck at slow_cold of the local .ci/run on 757a328, run again in ngspice with the inner nodes saved
+(2026-12-25), compares each half's sample after full scale ("next") with the one after it ("ped"). Half A's
+integrator ends its reset with both cases within 0.15 mV at its output, but its integration then ends 5.6 mV apart
+(integrator A 331.4 to 357.3 ns against 381.4 to 407.3 ns; -402.6 against -408.2 mV 0.2 ns before the
+auto-zero opens), and half B's likewise 5.6 mV. With the kick of the hold capacitors taken out (below) the
+difference is already 4.7 mV 1.1 ns after the reset opens (331.9 ns), so it is the voltage that C_F keeps from the
+reset: the virtual grounds' difference is still ringing with the
+sign of the sample before when the reset ends (after the clear opens at 324 ns: +20, -17, -6, -3, -1.3 mV at 324,
+326, 328, 330 and 331.5 ns after full scale, against -30, +15, +15, +7, +1.6 mV after the pedestal), and C_F,
+joined through the 205 ohm join, stores it with a lag. It is the same mechanism as at fast_hot before the join
+change, with a slower ota recovery.
+
+Track-and-hold A then holds the 5.6 mV faithfully (5.56 mV between the cases at 368 ns, 10 ns after the flip),
+but integrator A's next reset (368.9 ns) disturbs the held value by several mV while the track-and-hold is still
+settling, and at the read (377.5 ns) 2.95 mV of it is left (half B 4.8 mV), so the output's 0.287 and 0.498 % FS
+are the integrator's 0.56 % FS less what the track-and-hold's unsteady hold happens to take off. Two scratch
+changes show this:
+
+| scratch change (residue deck at slow_cold, trapezoidal integration at xtrtol 5) | integrator, A / B | held at the read, A / B | residue_a / residue_b |
+|---|---|---|---|
+| none | 5.6 / 5.6 mV | 2.95 / 4.80 mV | 0.287 / 0.498 % |
+| each hold capacitor shorted by an ideal 50 ohm switch for 1.25 ns before tracking starts, which removes the kick of the previous sample into the integrator (119 mV between the cases on the integrator's output 3.1 ns after the reset opens, 16 mV with the short) | 5.5 / 5.6 mV | 2.97 / 4.44 mV | 0.339 / 0.463 % |
+| 600 ohm in series with each track switch | 5.5 / 5.6 mV | 0.39 / 3.54 mV | 0.026 / 0.309 % |
+
+The series resistance leaves the integrator's 5.6 mV as it was and changes only what part of the held value's
+wobble the read catches, and it moves the pedestal by +55 mV at
+slow_cold (+29 mV at tt, +22 mV at fast_hot), since the hold capacitors lag the integrator's ramp; the residue
+with 300, 900, 1500 and 3000 ohm was 0.060 / 0.384, 0.036 / 0.336, 0.129 / 0.323 and 0.232 / 0.464 %, and with
+600 ohm at tt and fast_hot 0.112 / 0.155 and 0.035 / 0.044 %. These runs used an ideal resistor. It is not a mend
+of the cause and is kept only as a patch (th-track-series-resistance.patch, with rppd of about 600 ohm). Raising the pedestal directly (the gm's pedestal
+source at 25 or 24 of its 26 units, with its degeneration scaled) made slow_cold worse (0.351 / 0.510 % at 25
+units) and tt worse (0.191 / 0.186 % at 24), and fast_hot better (0.007 / 0.023 % at 24), so the residue does not
+follow the pedestal's place in the range in one direction. The 25-unit variant is kept as gm-pedestal-source-25.patch.
+
+What would mend it is a reset whose virtual grounds have settled before C_F is let go: a longer second step (the
+reset now takes the second half of the period only, 319.0 to 331.9 ns, while integrator A is idle from 307 ns),
+or a better damped ota recovery in the reset at slow_cold. Both touch the phase plan or the ota of all four
+loops and were not tried.
+
 ## Runs
 On 2026-12-24, in the worktree of this change:
 - `signoff sim signoff/survey_pulse.toml residue --corner slow_cold,fast_hot` before the change, and with the
@@ -134,3 +177,9 @@ On 2026-12-24, in the worktree of this change:
 - The scratch decks (inner nodes of the residue deck at fast_hot and slow_cold, the fourth stability
   configuration alone with the extra nodesets and with self-heating off, the ota and bottom-plate variants) were copies of
   those runs' decks with their save lines or cells changed, in ngspice, and are not kept.
+
+On 2026-12-25:
+- The residue deck at slow_cold of the local .ci/run on 757a328, and those at tt and fast_hot, run again in
+  ngspice with the inner nodes saved and with one change each: the fold clamp, the npn cascodes, both, an ideal
+  resistor in series with each track switch, an ideal switch across each hold capacitor before tracking, the
+  gm's pedestal source at 25 or 24 units. The decks were copies of that run's folders, not kept.

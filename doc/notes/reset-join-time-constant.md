@@ -156,7 +156,10 @@ wobble the read catches, and it moves the pedestal by +55 mV at
 slow_cold (+29 mV at tt, +22 mV at fast_hot), since the hold capacitors lag the integrator's ramp; the residue
 with 300, 900, 1500 and 3000 ohm was 0.060 / 0.384, 0.036 / 0.336, 0.129 / 0.323 and 0.232 / 0.464 %, and with
 600 ohm at tt and fast_hot 0.112 / 0.155 and 0.035 / 0.044 %. These runs used an ideal resistor. It is not a mend
-of the cause and is kept only as a patch (th-track-series-resistance.patch, with rppd of about 600 ohm). Raising the pedestal directly (the gm's pedestal
+of the cause and is kept only as a patch (th-track-series-resistance.patch, with rppd of about 600 ohm). With that
+patch, `signoff sim signoff/survey_pulse.toml model residue --corner slow_cold` on a scratch worktree of 2c2070d
+gave inl 1.722 % FS and model_agreement 1.254 % FS at slow_cold (against 0.509 and 0.275 %), at trim code 0 in place of 1, and residue 0.136 /
+0.225 %, so it also costs the model's rows. Raising the pedestal directly (the gm's pedestal
 source at 25 or 24 of its 26 units, with its degeneration scaled) made slow_cold worse (0.351 / 0.510 % at 25
 units) and tt worse (0.191 / 0.186 % at 24), and fast_hot better (0.007 / 0.023 % at 24), so the residue does not
 follow the pedestal's place in the range in one direction. The 25-unit variant is kept as gm-pedestal-source-25.patch.

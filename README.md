@@ -129,7 +129,8 @@ signoff/pending, ci_time) an offset sample took 73 to 108 s from start to end, a
 stress run 330 to 694 s and a model run 407 to 593 s, on this session's machine. The machine of the session before
 ran the same kind of deck about twice as slowly: there an offset sample at tt took 157 s at trapezoidal
 integration and 233 s at gear, xtrtol 3, on an idle machine, and 307 s with six other runs beside it (ngspice's
-`rusage`, 2026-12-25), and a .ci/run of 37fbc83 (a commit of a stop that did not land, whose work is in fdab959), with the stress deck at gear and the offset deck run by signoff itself, took 7193 s there.
+`rusage`, 2026-12-25), and the local .ci/run there of 2026-12-25 from 10:05 UTC (on a tree that did not land, whose work is in fdab959),
+with the stress deck at gear and the offset deck run by signoff itself, took 7193 s.
 
 `signoff run signoff/mux_core.toml --release` ended SIGNOFF PASS in 46 s on 2026-12-22 (main after 679e023):
 the drawn core passes DRC, LVS, its extracted row and its layout fault with nothing open. The channel's release

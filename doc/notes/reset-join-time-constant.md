@@ -39,7 +39,7 @@ on the earlier channel (note on the join resistance). The time constant falls to
 residue_b_fast_hot holds again and the tt figures meet the row, but slow_cold loses 0.026 and 0.043 % FS (under a
 tenth of each figure), so residue_a_slow_cold stays missed; it is traced into the track-and-hold (below). The model's
 inl at slow_cold moves from 0.513 to 0.510 % FS, still above 0.5 %: half A's fitted gain is 0.0919 V/pC with k2
-8.4e-4 /pC against 0.0983 V/pC and -1.7e-4 /pC for half B, the same bend above the pedestal as before. At tt and fast_hot the inl falls from 0.383 and 0.423 % to 0.323 and 0.320 % FS (the local .ci/run on a clean clone of 55e2daf).
+8.4e-4 /pC against 0.0983 V/pC and -1.7e-4 /pC for half B, the same bend above the pedestal as before. At tt and fast_hot the inl falls from 0.383 and 0.423 % to 0.323 and 0.320 % FS (the local .ci/run of 2026-12-24 on a clean clone of this change, which did not land; its work is in fdab959).
 
 | stab_integrator, phase margin (dm / cm) | tt | slow_cold | fast_hot |
 |---|---|---|---|

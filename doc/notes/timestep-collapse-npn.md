@@ -92,7 +92,8 @@ setting, 2026-12-24, the stopped decks run again in ngspice with only the method
 `signoff sim signoff/survey_pulse.toml stress --corner tt,slow_cold,fast_hot` with the shunt.
 
 ## The offset deck
-In the local .ci/run on a clean clone of 55e2daf (2026-12-24), the first with the 205 ohm join of C_F, slow_cold
+In the local .ci/run of 2026-12-24 on a clean clone of a tree that did not land (its work is in fdab959), the first
+with the 205 ohm join of C_F, slow_cold
 mismatch sample 17 of the offset bench stopped with "timestep too small" at 118 ns, during the reset before
 release, on the same gm npn as above (xdut.xgm.xq1[15]); pedestal_range and offset_diff had no value from it. Its
 deck from that run, run again in ngspice with one change each:
@@ -106,7 +107,8 @@ The two agree on the pedestal difference within 0.2 mV. The offset deck now take
 xtrtol 2 costs time points on every sample. The cause is still not found.
 
 ## Trapezoidal integration at xtrtol 5, for CI's time
-The landing CI of a3c13c5 did not finish within its 7200 s, and the local .ci/run on 56ea6c6 needed 10 060 s, so
+The landing CI of the 205 ohm join's submission did not finish within its 7200 s, and the local .ci/run of
+2026-12-25 on the same circuits with gear at xtrtol 3 (a tree that did not land) needed 10 060 s, so
 the whole-channel decks had to get cheaper without dropping a row, sample or fault. The decks of that run were
 run again in ngspice alone on an idle machine (2026-12-25), with only the control block's settings changed:
 
@@ -140,16 +142,17 @@ setting decides whether the run shows the fault at all, and the deck is left as 
 
 Every whole-channel deck but stress and power_order now runs trap at xtrtol 5 with the 1 Gohm shunt, which takes
 about 40 % of the CPU off; the stress deck keeps gear at xtrtol 3, with which all nine of its runs went through in
-the run on 56ea6c6.
+that 10 060 s run.
 
-In the first local .ci/run with these settings (cdc862c, 2026-12-25, stopped after 40 minutes) the die's trim
+In the first local .ci/run with these settings (2026-12-25, stopped after 40 minutes) the die's trim
 check at fast_hot (27 C, 3.3 V, code 6) stopped at 88 ns, in the reset before release, on the gm npn above
 (xdut.xgm.xq1[15]), again after "The temperature limiting function received NaN". The same deck, run again in
 ngspice with one change each, went through at trap with xtrtol 3 (204 s) or 4 (184 s) and at trap, xtrtol 5 with
-xmu=0.45 (173 s), and it had gone through with gear at xtrtol 3 in the run on 56ea6c6; cut to 130 ns it went
+xmu=0.45 (173 s), and it had gone through with gear at xtrtol 3 in the 10 060 s run; cut to 130 ns it went
 through at xtrtol 5 too, so the stop hangs on the exact sequence of steps.
 
-The next local .ci/run (37fbc83, 2026-12-25) ran a stopped deck once more with gear at xtrtol 3. Four decks of
+The next local .ci/run (2026-12-25 from 10:05 UTC, on a tree that did not land) ran a stopped deck once more with
+gear at xtrtol 3. Four decks of
 command benches took that second run and went through: the die's trim check at fast_hot, the function run at
 fast_hot, 3.6 V, -40 C (84.8 ns, mux core npn x509), and under the compensation fault the model_hold and
 model_midscale decks at fast_hot (214.5 ns, the same npn). Slow_cold offset samples 15 and 16 also stopped (16.5 ns
@@ -165,13 +168,13 @@ So a stopped deck of a command bench now runs again with damped trapezoidal inte
 xtrtol), which costs little more than trap, and after a second stop with gear at xtrtol 3; each stopped run's log
 is kept as NAME.1.log, NAME.2.log, and the bench's output says which setting ran (benches/lib/decks.tcl). The
 offset bench is now a command bench (benches/lib/trimmed.tcl with the deck's own code), so its samples take the
-same further runs. `signoff sim signoff/survey_pulse.toml offset --corner slow_cold` on e13b0ac (the gear
-second run only) ran all 30 samples: offset_diff -19.9 / +19.7 mV, pedestal_range 233.2 mV; samples 15 and 16,
-run so outside signoff with their headers from the .ci/run, gave the pedestals of the run on 56ea6c6 to the last
+same further runs. `signoff sim signoff/survey_pulse.toml offset --corner slow_cold` on the tree that made the offset bench a
+command (the gear second run only; that tree did not land, its work is in fdab959) ran all 30 samples: offset_diff -19.9 / +19.7 mV, pedestal_range 233.2 mV; samples 15 and 16,
+run so outside signoff with their headers from the .ci/run, gave the pedestals of the 10 060 s run to the last
 digit.
 
 ## The stress deck at damped trapezoidal integration
-With gear at xtrtol 3 the stress deck's nine runs took 9866 CPU s in the local .ci/run on 37fbc83, the largest
+With gear at xtrtol 3 the stress deck's nine runs took 9866 CPU s in the local .ci/run of 2026-12-25 from 10:05 UTC, the largest
 bench of CI. The deck at damped trapezoidal integration (xmu=0.45) and xtrtol 5 with its shunt, in `signoff sim
 signoff/survey_pulse.toml stress --corner tt,slow_cold,fast_hot -j 6` on a scratch copy of fdab959 (2026-12-25):
 

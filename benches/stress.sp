@@ -9,10 +9,10 @@ xpmt inp inn pmt_stress
 .control
 set num_threads=1
 * Damped trapezoidal integration at xtrtol 5 with 1 Gohm from every node to ground (in place of the header's
-* 1e12 ohm) takes about two thirds of the CPU off gear at xtrtol 3, but stops with "timestep too small" on an npn
-* in some runs (fast_hot, and tt at -40 C); the bench is a command (benches/lib/trimmed.tcl), so such a run goes
-* again at gear, xtrtol 3, with which every run went through (note on whole-channel runs that stop with
-* "timestep too small").
+* 1e12 ohm): a run that goes through takes about half as long as one that stops and goes on at gear (329 to 357 s
+* against 603 to 694 s in the local .ci/run on 757a328). It stops with "timestep too small" on an npn in some runs
+* (fast_hot, and tt at -40 C); the bench is a command (benches/lib/trimmed.tcl), so such a run goes again at gear,
+* xtrtol 3, with which every run went through (note on whole-channel runs that stop with "timestep too small").
 set xtrtol=5
 option method=trap xmu=0.45
 option rshunt=1e9

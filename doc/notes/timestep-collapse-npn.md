@@ -194,8 +194,9 @@ header's DVDD, as a deck bench gets them), whose deck starts at damped trap and,
 xtrtol 3 (next_setting takes a damped deck straight to gear). `signoff sim signoff/survey_pulse.toml stress
 --corner tt,fast_hot -j 5` with the bench of 757a328 ran it so: tt at 3.6 V, -40 C and fast_hot at 3.6 V, -40 and 105 C
 stopped and went again at gear, giving 1.431, 1.456 and 1.265 V; the run at the fast_hot corner itself was cut
-during its gear run. The four runs that stop still cost their gear run, so the bench saves about a third of its
-CPU, not two thirds.
+during its gear run. The four runs that stop still cost their gear run: in the local .ci/run on 757a328 the five
+runs that went through took 329 to 357 s each from start to end and the four that went on at gear 603 to 694 s,
+4288 s for the nine.
 
 In the local .ci/run on a clean clone of 757a328 (2026-12-25, 3750 s, exit 0) these decks stopped and ran again:
 the die's trim check at fast_hot and the function run at fast_hot, 3.6 V, -40 C (damped trap), slow_cold offset

@@ -31,7 +31,9 @@ running. It took 3750 s of wall time and 401 CPU minutes (user time) and exited 
 ended SIGNOFF PASS and the channel's SIGNOFF OPEN, with its spec group at 30 of 37 items (2843 s) and its faults
 at 2 of 3 (853 s); every item that failed stands in `signoff/pending` with its reason. Every figure comes from
 its `build/signoff/survey_pulse/spec/values.csv`, and gm_match from that of the mux core's configuration in the
-same run, which ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault). Every whole-channel figure is
+same run, which ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault). The same `.ci/run` on a
+clean clone of 36f1317, which changed only docs and comments after it, gave every value of that file to the last
+digit, in 3715 s and 400 CPU minutes (spec group 2862 s, faults 799 s, exit 0). Every whole-channel figure is
 simulated with the extracted mux core and the schematic of every other block with estimated wire loads, and the
 model rows come from the real-number model that the model bench fits at each corner. CI reruns all of it with
 `signoff run`, whose output is the record of each landing.

@@ -57,7 +57,9 @@ Xshort_n3 OUTN VGN RST RST_N AVDD VSS tgate
 * One tgate and 84 ohm of rsil, about 205 ohm for each side: the resistance in series with C_F keeps the reset
 * loop's phase margin with the class-AB ota at fast_hot (one tgate alone, 165 ohm, leaves it below 60 deg), and
 * the join's time constant, this resistance times C_F, lets C_F follow the virtual grounds' recovery before the
-* reset ends with the largest C_F of the bank.
+* reset ends at fast_hot with the largest C_F of the bank. At slow_cold the virtual grounds still ring when the
+* reset ends, and C_F keeps that with the sign of the sample before (the residue there; note on the reset join
+* and the track-and-hold at slow_cold).
 Xref1 FP FJ RST RST_N AVDD VSS tgate
 XRJ FJ FN VSS rsil w=2e-6 l=24e-6 b=0 m=1 $ 12 squares of 7 ohm, 84 ohm at the typical sheet
 

@@ -75,6 +75,15 @@ demo: all
 	signoff sim signoff/survey_pulse.toml demo --corner tt --out build/signoff/demo
 	tclsh benches/plot_demo.tcl build/signoff/demo build/demo_samples.png
 
+# The linearity_history rows at slow_cold with the die's code, which CI cannot take: signoff judges the run and
+# doc/line_dev_history.md keeps its table
+HISTORY_RUN := build/signoff/line_dev_history
+
+.PHONY: line-dev-history
+line-dev-history: all
+	signoff sim signoff/history/line_dev_history.toml linearity_history --corner slow_cold -j 1 --out $(HISTORY_RUN)
+	tclsh benches/record_history.tcl $(HISTORY_RUN) doc/line_dev_history.md
+
 # the committed plots of doc/, each from its own run at tt, two runs at a time
 PLOT_RUNS := plot-demo comp-sweep layout-plot plot-model plot-residue
 

@@ -76,12 +76,14 @@ demo: all
 	tclsh benches/plot_demo.tcl build/signoff/demo build/demo_samples.png
 
 # The linearity_history rows at slow_cold with the die's code, which CI cannot take: signoff judges the run and
-# doc/line_dev_history.md keeps its table
+# doc/line_dev_history.md keeps its table. signoff sim exits 1 on a missed row, which is recorded too; the record
+# fails unless both rows have a verdict.
 HISTORY_RUN := build/signoff/line_dev_history
 
 .PHONY: line-dev-history
 line-dev-history: all
-	signoff sim signoff/history/line_dev_history.toml linearity_history --corner slow_cold -j 1 --out $(HISTORY_RUN)
+	signoff sim signoff/history/line_dev_history.toml linearity_history --corner slow_cold -j 1 --out $(HISTORY_RUN) \
+	  || echo "line-dev-history: signoff sim exited non-zero, a row missed or the run failed"
 	tclsh benches/record_history.tcl $(HISTORY_RUN) doc/line_dev_history.md
 
 # the committed plots of doc/, each from its own run at tt, two runs at a time

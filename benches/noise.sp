@@ -49,13 +49,15 @@ cloadp outp 0 5p
 cloadn outn 0 5p
 
 * integrator ota in the second step of its reset: shorted, C_F from each output to the joined output plates
-xota_int avdd 0 vin_n vin_p vin_p vin_n vref ib_inta vin_p vin_n ota
+xota_int avdd 0 vin_n vin_p vin_p vin_n vref ib_inta vin_p vin_n int_f1 int_f2 ota
 cfp vin_p fj 4p
 cfn vin_n fj 4p
 rfj fj vref 1g
 
 * track-and-hold ota in auto-zero: shorted, C_H from each output to the integrator's output, an AC ground
-xota_th avdd 0 vth_n vth_p vth_p vth_n vref ib_tha vth_p vth_n ota
+* Its fold clamp is left out. The clamp is off here, with 0.35 to 0.4 V of Vsg, and adds no noise, and with it
+* this operating point was not found.
+xota_th avdd 0 vth_n vth_p vth_p vth_n vref ib_tha vth_p vth_n th_f1 th_f2 ota
 chp vth_p vref 1p
 chn vth_n vref 1p
 * the shorted otas find no operating point at slow_cold without a starting guess

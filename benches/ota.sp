@@ -6,7 +6,7 @@ Vcm vcm 0 pwl(0 0 200n 1.9)
 Iib avdd ib pwl(0 0 200n 20u)
 
 * the ota, with ammeters at its outputs
-Xota avdd 0 inp inn op on vcm ib outp outn ota
+Xota avdd 0 inp inn op on vcm ib outp outn f1 f2 ota
 Vmp op outp 0
 Vmn on outn 0
 

@@ -88,7 +88,7 @@ Xnetwork avdd 0 gp gn vgp vgn olp oln vref steer steer_n rst rst_n t0 t0_n t1 t1
 * integrator opened at the ota outputs (Tian injection)
 * The ota's CMFB sense pins sit on the far side of the break, so the common-mode run opens the CMFB
 * loop and the outer common-mode path through the network together.
-Xota avdd 0 vgn vgp oap oan vref ib_int olp oln ota
+Xota avdd 0 vgn vgp oap oan vref ib_int olp oln f1 f2 ota
 * the control block sets the ac magnitudes and phases of each run
 Vzp olp oap dc 0 ac 0
 Vzn oln oan dc 0 ac 0
@@ -97,7 +97,7 @@ Izn 0 oln dc 0 ac 0
 .nodeset v(oap)={ns_oap} v(oan)={ns_oan}
 .else
 * integrator closed
-Xota avdd 0 vgn vgp olp oln vref ib_int olp oln ota
+Xota avdd 0 vgn vgp olp oln vref ib_int olp oln f1 f2 ota
 .endif
 
 * Switched nodes that only capacitors hold have no DC level. The bleeds stand in for the charge left by
@@ -111,16 +111,17 @@ Rbleed_thn botn thn 100k
 
 * track-and-hold and mux input as load
 Xthnet avdd 0 olp oln botp botn thp thn az az_n trk trk_n flip flip_n track_hold_network
-Xthota avdd 0 botn botp thp thn vref ib_th thp thn ota
+Xthota avdd 0 botn botp thp thn vref ib_th thp thn thf1 thf2 ota
+Xthclamp avdd thf1 thf2 fold_clamp
 Cmp thp 0 0.2p
 Cmn thn 0 0.2p
 Ibp thp 0 3u
 Ibn thn 0 3u
 
 * ramp end voltages, set by the control block
-.param ns_olp=0 ns_oln=0 ns_oap=0 ns_oan=0 ns_gop=0 ns_gon=0 ns_ib_gm=0 ns_inp=0 ns_inn=0 ns_vgp=0 ns_vgn=0 ns_fp=0 ns_fn=0 ns_gp=0 ns_gn=0 ns_botp=0 ns_botn=0 ns_thp=0 ns_thn=0
-.param ns_xota_tail=0 ns_xota_e1=0 ns_xota_e2=0 ns_xota_c1=0 ns_xota_c2=0 ns_xota_g=0 ns_xota_f1=0 ns_xota_f2=0 ns_xota_a1=0 ns_xota_a2=0 ns_xota_b1=0 ns_xota_b2=0 ns_xota_xq1_t=0 ns_xota_xq2_t=0
-.param ns_xthota_tail=0 ns_xthota_e1=0 ns_xthota_e2=0 ns_xthota_c1=0 ns_xthota_c2=0 ns_xthota_g=0 ns_xthota_f1=0 ns_xthota_f2=0 ns_xthota_a1=0 ns_xthota_a2=0 ns_xthota_b1=0 ns_xthota_b2=0 ns_xthota_xq1_t=0 ns_xthota_xq2_t=0
+.param ns_olp=0 ns_oln=0 ns_oap=0 ns_oan=0 ns_gop=0 ns_gon=0 ns_ib_gm=0 ns_inp=0 ns_inn=0 ns_vgp=0 ns_vgn=0 ns_fp=0 ns_fn=0 ns_gp=0 ns_gn=0 ns_botp=0 ns_botn=0 ns_thp=0 ns_thn=0 ns_f1=0 ns_f2=0 ns_thf1=0 ns_thf2=0
+.param ns_xota_tail=0 ns_xota_e1=0 ns_xota_e2=0 ns_xota_c1=0 ns_xota_c2=0 ns_xota_g=0 ns_xota_a1=0 ns_xota_a2=0 ns_xota_b1=0 ns_xota_b2=0 ns_xota_xq1_t=0 ns_xota_xq2_t=0
+.param ns_xthota_tail=0 ns_xthota_e1=0 ns_xthota_e2=0 ns_xthota_c1=0 ns_xthota_c2=0 ns_xthota_g=0 ns_xthota_a1=0 ns_xthota_a2=0 ns_xthota_b1=0 ns_xthota_b2=0 ns_xthota_xq1_t=0 ns_xthota_xq2_t=0
 .param ns_xgm_cp=0 ns_xgm_cn=0 ns_xgm_ep=0 ns_xgm_en=0 ns_xgm_tail=0 ns_xgm_vcas=0 ns_xgm_vcmg=0 ns_xgm_cms=0
 .param ns_xgm_cmt=0 ns_xgm_da=0 ns_xgm_db=0 ns_xgm_sr=0 ns_xgm_sp=0 ns_xgm_sn=0 ns_xgm_sfp=0 ns_xgm_sfn=0
 .param ns_xgm_spd=0 ns_xgm_np1=0 ns_xgm_npf=0 ns_xgm_npc=0 ns_xgm_ncr=0 ns_xgm_sbf=0 ns_xgm_ibl=0
@@ -130,10 +131,10 @@ Ibn thn 0 3u
 .nodeset v(gp)={ns_gp} v(gn)={ns_gn} v(botp)={ns_botp} v(botn)={ns_botn}
 .nodeset v(thp)={ns_thp} v(thn)={ns_thn} v(xota.tail)={ns_xota_tail} v(xota.e1)={ns_xota_e1}
 .nodeset v(xota.e2)={ns_xota_e2} v(xota.c1)={ns_xota_c1} v(xota.c2)={ns_xota_c2} v(xota.g)={ns_xota_g}
-.nodeset v(xota.f1)={ns_xota_f1} v(xota.f2)={ns_xota_f2} v(xota.a1)={ns_xota_a1} v(xota.a2)={ns_xota_a2}
+.nodeset v(f1)={ns_f1} v(f2)={ns_f2} v(xota.a1)={ns_xota_a1} v(xota.a2)={ns_xota_a2}
 .nodeset v(xota.b1)={ns_xota_b1} v(xota.b2)={ns_xota_b2} v(xota.xq1.t)={ns_xota_xq1_t} v(xota.xq2.t)={ns_xota_xq2_t}
 .nodeset v(xthota.tail)={ns_xthota_tail} v(xthota.e1)={ns_xthota_e1} v(xthota.e2)={ns_xthota_e2} v(xthota.c1)={ns_xthota_c1}
-.nodeset v(xthota.c2)={ns_xthota_c2} v(xthota.g)={ns_xthota_g} v(xthota.f1)={ns_xthota_f1} v(xthota.f2)={ns_xthota_f2}
+.nodeset v(xthota.c2)={ns_xthota_c2} v(xthota.g)={ns_xthota_g} v(thf1)={ns_thf1} v(thf2)={ns_thf2}
 .nodeset v(xthota.a1)={ns_xthota_a1} v(xthota.a2)={ns_xthota_a2} v(xthota.b1)={ns_xthota_b1} v(xthota.b2)={ns_xthota_b2}
 .nodeset v(xthota.xq1.t)={ns_xthota_xq1_t} v(xthota.xq2.t)={ns_xthota_xq2_t}
 
@@ -143,9 +144,9 @@ set num_threads=1
 * the supplies in a transient and sets its end voltages as nodesets. The largest move of a key node
 * between the ramp's end and the operating point is printed. The ramp's time step is capped at 0.2 ns,
 * because the input npn at zero current stalled it at fast_hot.
-set top = ( olp oln vgp vgn fp fn gp gn botp botn thp thn )
+set top = ( olp oln vgp vgn fp fn gp gn botp botn thp thn f1 f2 thf1 thf2 )
 set otas = ( xota xthota )
-set ota_nodes = ( tail e1 e2 c1 c2 g f1 f2 a1 a2 b1 b2 )
+set ota_nodes = ( tail e1 e2 c1 c2 g a1 a2 b1 b2 )
 set gm_nodes = ( cp cn ep en tail vcas vcmg cms cmt da db sr )
 set gm_nodes = ( $gm_nodes sp sn sfp sfn spd np1 npf npc ncr sbf ibl izl nzc npz sbz )
 let worst_dm = 180

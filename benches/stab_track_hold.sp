@@ -28,7 +28,8 @@ Rinn inn_src inn 200
 * The ota's CMFB sense pins sit on the far side of the break, so the common-mode run opens the CMFB
 * loop and the outer common-mode path through the network together.
 Xnetwork avdd 0 inp inn botp botn olp oln az az_n trk trk_n flip flip_n track_hold_network
-Xota avdd 0 botn botp oap oan vref ib olp oln ota
+Xota avdd 0 botn botp oap oan vref ib olp oln f1 f2 ota
+Xclamp avdd f1 f2 fold_clamp
 * the control block sets the ac magnitudes and phases of each run
 Vzp olp oap dc 0 ac 0
 Vzn oln oan dc 0 ac 0
@@ -49,11 +50,11 @@ Ibn oln 0 3u
 
 * ramp end voltages, set by the control block
 .param ns_olp=0 ns_oln=0 ns_oap=0 ns_oan=0 ns_botp=0 ns_botn=0 ns_inp=0 ns_inn=0
-.param ns_xota_tail=0 ns_xota_e1=0 ns_xota_e2=0 ns_xota_c1=0 ns_xota_c2=0 ns_xota_g=0 ns_xota_f1=0 ns_xota_f2=0 ns_xota_a1=0 ns_xota_a2=0 ns_xota_b1=0 ns_xota_b2=0 ns_xota_xq1_t=0 ns_xota_xq2_t=0
+.param ns_xota_tail=0 ns_xota_e1=0 ns_xota_e2=0 ns_xota_c1=0 ns_xota_c2=0 ns_xota_g=0 ns_f1=0 ns_f2=0 ns_xota_a1=0 ns_xota_a2=0 ns_xota_b1=0 ns_xota_b2=0 ns_xota_xq1_t=0 ns_xota_xq2_t=0
 .nodeset v(olp)={ns_olp} v(oln)={ns_oln} v(oap)={ns_oap} v(oan)={ns_oan}
 .nodeset v(botp)={ns_botp} v(botn)={ns_botn} v(inp)={ns_inp} v(inn)={ns_inn}
 .nodeset v(xota.tail)={ns_xota_tail} v(xota.e1)={ns_xota_e1} v(xota.e2)={ns_xota_e2} v(xota.c1)={ns_xota_c1}
-.nodeset v(xota.c2)={ns_xota_c2} v(xota.g)={ns_xota_g} v(xota.f1)={ns_xota_f1} v(xota.f2)={ns_xota_f2}
+.nodeset v(xota.c2)={ns_xota_c2} v(xota.g)={ns_xota_g} v(f1)={ns_f1} v(f2)={ns_f2}
 .nodeset v(xota.a1)={ns_xota_a1} v(xota.a2)={ns_xota_a2} v(xota.b1)={ns_xota_b1} v(xota.b2)={ns_xota_b2}
 .nodeset v(xota.xq1.t)={ns_xota_xq1_t} v(xota.xq2.t)={ns_xota_xq2_t}
 
@@ -97,8 +98,8 @@ foreach config 1 2
   let end_xota_c1 = v(xota.c1)[last]
   let end_xota_c2 = v(xota.c2)[last]
   let end_xota_g = v(xota.g)[last]
-  let end_xota_f1 = v(xota.f1)[last]
-  let end_xota_f2 = v(xota.f2)[last]
+  let end_f1 = v(f1)[last]
+  let end_f2 = v(f2)[last]
   let end_xota_a1 = v(xota.a1)[last]
   let end_xota_a2 = v(xota.a2)[last]
   let end_xota_b1 = v(xota.b1)[last]
@@ -119,8 +120,8 @@ foreach config 1 2
   alterparam ns_xota_c1 = $&end_xota_c1
   alterparam ns_xota_c2 = $&end_xota_c2
   alterparam ns_xota_g = $&end_xota_g
-  alterparam ns_xota_f1 = $&end_xota_f1
-  alterparam ns_xota_f2 = $&end_xota_f2
+  alterparam ns_f1 = $&end_f1
+  alterparam ns_f2 = $&end_f2
   alterparam ns_xota_a1 = $&end_xota_a1
   alterparam ns_xota_a2 = $&end_xota_a2
   alterparam ns_xota_b1 = $&end_xota_b1

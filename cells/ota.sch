@@ -14,7 +14,10 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=VCM}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=IB}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=SENSE_P}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=SENSE_N}
-T {SENSE_P and SENSE_N are tied to OUTP and OUTN one level up. The stability benches break the loop between them.} -400 400 0 0 0.2 0.2 {}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=F1}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=F2}
+T {SENSE_P and SENSE_N are tied to OUTP and OUTN one level up. The stability benches break the loop between them.} -400 500 0 0 0.2 0.2 {}
+T {F1 and F2, the fold nodes, are brought out for the track-and-hold's clamp.} -400 540 0 0 0.2 0.2 {}
 T {ota: npn input with tail-referred hv nmos collector cascodes, folded cascode from AVDD, class-AB output with floating control, resistive CMFB} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB}

@@ -86,5 +86,5 @@ Xclear_n FN VGN CLEAR CLEAR_N AVDD VSS tgate
 Xnetwork AVDD VSS GP GN VGP VGN OUTP OUTN VREF STEER STEER_N RST RST_N T0 T0_N T1 T1_N T2 T2_N FP FN
 + integrator_network
 Xclear AVDD VSS VGP VGN FP FN CLEAR CLEAR_N integrator_clear
-Xota AVDD VSS VGN VGP OUTP OUTN VREF IB OUTP OUTN ota
+Xota AVDD VSS VGN VGP OUTP OUTN VREF IB OUTP OUTN F1 F2 ota
 .ends integrator

@@ -28,7 +28,20 @@ XCw_topp TOPP VSS cparasitic C=20f
 XCw_topn TOPN VSS cparasitic C=20f
 .ends track_hold_network
 
+* The flip steps the ota's input by the whole held value, so one input npn takes the whole tail (about 210 uA)
+* against a fold source of 140 uA. Unclamped, its fold node fell to 1.0 V and the npn saturated with its base on
+* a floating bottom plate, which took up to 30 mV from a sample near the bottom of the range and made the held
+* value depend on the time step. A pmos diode from AVDD catches each fold node about 1 V down. The integrators
+* keep the plain ota, whose reset residue grew with the clamp.
+.subckt fold_clamp AVDD F1 F2
+* carries the 70 uA of excess tail at about 1 V of Vsg at slow_cold, and is off with the fold nodes 0.35 to 0.4 V
+* under AVDD
+Xclamp_1 F1 F1 AVDD AVDD sg13_hv_pmos w=5u l=0.45u ng=1 m=4
+Xclamp_2 F2 F2 AVDD AVDD sg13_hv_pmos w=5u l=0.45u ng=1 m=4
+.ends fold_clamp
+
 .subckt track_hold AVDD VSS INP INN OUTP OUTN VREF IB AZ AZ_N TRK TRK_N FLIP FLIP_N
 Xnetwork AVDD VSS INP INN BOTP BOTN OUTP OUTN AZ AZ_N TRK TRK_N FLIP FLIP_N track_hold_network
-Xota AVDD VSS BOTN BOTP OUTP OUTN VREF IB OUTP OUTN ota
+Xota AVDD VSS BOTN BOTP OUTP OUTN VREF IB OUTP OUTN F1 F2 ota
+Xclamp AVDD F1 F2 fold_clamp
 .ends track_hold

@@ -409,10 +409,9 @@ case's fix as far as it is built and the test or run that shows it. Cases whose 
        0.76: with the die's code held the worst crossing is 6.07 % (note on the gain with the die's trim code held).
      - row function_supply_temperature, every corner at each end of the supply and temperature ranges.
    * - E17
-     - At slow_cold with the die's code 0, half A deviates 0.36 to 0.46 % FS from its line, from compression
-       above the pedestal and its own residue.
-     - Not mended.
-     - linearity_history bench, outside CI (signoff/pending, line_dev_history), open.
+     - At slow_cold, code 0, half A deviated 0.38 % FS: the track-and-hold's input npn saturated at the flip.
+     - Pmos clamp on each fold node of its ota: 0.129 / 0.040 % FS.
+     - rows line_dev_history_a, _b (make line-dev-history).
    * - E18
      - The gain mend lost inl and residue_a at slow_cold, residue_b at fast_hot.
      - A 205 ohm C_F join mends fast_hot; at slow_cold C_F keeps the virtual grounds' ringing from the reset, not mended.

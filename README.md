@@ -94,11 +94,13 @@ from operating points started from a supply-ramped transient. The block benches 
 specification's ranges (doc/crossings.md): every block met its limits there.
 
 The linearity_history bench puts 1 to 17 pC into each half with every charge after three different ones, at the
-die's code. At slow_cold (code 0) half A deviates 0.358, 0.402 and 0.464 % FS from its line at a largest time
-step of 50, 25 and 12.5 ps, against 0.3 % FS, and half B 0.196, 0.237 and 0.298 % (`signoff sim
-signoff/survey_pulse.toml linearity_history --corner slow_cold`, 2026-12-23, note on linearity with history).
-No step was shown converged, and one run takes 36 to 79 CPU minutes, so its rows are not in CI and stand in
-signoff/pending (line_dev_history).
+die's code. Its rows line_dev_history_a and _b (slow_cold, code 0) take about an hour of one core, more than CI can
+take beside the other benches, so they stand in signoff/history/line_dev_history.toml and run with `make
+line-dev-history`, which keeps signoff's table of the run in doc/line_dev_history.md. The run on ef0f7b0 gave
+half A 0.129 % FS and half B 0.040 % FS against 0.3 % FS, both met, at a 50 ps step; at 25 ps both moved by less
+than 0.001 % FS, and tt and fast_hot gave 0.044 / 0.040 and 0.081 / 0.059 % FS (note on linearity with history).
+Before the track-and-hold's fold clamp, half A missed with 0.379 % FS and the figure grew with each halving of the
+step.
 
 The planted fault `uncrossed_dummy` wires the collectors of the pair A dummies uncrossed in the schematic and in the
 layout script alike; a `signoff sim` of the crosstalk bench on a patched copy gave crosstalk_b = 17.9 % FS at tt.
@@ -161,7 +163,8 @@ that reaches the halves' difference (a stretch row at tt and slow_cold; 1.369 an
 dcfba99, 2026-12-23). The bandgap
 reference and the gm's PTAT tail are built (note on the VREF bandgap); the rest of that variant (the gm's follower
 sense, the mux's PTAT tails, the wider-range buffer) is kept as a patch beside the note on the bandgap bias
-variant, with the reasons it is not merged. Other targets run
+variant, with the reasons it is not merged. `make line-dev-history` runs the linearity_history rows,
+which CI cannot take (above). Other targets run
 the design benches outside CI: `make mux-headroom`, `make mux-startup`, `make mux-offset`, `make comp-sweep` and
 `make crossings`. `make demo` simulates 530 ns (about 21 periods) and took 258 CPU seconds, about four and a half
 minutes, on 2026-12-22 with the decks at xtrtol 3 (the plot step failed in that run only because gnuplot was not
@@ -250,5 +253,5 @@ limit, above the project's aim of 5 % (signoff/pending, gain_over_temperature).
 | benches/ | ngspice decks, their post scripts in Tcl, the measurement library, the offset breakdown, and the sequencer's self-checking bench and reset test |
 | layout/ | the Magic Tcl script of the mux core and its KLayout helpers |
 | tests/ | photomultiplier cases and their writer, planted faults, tests of the measurement code |
-| signoff/ | the configurations of the channel and of the drawn mux core, the copy of the locked limits and the list of open items |
-| doc/ | datasheet, design review, crossings table, design notes and plots |
+| signoff/ | the configurations of the channel and of the drawn mux core, the copy of the locked limits, the list of open items, and in history/ the configuration of the linearity_history rows |
+| doc/ | datasheet, design review, crossings table, the record of make line-dev-history, design notes and plots |

@@ -33,7 +33,9 @@ the ota stays in unity gain with the output plates of C_F joined, which stores i
 of the virtual ground again in every cycle.
 
 At the end of its period each integrator is sampled by a bottom-plate flip-around track-and-hold with 1 pF per
-side, whose ota is auto-zeroed while tracking. The held half is picked by a gain-of-two npn multiplexer (96 unit
+side, whose ota is auto-zeroed while tracking. At the flip one input npn of that ota takes the whole tail, so a
+pmos diode from AVDD on each fold node keeps it out of saturation, which would take charge from the floating bottom
+plate. The held half is picked by a gain-of-two npn multiplexer (96 unit
 npn13G2 a side, R_E of four 6 um wide rppd segments), folded onto pmos cascodes whose gate bias starts with the
 supply, and linearised by parallel compensation ("The mixed analog/digital shaper of the LHCb preshower", section
 II): a small pmos pair beside each npn pair lowers the emitter load of the opposite branch as the signal grows,
@@ -78,7 +80,7 @@ The model's figures are in their own table below.
 | trim code searched at the corner itself | 3 | 1 | 6 | | trim search of the linearity, residue and model benches |
 | gain of the charge in the sample's own period, half A / half B (five charges, at the code searched at the corner itself) | 0.0994 / 0.0994 V/pC | 0.0973 / 0.0973 V/pC | 0.0987 / 0.0987 V/pC | 0.09 to 0.11 | linearity bench |
 | largest deviation from the line, A / B | 0.059 / 0.077 % FS | 0.075 / 0.073 % FS | 0.127 / 0.113 % FS | 0.3 % FS | linearity bench |
-| the same from 1 pC, each charge after three different ones, at the die's code, A / B | | 0.402 / 0.237 % FS | | 0.3 % FS | linearity_history bench at a 25 ps step, signoff sim on 2026-12-23 before the bandgap reference, not converged in the step; missed, not run since |
+| the same from 1 pC, each charge after three different ones, at the die's code, A / B | 0.044 / 0.040 % FS | 0.129 / 0.040 % FS | 0.081 / 0.059 % FS | 0.3 % FS | linearity_history bench: slow_cold at 50 ps, make line-dev-history on ef0f7b0 (doc/line_dev_history.md), within 0.001 % FS at 25 ps; tt and fast_hot at 25 ps, signoff sim on 2026-12-26 with the same circuit |
 | pedestal (zero charge), A / B | -0.845 / -0.845 V | -0.816 / -0.816 V | -0.845 / -0.846 V | | linearity bench, fitted line at zero charge |
 | reset residue, A / B | 0.151 / 0.160 % FS | 0.287 / 0.498 % FS | 0.039 / 0.047 % FS | 0.2 % FS | residue bench; missed at slow_cold |
 | crosstalk from the deselected input, A / B | 0.0090 / 0.0109 % FS | 0.0112 / 0.0136 % FS | 0.0080 / 0.0097 % FS | 0.1 % FS | crosstalk bench, extracted core |

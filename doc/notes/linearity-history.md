@@ -1,16 +1,15 @@
 # Linearity with history at the die's trim code
 
-The linearity bench steps five charges through a fixed cycle, starts at 3.4 pC and picks
-the trim code at the corner itself. A die is trimmed once, at 27 C and 3.3 V, and keeps that code, so a slow
-die runs cold with code 0 and its pedestal near the bottom of the output range. The linearity_history bench
-(benches/linearity_history.sp with its case tests/cases/linearity_history.case) judges each half at that
-code, from 1 pC up, with every charge after three different ones.
+The linearity bench steps five charges through a fixed cycle, starts at 3.4 pC and picks the trim code at the
+corner itself. A die is trimmed once, at 27 C and 3.3 V, and keeps that code, so a slow die runs cold with code 0
+and its pedestal near the bottom of the output range. The linearity_history bench (benches/linearity_history.sp
+with its case tests/cases/linearity_history.case) judges each half at that code, from 1 pC up, with every charge
+after three different ones.
 
 ## The bench
 
-`tclsh benches/lib/trimmed.tcl linearity_history die` searches the code at 27 C, 3.3 V and DVDD 1.2 V and runs
-the deck at the corner with it. At slow_cold the search gives code 0. The run lasts 108 periods in groups of
-six:
+`tclsh benches/lib/trimmed.tcl linearity_history die` searches the code at 27 C, 3.3 V and DVDD 1.2 V and runs the
+deck at the corner with it. At slow_cold the search gives code 0. The run lasts 108 periods in groups of six:
 
 | period in the group | half A | half B |
 |---|---|---|
@@ -21,101 +20,97 @@ six:
 | 4 | B's tail | |
 | 5 | | idle |
 
-Q runs through 0, 17, 1, 9, 5, 13, 0, 9, 17, 1, 13, 5, 0, 5, 13, 17, 9, 1 pC, one value per group, from period
-6 on. A group of 0 pC has no pulse. Each pulse starts at the steering change, 1.49 ns after its CLK edge, and
-the case sets its own period to that half's window, so the charge counted is the charge that the half
-integrates (85 %). The run's own measure of the steering gate's mid-swing (steer_delay_a_ns) gives 1.453 to
-1.455 ns at slow_cold. Every held sample is read 22.5 ns after the CLK edge that opens its hold period, and
-the 15 nonzero pulse samples of each half are fitted with one line in charge (benches/post/linearity.tcl,
-which reads the case named after its bench). The deviation is given in % of the 2 V full scale.
+Q runs through 0, 17, 1, 9, 5, 13, 0, 9, 17, 1, 13, 5, 0, 5, 13, 17, 9, 1 pC, one value per group, from period 6
+on. A group of 0 pC has no pulse. Each pulse starts at the steering change, 1.49 ns after its CLK edge, and the
+case sets its own period to that half's window, so the charge counted is the charge that the half integrates (85
+%). Every held sample is read 22.5 ns after the CLK edge that opens its hold period, and the 15 nonzero pulse
+samples of each half are fitted with one line in charge (benches/post/linearity.tcl, which reads the case named
+after its bench). The deviation is given in % of the 2 V full scale.
 
-The photomultiplier writer used to print times with four decimals, which rounded them to 0.1 ns after 1 us and
-moved a pulse's charge by up to 0.13 % (about 0.07 % FS at 10 pC). Its times now keep 1 ps, and the case's
-`delay 0` line starts a pulse at t0 plus whole periods.
+The rows line_dev_history_a and _b (at most 0.3 % FS, slow_cold) stand in signoff/history/line_dev_history.toml,
+which adds them to the channel's configuration. One run takes about an hour of one core, more than CI can take
+beside the other benches, so `make line-dev-history` runs the bench under that configuration with `signoff sim` and
+keeps signoff's table and the bench's figures in doc/line_dev_history.md, a missed row too. The deck runs at a
+largest time step of 50 ps.
 
-## Results at slow_cold
+## Results
 
-| largest time step (tmax) | line_dev_a_pct | line_dev_b_pct | gain A, B (V/pC) | CPU of the run |
-|---|---|---|---|---|
-| 50 ps | 0.358 | 0.196 | 0.1004, 0.1008 | 36 min |
-| 25 ps | 0.402 | 0.237 | 0.1003, 0.1007 | 50 min |
-| 12.5 ps | 0.464 | 0.298 | 0.1001, 0.1005 | 79 min |
+| corner, code | largest time step | line_dev_a_pct | line_dev_b_pct | gain A, B (V/pC) | pedestal A, B (V) |
+|---|---|---|---|---|---|
+| slow_cold, 0 | 50 ps | 0.129 | 0.040 | 0.1022, 0.1026 | -0.881, -0.884 |
+| slow_cold, 0 | 25 ps | 0.129 | 0.040 | 0.1022, 0.1026 | -0.881, -0.884 |
+| tt, 3 | 25 ps | 0.044 | 0.040 | 0.0970, 0.0970 | -0.846, -0.847 |
+| fast_hot, 6 | 25 ps | 0.081 | 0.059 | 0.0964, 0.0963 | -0.846, -0.846 |
 
-Half A misses the specification's 0.3 % FS at every step. Half B meets it, by 0.002 % at 12.5 ps. The CPU
-time is that of the whole command, trim search included (about 2.5 minutes), on a machine shared with other
-runs.
+Halving the step at slow_cold moves half A's figure by 0.0001 % FS and half B's by less, against a tenth of the
+margin (0.017 % FS), so 50 ps is taken. The record of `make line-dev-history` in doc/line_dev_history.md gives the
+figures of the last run.
 
-## Cause, as far as measured
+## Cause: the track-and-hold's input npn saturated at the flip
 
-Two effects add up in half A.
+When the flip switch closes, the track-and-hold ota's output still sits at the auto-zero level and its input takes
+the whole held value as a step. One input npn then carries the whole tail, about 210 uA, against a fold source of
+140 uA, so its fold node fell from 2.6 V to 1.0 V, the collector cascode went into triode and the npn saturated
+with up to 0.93 V of forward Vbc for about 6 ns (0.95 V at the track start). Its base is a bottom plate that floats
+in hold, and the saturated npn's base current took charge from the sample. The same happened at each track start,
+where the ota runs open loop for 2 ns after the flip opens.
 
-The first is compression near the bottom of the range. With code 0 and a 25 ps step the zero-charge samples of
-half A sit at -0.838 to -0.855 V, 18 to 35 mV above the intercept of the fitted line (-0.873 V), and the first
-picocoulomb moves the output by only 70 to 85 mV. Between 1 and 5 pC the gain is still 2 to 3 % below the
-fitted slope, and above 5 pC 0.5 to 1 % above it. Over the three steps the 1 pC samples sit 3.5 to 8 mV above
-the line and the 5 pC samples 3 to 9 mV below it. Both halves show this bow, with the same shape.
+A scratch copy of the bench at slow_cold that stops at 405 ns with no input, saving the track-and-hold's nodes,
+shows what that did to the first idle sample (period 6):
 
-The second is the history of the same half. In half A the three samples of one charge differ by up to 5 mV, in
-the same direction at every step tried. At 25 ps, 9 pC gives -0.19 mV from the line after a 17 pC group and
--4.66 and -5.19 mV after the 1 and 0 pC groups, and the worst point of the run is 5 pC after a 0 pC group
-(-8.04 mV, against -4.75 and -3.80 mV after 9 and 13 pC). A larger charge in the group before raises the
-sample. The sample before each of A's pulses is A's integration of B's tail, which is 18 % of the previous
-group's charge, so this is the reset residue of a sample of up to 250 mV above the pedestal. Half B's sample
-before its pulse is its integration of A's tail of the same group, so its history follows its own charge and
-folds into its static bow: B's three samples of one charge lie within 0.9 mV.
-
-The idle samples show the residue as well. At 25 ps A's sample of its idle period, the next after its pulse,
-reads -0.838 to -0.841 V after a pulse of 5 pC or more, -0.846 V after 1 pC and -0.851 V after no pulse.
-
-## Time step
-
-The time step moves only the samples near the bottom of the range. From 25 to 12.5 ps the idle samples rose by
-5 to 6 mV, the tail samples at -0.79 V by 4.1 mV, the 1 pC samples (-0.77 V) by 3.0 mV, the tail samples at
--0.73 and -0.66 V by 2.0 and 0.5 mV, and every sample above -0.6 V by less than 0.1 mV, except 17 pC at the top
-(-0.4 mV). Of the samples on the line only the 1 pC ones move, so the line tilts and the bow deepens with every
-halving.
-
-The step is not converged. Each halving moves half A's figure by 0.044 and then 0.062 % FS, against a tenth of
-its margin (about 0.01 % FS). The first idle sample (period 6, before any pulse) shows that the moves grow
-rather than shrink, and that the output still creeps upwards in its hold period, the faster the finer the
-step:
-
-| tmax | period 6 sample | its change in the last 5 ns before the read | track-and-hold A output at the read |
+| circuit | 50 ps | 25 ps | 12.5 ps |
 |---|---|---|---|
-| 50 ps | -859.51 mV | -0.04 mV | -415.59 mV |
-| 25 ps | -855.36 mV | +0.36 mV | -413.69 mV |
-| 12.5 ps | -849.09 mV | +1.13 mV | -410.81 mV |
-| 6.25 ps | -840.24 mV | +1.98 mV | -406.70 mV |
+| without the clamp | -857.34 mV | -852.64 mV | -846.58 mV |
+| with the fold clamp | -886.69 mV | -886.56 mV | |
 
-The period 6 samples at 50 to 12.5 ps are those of the linearity_history runs. The other columns, and the row
-at 6.25 ps, come from an idle deck, a scratch copy of the bench that stops at 405 ns with no input and saves
-the nodes of the output chain; it gave the full runs' period 6 sample to 0.01 mV at 50, 25 and 12.5 ps.
-Between 12.5 and 6.25 ps the held output of track-and-hold A moved by 4.1 mV, which the mux's gain of two
-makes 8.2 of the 8.9 mV seen at the output, so the step acts at or before the track-and-hold, not in the mux
-or buffer. A drift that grows as the step shrinks points to an error made at each time point rather than a
-truncation error. A third scratch deck read integrator A and track-and-hold A around period 6 (window
-280 to 306.5 ns, read at 327.5 ns) at 25 and 12.5 ps. Integrator A's output agreed to 0.02 mV at 305, 310
-and 315 ns, while track-and-hold A's output agreed to 0.25 mV at 315 ns and differed by 3.9 mV at 320 ns, so
-the step acts inside the track-and-hold between 315 and 320 ns, as it goes into hold. With device bypass off (`option bypass=0`) the idle deck
-gave the same period 6 sample at 25 ps to every printed digit, so bypass is not that path.
+Without the clamp the held value rose by 30 mV, and it moved by 4.7 and 6.1 mV with each halving of the step, which
+arose between the flip and the end of the saturation (310 to 318 ns). While integrator A reset, the held output
+moved by up to 9 mV and came within 0.5 mV of its final value only 2.5 ns before the read. Near the bottom of the
+range that lift compressed the first picocoulombs, and its size depended on the held value before, which is the bow
+and the history that half A showed.
 
-Two cheaper settings were tried. With reltol=1e-4 at 50 ps the run stopped at 92.8 ns, during the reset before
-release, with "Timestep too small" on integrator A's ota input npn (xq1). With xtrtol=1 in place of 3 at 25 ps (trtol 1 for
-the whole circuit) half A gave 0.401 % and half B 0.235 % against 0.402 and 0.237 % at 3, at 55 CPU minutes,
-so the truncation tolerance is not what the step acts through.
+The mend is a pmos diode from AVDD on each fold node of the track-and-hold's ota (fold_clamp in
+spice/track_hold.sp). It carries the excess tail at about 1 V of Vsg, so the fold node stays above 2.0 V and Vbc
+stays at 0.51 V or less in the idle deck. The clamp is off at the fold nodes' operating point, 0.35 to 0.4 V under
+AVDD.
 
-The deck runs at 25 ps. No step that can be afforded was shown to be converged, and the failure of half A holds
-at every step tried and grows as the step shrinks, so the finer step only adds cost.
+## Attempts
+
+| variant | period 6 sample at 50 / 25 / 12.5 ps | residue A / B at tt, slow_cold, fast_hot (% FS) |
+|---|---|---|
+| as built before | -857.34 / -852.64 / -846.58 mV | 0.151 / 0.160, 0.287 / 0.498, 0.039 / 0.047 |
+| auto-zero closing one step after the flip opens, with the track switch (th-az-with-track.patch) | -855.87 / -851.23 mV | not run |
+| the fold clamp in every ota (th-ota-fold-clamp.patch) | -885.69 / -885.57 / -885.66 mV | 0.293 / 0.295, 0.551 / 0.555, 0.217 / 0.217 |
+| the fold clamp in the track-and-hold's ota only (the product) | -886.69 / -886.56 mV | 0.177 / 0.178, 0.583 / 0.593, 0.022 / 0.026 |
+
+Closing the auto-zero switch earlier removes the open-loop time at the track start but leaves the saturation at the
+flip, and the sample moved as much with the step. The clamp in every ota converged as well, but in the integrators
+it raised the residue at tt and fast_hot above the 0.2 % FS that holds there now. The clamp is therefore in the
+track-and-hold only.
+
+With the clamp the track-and-hold no longer compresses the samples near the pedestal, and the residue that the
+integrator's reset leaves (note on the reset join and the track-and-hold at slow_cold) reaches the read whole. At
+slow_cold that raises residue_a and residue_b from 0.287 and 0.498 % FS to about 0.58 and 0.59 %, rows that already
+missed there. The residue figures of the last two rows come from scratch copies of the residue bench's decks at
+each corner, with only the ota's netlist changed.
+
+## Before the mend
+
+`make line-dev-history` on fc1b7cf gave half A 0.379 % FS, missed, and half B 0.222 % FS at 25 ps. Earlier runs of
+the bench gave half A 0.358, 0.402 and 0.464 % at 50, 25 and 12.5 ps (2026-12-23), and 0.303 and 0.345 % at 40 and
+20 ps on 0487b95, where the run at 50 ps stopped at 609.8 ns with "timestep too small" on track-and-hold A's ota
+input npn. Every finer step moved half A further over the limit, and the 1 pC samples moved most. Device bypass and
+the truncation tolerance (xtrtol 1 in place of 3) left the figure where it was, and reltol 1e-4 stopped in the
+solver at 92.8 ns.
 
 ## Runs
 
-Every linearity_history run is `signoff sim signoff/survey_pulse.toml linearity_history --corner slow_cold -j 1
---at tmax=T`, with `--at reltol=1e-4` or `--at xtrtol=1` where named, one run folder each, on 2026-12-23. The
-25 and 12.5 ps runs used the deck of commit 4510fbf, the 50 ps and reltol runs that of 561ad14 (the same
-deck), and the xtrtol run that of 98a1eee. The idle deck ran through the same command bench from a scratch
-configuration that includes the project's, with the channel deck and cases of 4510fbf (unchanged since), on
-2026-12-23 and 24, and the deck of integrator and track-and-hold nodes on 2026-12-24 (7 and 10.5 CPU
-minutes). The idle deck's runs took 6.5, 8, 12 and 20 CPU minutes at 50, 25, 12.5 and 6.25 ps, trim search
-included. A run of the idle deck at 3.125 ps reached the 30-minute limit of its
-scratch bench and gave nothing. A linearity_history run at 6.25 ps was stopped after 36 CPU minutes, because it could not have ended
-within the time set for this work, and no corner but slow_cold was run.
+- `make line-dev-history` on fc1b7cf, 2026-12-26 (66 CPU minutes at 25 ps).
+- `signoff sim signoff/survey_pulse.toml linearity_history --corner slow_cold -j 1 --at tmax=50p` and
+  `--at tmax=25p`, and `--corner tt,fast_hot` (25 ps), on a work tree of fc1b7cf with the clamp, 2026-12-26
+  (about 60 and 75 CPU minutes at slow_cold, beside seven other runs).
+- The idle deck: a copy of that run's linearity_history deck at slow_cold, cut to 405 ns with the
+  track-and-hold's nodes saved, run in ngspice with each variant's cells, 2026-12-26.
+  The 12.5 ps run of the track-and-hold-only clamp was not completed.
+- Residue: copies of the residue decks of a `signoff sim` of residue at the three corners with the clamp in every
+  ota, run in ngspice with the track-and-hold's ota alone clamped, 2026-12-26.

@@ -74,7 +74,9 @@ value is not steady in its hold period:
 
 So the held samples near the bottom of the range at slow_cold depend on how the ota leaves that state, which is
 also where the linearity_history bench's compression near the pedestal and its time-step dependence arise (note
-on linearity with history). What moves the held value at mid-period is not found.
+on linearity with history). The held value moved because the saturated input npn drew its base current from the
+floating bottom plate. The track-and-hold's ota now has a clamp on each fold node (note on linearity with
+history), which keeps the held value steady through the hold.
 
 Four variants, run on the residue deck at slow_cold, made the figure worse and are kept as patches beside this
 note:
@@ -121,10 +123,13 @@ only the ota's netlist changed, 2026-12-25:
 | npn cascodes and bias diode (th-ota-npn-cascode.patch) | 0.288 % | 0.472 % |
 | both, clamp m=4 | 0.559 % | 0.568 % |
 
-The clamp doubles the residue of both halves at every size, so catching the fold node does not mend the residue;
-why it makes it worse was not traced. The npn cascodes at this
-setting keep half A where it was (0.228 % with gear at xtrtol 3 above), so their gain there is within the 0.03 %
-FS that the integration setting moves a residue. None of these is merged.
+The clamp doubles the residue of both halves at every size, so catching the fold node does not mend the residue.
+It shows it instead: the unclamped track-and-hold's saturation compressed the samples near the pedestal, and with
+the clamp the integrator's 5.6 mV reaches the read whole (0.55 % FS). The product now clamps only the
+track-and-hold's ota, which keeps the residue at tt and fast_hot within 0.2 % FS (note on linearity with history).
+The npn cascodes at this setting keep half A where it was (0.228 % with gear at xtrtol 3 above), so their gain
+there is within the 0.03 % FS that the integration setting moves a residue. Of these variants only the clamp is in
+the product, and on the track-and-hold's ota alone.
 
 ## Slow_cold: the residue is made in the integrator's reset
 The residue deck at slow_cold of the local .ci/run on 757a328, run again in ngspice with the inner nodes saved

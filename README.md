@@ -26,17 +26,18 @@ given back by lowering the emitter load of the opposite branch, so no Vbe of hea
 ## Results
 
 The table gives every row of the specification with its figures from one run: `.ci/run` on a clean clone of
-757a328 with an empty HOME, started on 2026-12-25 at 19:36 UTC on this machine's 8 cores, with nothing else
-running. It took 3750 s of wall time and 401 CPU minutes (user time) and exited 0: the mux core's configuration
-ended SIGNOFF PASS and the channel's SIGNOFF OPEN, with its spec group at 30 of 37 items (2843 s) and its faults
-at 2 of 3 (853 s); every item that failed stands in `signoff/pending` with its reason. Every figure comes from
-its `build/signoff/survey_pulse/spec/values.csv`, and gm_match from that of the mux core's configuration in the
-same run, which ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault). The same `.ci/run` on a
-clean clone of 36f1317, which changed only docs and comments after it, gave every value of that file to the last
-digit, in 3715 s and 400 CPU minutes (spec group 2862 s, faults 799 s, exit 0). Every whole-channel figure is
-simulated with the extracted mux core and the schematic of every other block with estimated wire loads, and the
-model rows come from the real-number model that the model bench fits at each corner. CI reruns all of it with
-`signoff run`, whose output is the record of each landing.
+ef0f7b0 with an empty HOME, started on 2026-12-26 at 18:55 UTC on this machine's 8 cores, with a `make
+line-dev-history` run on one core beside it. It took 5349 s of wall time and 543 CPU minutes (user time) and
+exited 2 with the channel's configuration at SIGNOFF FAIL, whose only failed items were four rows of
+`signoff/pending` under which nothing failed any more (inl, inl_slow_cold, vce_max_power_order and the
+compensation_branch fault), all met since the track-and-hold's fold clamp. Those rows are gone from the list; the
+whole run was not repeated with the shorter list. Every other failed item (residue_a, residue_b,
+residue_a_slow_cold, offset_diff) stands in `signoff/pending` with its reason. The spec group took 4396 s and the
+faults 893 s; the mux core's configuration ended SIGNOFF PASS (DRC, LVS, its extracted row and its layout fault).
+Every figure comes from the run's `build/signoff/survey_pulse/spec/values.csv`, and gm_match from that of the mux
+core's configuration. Every whole-channel figure is simulated with the extracted mux core and the schematic of
+every other block with estimated wire loads, and the model rows come from the real-number model that the model
+bench fits at each corner. CI reruns all of it with `signoff run`, whose output is the record of each landing.
 
 Gains count the charge integrated in the sample's own period (85 % of a photomultiplier pulse). The function
 rows run at the code that the die is given at 27 C and 3.3 V (codes 3, 0 and 6 at tt, slow_cold and fast_hot),
@@ -45,23 +46,23 @@ and 6).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical (gain error against 0.1 V/pC of the charge in the sample's own period, worst half, at the code the die is given at 27 C and 3.3 V) | at most 10 % | 0.59 % | | | met (tt only) |
-| function (the same, at each corner) | at most 10 % | 0.59 % | 2.02 % | 1.36 % | met |
-| supply_current | at most 15 mA | 14.15 mA | | | met (tt only) |
-| gain_a / gain_b (charge in the sample's own period, at the code searched at each corner itself) | 0.09 to 0.11 V/pC | 0.0994 / 0.0994 | 0.0973 / 0.0973 | 0.0987 / 0.0987 | met |
-| line_dev_a / line_dev_b | at most 0.3 % FS | 0.059 / 0.077 % | 0.075 / 0.073 % | 0.127 / 0.113 % | met |
-| residue_a / residue_b | at most 0.2 % FS | 0.151 / 0.160 % | 0.287 / 0.498 % | 0.039 / 0.047 % | missed at slow_cold, open |
+| function_typical (gain error against 0.1 V/pC of the charge in the sample's own period, worst half, at the code the die is given at 27 C and 3.3 V) | at most 10 % | 0.50 % | | | met (tt only) |
+| function (the same, at each corner) | at most 10 % | 0.50 % | 5.12 % | 1.36 % | met |
+| supply_current | at most 15 mA | 14.11 mA | | | met (tt only) |
+| gain_a / gain_b (charge in the sample's own period, at the code searched at each corner itself) | 0.09 to 0.11 V/pC | 0.0994 / 0.0995 | 0.0973 / 0.0973 | 0.0987 / 0.0987 | met |
+| line_dev_a / line_dev_b | at most 0.3 % FS | 0.056 / 0.069 % | 0.081 / 0.076 % | 0.126 / 0.104 % | met |
+| residue_a / residue_b | at most 0.2 % FS | 0.177 / 0.178 % | 0.583 / 0.593 % | 0.022 / 0.026 % | missed at slow_cold, open |
 | crosstalk_a / crosstalk_b | at most 0.1 % FS | 0.0090 / 0.0109 % | 0.0112 / 0.0136 % | 0.0080 / 0.0097 % | met |
-| offset_diff (mean less and plus 3 sigma, 30 samples) | at most 15 mV | -31.5 / +30.5 mV | -19.8 / +19.7 mV | | missed, open |
-| vce_max (3.6 V, -40 and 105 C; stress deck with its shunt, see below) | at most 1.5 V | 1.431 / 1.264 V | 1.376 / 1.257 V | 1.456 / 1.265 V | met |
-| startup | at most 1.0 us | 0.213 us | 0.238 us | 0.263 us | met |
+| offset_diff (mean less and plus 3 sigma, 30 samples) | at most 15 mV | -32.6 / +28.8 mV | -21.7 / +19.9 mV | | missed, open |
+| vce_max (3.6 V, -40 and 105 C; stress deck with its shunt, see below) | at most 1.5 V | 1.429 / 1.264 V | 1.426 / 1.261 V | 1.436 / 1.256 V | met |
+| startup | at most 1.0 us | 0.238 us | 0.238 us | 0.263 us | met |
 | stab_integrator_dm / _cm | at least 60 / 45 deg | 70.7 / 61.1 | 70.8 / 64.4 | 63.0 / 58.3 | met |
-| stab_track_hold_dm / _cm | at least 60 / 45 deg | 76.1 / 61.8 | 66.4 / 65.2 | 70.2 / 58.9 | met |
+| stab_track_hold_dm / _cm | at least 60 / 45 deg | 73.2 / 61.2 | 71.0 / 64.7 | 67.8 / 58.9 | met |
 | stab_buffer | at least 60 deg | 68.2 | 65.3 | 65.0 | met |
 | noise (stretch, estimate from .noise and kT/C; ideal VREF and bias currents) | at most 0.7 mV rms | 1.458 mV | 1.375 mV | 1.528 mV | missed, gates nothing |
-| inl (model, halves 3 sigma apart) | at most 0.5 % FS | 0.310 % | 0.509 % | 0.325 % | missed at slow_cold, open |
-| inl_stretch (model) | at most 0.2 % FS | 0.310 % | 0.509 % | 0.325 % | missed, gates nothing |
-| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.043 % | 0.275 % | 0.048 % | met |
+| inl (model, halves 3 sigma apart) | at most 0.5 % FS | 0.335 % | 0.379 % | 0.339 % | met |
+| inl_stretch (model) | at most 0.2 % FS | 0.335 % | 0.379 % | 0.339 % | missed, gates nothing |
+| model_agreement (model against transistors, mid-scale held sample) | at most 0.5 % FS | 0.085 % | 0.241 % | 0.066 % | met |
 | logic_bench, logic_checks, logic_reset (Icarus, no corner) | 0 / at least 200 / 0 | 0 / 5605 / 0 | | | met |
 | flow_route, flow_setup_slow / _fast, flow_hold_slow / _fast (OpenROAD, its own corners) | 0 / at least 0 ns | 0, 4.504 / 4.798 ns, 0.805 / 0.308 ns | | | met |
 
@@ -69,15 +70,15 @@ The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 70.7 mV | 233.2 mV | | met |
+| pedestal_range (lower pedestal above -1 V, every mismatch sample) | at least 0 mV | 50.8 mV | 214.3 mV | | met |
 | gm_balance (gm common mode at which its return balances) | -150 to 150 mV | -17.0 mV | -61.4 mV | 26.3 mV | met |
-| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.175 / 1.016 V | 1.596 / 1.611 V | 1.225 / 1.008 V | missed at slow_cold, open |
+| vce_max_power_order (3.6 V, -40 and 105 C) | at most 1.5 V | 1.476 / 1.434 V | 1.429 / 1.484 V | 1.475 / 1.498 V | met, by 2 mV at fast_hot 105 C |
 | gm_match (drawn mux core, pair A against pair B) | at most 0.5 % | about 1e-5 % | about 1e-5 % | about 1e-5 % | met |
-| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 6.33 % (105 C, 3.0 V) | 6.09 % (105 C, 3.0 V) | 4.89 % (-40 C, 3.6 V) | met |
+| function_supply_temperature (function at 3.0 / 3.6 V and -40 / 105 C, die's code held; worst crossing) | at most 10 % | 5.10 % (105 C, 3.0 V) | 5.64 % (-40 C, 3.6 V) | 5.29 % (-40 C, 3.0 V) | met |
 | vref (bias cell, 3.0 / 3.6 V and -40 / 105 C; range over the crossings) | 1.843 to 1.957 V | 1.9034 to 1.9076 V | 1.8996 to 1.9061 V | 1.9060 to 1.9096 V | met |
-| inl_slow_cold (the inl row at slow_cold, lost with the gain mend) | at most 0.5 % FS | | 0.509 % | | missed, open |
-| residue_a_slow_cold (lost with the gain mend) | at most 0.2 % FS | | 0.287 % | | missed, open |
-| residue_b_fast_hot (lost with the gain mend) | at most 0.2 % FS | | | 0.047 % | met |
+| inl_slow_cold (the inl row at slow_cold, lost with the gain mend) | at most 0.5 % FS | | 0.379 % | | met |
+| residue_a_slow_cold (lost with the gain mend) | at most 0.2 % FS | | 0.583 % | | missed, open |
+| residue_b_fast_hot (lost with the gain mend) | at most 0.2 % FS | | | 0.026 % | met |
 
 Whole-channel runs stop now and then with "timestep too small" on an npn whose current nears zero, at every
 integration setting tried, and which run stops hangs on the exact sequence of time steps (the note on
@@ -86,7 +87,7 @@ whole-channel deck runs trapezoidal integration at xtrtol 5 with 1 Gohm from eve
 about 40 % of the CPU off and moved held samples by up to 0.85 mV; the stress deck's trapezoidal integration is
 damped (xmu=0.45). A command bench's deck that stops there runs again with damped trapezoidal integration, then
 with gear at xtrtol 3, and says so in its output; the offset and stress benches are commands for that reason. The
-power_order bench misses its row at slow_cold. ngspice can drop the co-simulated sequencer's first reset outputs, reported
+power_order bench meets its row by 2 mV at fast_hot 105 C, on track-and-hold A's ota input npn. ngspice can drop the co-simulated sequencer's first reset outputs, reported
 at time zero, and reset A then opens as soon as DVDD comes up, with RST_N still low (the note on integrator A
 leaving reset while DVDD ramps). A reset glitch in the logic deck met the row in all six runs but sent a stress
 run into "timestep too small", so it was taken out again. The stability figures at fast_hot, where the first channel had no operating point, come
@@ -108,9 +109,8 @@ The layout fault `narrow_re` draws one R_E segment 5.4 um wide instead of 6 um, 
 23.4 um); a scratch run without LVS moved gm_match to 1.25 %. CI repeats both as `[[fault]]` entries. Two more faults
 come with the model and the logic. `reset_rising_edge` clocks the flops that open the reset windows on the rising
 edge, and the sequencer bench catches it (410 failures on a patched copy). `compensation_branch` wires pair A's
-compensation to the wrong branch; in the run named above it moved inl to 3.69 to 4.50 % FS at the three corners,
-but signoff counts it as catching nothing while inl misses at slow_cold without it, so it stands in
-`signoff/pending`.
+compensation to the wrong branch; in the run named above it moved inl to 4.12, 4.49 and 3.69 % FS at tt,
+slow_cold and fast_hot, and with inl met at every corner without it, signoff counts it as caught.
 
 Whole-channel runs start from a supply ramp, because ngspice finds no operating point for the whole channel.
 Most of a run's CPU goes into evaluating the device models. The offset deck without mismatch at tt (380 ns, 15.2

@@ -58,7 +58,7 @@ clear pulse, and hold the reset state from AVDD alone while DVDD is absent.
 | integrator A in reset | the second half of P1 (CLK low) |
 | held sample valid | 22.5 ns after the CLK rising edge that opens P1 |
 | RST_N released | half A integrates in the second CLK period after release; no held sample may be read before the channel has settled (below) |
-| settled after the supply | 0.213 to 0.263 us after the supplies reach 95 %, with a 200 ns supply ramp and RST_N released 110 ns after 95 %: from then on the idle held samples are within 0.2 % FS of their settled values (stress bench) |
+| settled after the supply | 0.238 to 0.263 us after the supplies reach 95 %, with a 200 ns supply ramp and RST_N released 110 ns after 95 %: from then on the idle held samples are within 0.2 % FS of their settled values (stress bench) |
 
 The start-up figure holds for the stress bench's conditions only. With a 10 ns supply ramp at fast_hot or at
 slow_cold and RST_N released 100 ns after the supplies reach 95 %, held samples after the first are still more
@@ -67,31 +67,31 @@ than 0.2 % FS from their settled values 0.2 us after the supply.
 ## Electrical figures
 
 The figures below come from the transistors: the drawn and extracted mux core, and the schematic of every other
-block with the kit's models and estimated wire loads. Each comes from the `.ci/run` on a clean clone of 757a328
-(2026-12-25) that the README's results table names, and the bench is named beside each figure. The function bench runs at the code that the die is given at
+block with the kit's models and estimated wire loads. Each comes from the `.ci/run` on a clean clone of ef0f7b0
+(2026-12-26) that the README's results table names, and the bench is named beside each figure. The function bench runs at the code that the die is given at
 27 C and 3.3 V, and the linearity and residue benches at the code that their search picks at the corner itself.
 The model's figures are in their own table below.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| gain error at mid-scale against 0.1 V/pC of the charge in the sample's own period, worst half, at the die's code | 0.59 % | 2.02 % | 1.36 % | 10 % | function bench |
-| the same, worst of 3.0 / 3.6 V and -40 / 105 C with the die's code held | 6.33 % | 6.09 % | 4.89 % | 10 % | function bench, row function_supply_temperature |
+| gain error at mid-scale against 0.1 V/pC of the charge in the sample's own period, worst half, at the die's code | 0.50 % | 5.12 % | 1.36 % | 10 % | function bench |
+| the same, worst of 3.0 / 3.6 V and -40 / 105 C with the die's code held | 5.10 % | 5.64 % | 5.29 % | 10 % | function bench, row function_supply_temperature |
 | trim code of the die, set at 27 C and 3.3 V and held | 3 | 0 | 6 | | trim search of the function bench |
 | trim code searched at the corner itself | 3 | 1 | 6 | | trim search of the linearity, residue and model benches |
-| gain of the charge in the sample's own period, half A / half B (five charges, at the code searched at the corner itself) | 0.0994 / 0.0994 V/pC | 0.0973 / 0.0973 V/pC | 0.0987 / 0.0987 V/pC | 0.09 to 0.11 | linearity bench |
-| largest deviation from the line, A / B | 0.059 / 0.077 % FS | 0.075 / 0.073 % FS | 0.127 / 0.113 % FS | 0.3 % FS | linearity bench |
+| gain of the charge in the sample's own period, half A / half B (five charges, at the code searched at the corner itself) | 0.0994 / 0.0995 V/pC | 0.0973 / 0.0973 V/pC | 0.0987 / 0.0987 V/pC | 0.09 to 0.11 | linearity bench |
+| largest deviation from the line, A / B | 0.056 / 0.069 % FS | 0.081 / 0.076 % FS | 0.126 / 0.104 % FS | 0.3 % FS | linearity bench |
 | the same from 1 pC, each charge after three different ones, at the die's code, A / B | 0.044 / 0.040 % FS | 0.129 / 0.040 % FS | 0.081 / 0.059 % FS | 0.3 % FS | linearity_history bench: slow_cold at 50 ps, make line-dev-history on ef0f7b0 (doc/line_dev_history.md), within 0.001 % FS at 25 ps; tt and fast_hot at 25 ps, signoff sim on 2026-12-26 with the same circuit |
 | pedestal (zero charge), A / B | -0.845 / -0.845 V | -0.816 / -0.816 V | -0.845 / -0.846 V | | linearity bench, fitted line at zero charge |
-| reset residue, A / B | 0.151 / 0.160 % FS | 0.287 / 0.498 % FS | 0.039 / 0.047 % FS | 0.2 % FS | residue bench; missed at slow_cold |
+| reset residue, A / B | 0.177 / 0.178 % FS | 0.583 / 0.593 % FS | 0.022 / 0.026 % FS | 0.2 % FS | residue bench; missed at slow_cold |
 | crosstalk from the deselected input, A / B | 0.0090 / 0.0109 % FS | 0.0112 / 0.0136 % FS | 0.0080 / 0.0097 % FS | 0.1 % FS | crosstalk bench, extracted core |
-| offset difference of the halves, mean less and plus 3 sigma | -31.5 / +30.5 mV (30 samples) | -19.8 / +19.7 mV (30 samples) | | 15 mV | offset bench, mismatch samples; missed |
-| lower pedestal above -1 V, least of the samples | 70.7 mV (30 samples) | 233.2 mV (30 samples) | | 0 mV | offset bench, mismatch samples |
-| supply current from AVDD | 14.15 mA | 12.48 mA | 15.74 mA | 15 mA at tt | function bench |
-| peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.431 / 1.264 V | 1.376 / 1.257 V | 1.456 / 1.265 V | 1.5 V | stress bench with its 1 Gohm shunt, -40 C / 105 C |
-| peak npn13G2 Vce, AVDD first with DVDD late (3.6 V, -40 C / 105 C) | 1.175 / 1.016 V | 1.596 / 1.611 V | 1.225 / 1.008 V | 1.5 V | power_order bench; missed at slow_cold |
-| start-up from the supply at 95 % | 0.213 us | 0.238 us | 0.263 us | 1 us | stress bench |
+| offset difference of the halves, mean less and plus 3 sigma | -32.6 / +28.8 mV (30 samples) | -21.7 / +19.9 mV (30 samples) | | 15 mV | offset bench, mismatch samples; missed |
+| lower pedestal above -1 V, least of the samples | 50.8 mV (30 samples) | 214.3 mV (30 samples) | | 0 mV | offset bench, mismatch samples |
+| supply current from AVDD | 14.11 mA | 12.47 mA | 15.69 mA | 15 mA at tt | function bench |
+| peak npn13G2 Vce (3.6 V, -40 C / 105 C) | 1.429 / 1.264 V | 1.426 / 1.261 V | 1.436 / 1.256 V | 1.5 V | stress bench with its 1 Gohm shunt, -40 C / 105 C |
+| peak npn13G2 Vce, AVDD first with DVDD late (3.6 V, -40 C / 105 C) | 1.476 / 1.434 V | 1.429 / 1.484 V | 1.475 / 1.498 V | 1.5 V | power_order bench; the peak is on track-and-hold A's ota input npn, 2 mV under the limit at fast_hot 105 C |
+| start-up from the supply at 95 % | 0.238 us | 0.238 us | 0.263 us | 1 us | stress bench |
 | phase margin, integrator DM / CM | 70.7 / 61.1 deg | 70.8 / 64.4 deg | 63.0 / 58.3 deg | 60 / 45 deg | stab_integrator, loops broken at the ota and at the gm |
-| phase margin, track-and-hold DM / CM | 76.1 / 61.8 deg | 66.4 / 65.2 deg | 70.2 / 58.9 deg | 60 / 45 deg | stab_track_hold, loop broken at the ota |
+| phase margin, track-and-hold DM / CM | 73.2 / 61.2 deg | 71.0 / 64.7 deg | 67.8 / 58.9 deg | 60 / 45 deg | stab_track_hold, loop broken at the ota |
 | phase margin, buffer into 5 pF | 68.2 deg | 65.3 deg | 65.0 deg | 60 deg | stab_buffer |
 | output noise, estimate | 1.458 mV rms | 1.375 mV rms | 1.528 mV rms | 0.7 mV (stretch) | .noise of gm, mux and buffers plus kT/C, an estimate, with ideal VREF and bias currents |
 
@@ -103,10 +103,10 @@ charge sweep, the mux with its buffers and ten fixed-seed mux mismatch decks at 
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| INL of the interleaved channel, 0 to +1 V | 0.310 % FS | 0.509 % FS | 0.325 % FS | 0.5 % FS | model; missed at slow_cold |
-| model against transistors, mid-scale held sample | 0.043 % FS | 0.275 % FS | 0.048 % FS | 0.5 % FS | model and schematic with extracted core |
-| half-to-half gain difference, 3 sigma (mux, ten samples) | 0.45 % | 0.45 % | 0.43 % | | mux mismatch decks |
-| half-to-half offset difference, 3 sigma (mux, ten samples) | 5.4 mV | 4.8 mV | 6.0 mV | | mux mismatch decks |
+| INL of the interleaved channel, 0 to +1 V | 0.335 % FS | 0.379 % FS | 0.339 % FS | 0.5 % FS | model |
+| model against transistors, mid-scale held sample | 0.085 % FS | 0.241 % FS | 0.066 % FS | 0.5 % FS | model and schematic with extracted core |
+| half-to-half gain difference, 3 sigma (mux, ten samples) | 0.45 % | 0.46 % | 0.43 % | | mux mismatch decks |
+| half-to-half offset difference, 3 sigma (mux, ten samples) | 5.4 mV | 4.9 mV | 6.0 mV | | mux mismatch decks |
 | charge for +1 V (full scale) | 18.6 pC | 18.7 pC | 18.7 pC | | model fit |
 
 ## Logic figures
@@ -148,5 +148,5 @@ and from the third period on every sample is within 0.02 % FS of its pedestal.
 ## Open items
 
 Everything not met or not built is listed in `signoff/pending`, with its reason. The main ones: the offset
-difference of the halves, the reset residue, the Vce peak when DVDD arrives late, and the model rows where the fit
-misses.
+difference of the halves, the reset residue at slow_cold and the model's stretch INL. The Vce peak when DVDD
+arrives late meets its limit by only 2 mV at fast_hot 105 C.

@@ -154,8 +154,8 @@ Two commands do all the work on a fresh machine, from the project's root:
 `.ci/run` installs what the checks use and calls `make test`. `make plots` regenerates every committed plot of
 doc/, each from its own run at tt and two runs at a time: the demo samples, the held-sample transfer curve and the
 model's INL curve from the model bench, the samples after a full-scale pulse from the plot_residue bench, the
-compensation sweep and the layout of the mux core. It took 378 s of wall time and 13.5 CPU minutes on
-2026-12-25 (commit 80b27e8, this session's machine), and needs gnuplot. Two command benches of the configuration have no row that gates: `signoff sim signoff/survey_pulse.toml gain_temp`
+compensation sweep and the layout of the mux core. It took about 9 minutes of wall time on 2026-12-26 (commit
+c1b017b, this session's machine), and needs gnuplot. Two command benches of the configuration have no row that gates: `signoff sim signoff/survey_pulse.toml gain_temp`
 gives each half's gain at -40 and 105 C with the trim code that the search picks at 27 C and the corner's own
 supply (9.68 % worst error at tt, signoff sim on 7e2309d, 2026-12-23, before the bandgap and the PTAT tail;
 not run since), and offset_transfer gives the share of 5 mV in series with half A's ota

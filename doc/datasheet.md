@@ -126,20 +126,21 @@ the model and flow work, 2026-12-22.
 
 `make plots` draws every plot below from its own run at tt, with the schematic of every block and the extracted
 mux core, and writes the run's command, date and commit into the footer of the transfer, INL and residue plots.
-The plots here are from `make plots` on commit 80b27e8, on 2026-12-25, but the layout of the mux core, which is
-unchanged since `make plots` on commit 6161379 on 2026-12-22.
+The plots here are from `make plots` on commit c1b017b on 2026-12-26, with only the list of open items changed in
+the tree (the footers say c1b017b-dirty), but the layout of the mux core, which is unchanged since `make plots` on
+commit 6161379 on 2026-12-22, and the compensation sweep, which came out the same as on commit 80b27e8.
 
-![held output of each half against the charge it integrated (its own pulse and the fitted 0.148 of the pulse before it), model bench, signoff sim signoff/survey_pulse.toml model --corner tt, 2026-12-25, commit 80b27e8](held_transfer.png)
+![held output of each half against the charge it integrated (its own pulse and the fitted 0.148 of the pulse before it), model bench, signoff sim signoff/survey_pulse.toml model --corner tt, 2026-12-26, commit c1b017b](held_transfer.png)
 
 ![INL of the interleaved model at tt with its halves 3 sigma apart, the deviation of each point from the common line, inl_sweep +curve on the parameters of the model bench run above](model_inl.png)
 
-![held samples after a 17 pC pulse confined to its period, less the idle pedestal of their half, plot_residue bench, signoff sim signoff/survey_pulse.toml plot_residue --corner tt, 2026-12-25, commit 80b27e8](residue_after_full_scale.png)
+![held samples after a 17 pC pulse confined to its period, less the idle pedestal of their half, plot_residue bench, signoff sim signoff/survey_pulse.toml plot_residue --corner tt, 2026-12-26, commit c1b017b](residue_after_full_scale.png)
 
-The reset residue shows in the half's own next sample (0.17 % FS in both halves in this plot, against its idle
-pedestal). The other half's sample in the period right after the pulse sits 0.14 to 0.15 % FS below its pedestal,
+The reset residue shows in the half's own next sample (0.19 % FS in both halves in this plot, against its idle
+pedestal). The other half's sample in the period right after the pulse sits 0.15 to 0.17 % FS below its pedestal,
 and from the third period on every sample is within 0.02 % FS of its pedestal.
 
-![held samples on a pulse train, demo bench, signoff sim signoff/survey_pulse.toml demo --corner tt, 2026-12-25, commit 80b27e8 (the spikes between samples are the steps at each change of half)](demo_samples.png)
+![held samples on a pulse train, demo bench, signoff sim signoff/survey_pulse.toml demo --corner tt, 2026-12-26, commit c1b017b (the spikes between samples are the steps at each change of half)](demo_samples.png)
 
 ![error of mux and buffers against input for four compensation settings of each pair, tt, make comp-sweep, 2026-12-25, commit 80b27e8](mux_compensation.png)
 

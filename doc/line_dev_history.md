@@ -12,12 +12,12 @@ tree), ended 2026-12-26 20:07 UTC. The rows and the bench are described in the n
 | figure of the run | value |
 |---|---|
 | trim_code | 0 |
-| tmax_ps | 5.0000000000e+01 |
+| tmax_ps | 50 |
 | line_dev_a_pct | 0.129028 |
 | line_dev_b_pct | 0.0399244 |
 | gain_a_vpc | 0.102241 |
 | gain_b_vpc | 0.102585 |
 | pedestal_a_v | -0.881269 |
 | pedestal_b_v | -0.883871 |
-| steer_delay_a_ns | 1.4507000000e+00 |
-| steer_delay_b_ns | 1.4506000000e+00 |
+| steer_delay_a_ns | 1.4507 |
+| steer_delay_b_ns | 1.4506 |
